@@ -30,12 +30,12 @@ xc_gate mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to vdd, ta
 * One eighteenth of M1 on eighteen times Rin, so vbcg carries M1's body effect and M1 runs at 18 times this current.
 xmp_replica replica mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=100 ad=29.29 as=29.29 pd=231.3 ps=231.3 $ 5 x reference, about 113 uA
 xmn_replica replica replica replica_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ M1 / 18, same finger width
-xr_replica1 replica_source replica1 vss sky130_fd_pr__res_high_po w=4 l=8.6 $ six units in series, 18 x Rin
-xr_replica2 replica1 replica2 vss sky130_fd_pr__res_high_po w=4 l=8.6
-xr_replica3 replica2 replica3 vss sky130_fd_pr__res_high_po w=4 l=8.6
-xr_replica4 replica3 replica4 vss sky130_fd_pr__res_high_po w=4 l=8.6
-xr_replica5 replica4 replica5 vss sky130_fd_pr__res_high_po w=4 l=8.6
-xr_replica6 replica5 vss vss sky130_fd_pr__res_high_po w=4 l=8.6
+xr_replica1 replica_source replica1 vss sky130_fd_pr__res_high_po w=4 l=11.1 $ 4.5 units of the core's Rin unit, 18 x Rin
+xr_replica2 replica1 replica2 vss sky130_fd_pr__res_high_po w=4 l=11.1
+xr_replica3 replica2 replica3 vss sky130_fd_pr__res_high_po w=4 l=11.1
+xr_replica4 replica3 replica4 vss sky130_fd_pr__res_high_po w=4 l=11.1
+xr_replica5 replica4 vss vss sky130_fd_pr__res_high_po w=4 l=11.1
+xr_replica6 replica4 vss vss sky130_fd_pr__res_high_po w=4 l=11.1
 * The replica PMOS nears triode at ff_hot, so its drain follows vdd, and the filter carries M1's supply rejection.
 xr_vbcg replica vbcg vss sky130_fd_pr__res_high_po w=1 l=90 $ 30 kohm
 xc_vbcg1 vbcg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 10 pF to vss in two plates, tau near 300 ns

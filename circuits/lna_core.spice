@@ -3,33 +3,36 @@
 
 * COMMON GATE
 xm1 outp vbcg in vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=10.44 as=11.02 pd=31.4 ps=33.1 $ gm + gmbs near 20 mS at 2 mA
-xrcg1 vdd outp vss sky130_fd_pr__res_high_po w=4 l=8.6  $ four 800 ohm units, Rcg near 200 ohm
-xrcg2 vdd outp vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrcg3 vdd outp vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrcg4 vdd outp vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrin1 in vss vss sky130_fd_pr__res_high_po w=4 l=8.6  $ three units, Rin near 267 ohm, sets the pad near 0.53 V
-xrin2 in vss vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrin3 in vss vss sky130_fd_pr__res_high_po w=4 l=8.6
+xrcg1 vdd outp vss sky130_fd_pr__res_high_po w=4 l=11.1 $ four 1 kohm units, Rcg near 250 ohm
+xrcg2 vdd outp vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcg3 vdd outp vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcg4 vdd outp vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrin1 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1 $ four units, Rin near 250 ohm, sets the pad near 0.5 V
+xrin2 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrin3 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrin4 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1
 
 * COMMON SOURCE
-xcc1 in gate2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ Cc near 10 pF, eta near 0.98 against M2's gate
+xcc1 in gate2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ Cc near 10 pF, eta near 0.86 against M2's gate at tt
 xcc2 in gate2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc3 in gate2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc4 in gate2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xm2 cascode gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=0.25 nf=120 ad=87 as=88.5 pd=155 ps=160 $ gm2/I2 near 11 per volt at 7.5 mA, low threshold and L above minimum, both against 1/f noise
+xm2 cascode gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=720 l=0.25 nf=144 ad=104.4 as=105.9 pd=186 ps=191 $ near 90 mS at 8 mA at tt, low threshold and L above minimum, both against 1/f noise
 xm3 outn vbcas cascode vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.5 pd=103 ps=108 $ cascode, wide enough to stay saturated at the top codes at ff_hot
-xrcs1 vdd outn vss sky130_fd_pr__res_high_po w=4 l=8.6  $ twelve units, Rcs near 67 ohm
-xrcs2 vdd outn vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrcs3 vdd outn vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrcs4 vdd outn vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrcs5 vdd outn vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrcs6 vdd outn vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrcs7 vdd outn vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrcs8 vdd outn vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrcs9 vdd outn vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrcs10 vdd outn vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrcs11 vdd outn vss sky130_fd_pr__res_high_po w=4 l=8.6
-xrcs12 vdd outn vss sky130_fd_pr__res_high_po w=4 l=8.6
+xrcs1 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1 $ fourteen units, Rcs near 72 ohm
+xrcs2 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs3 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs4 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs5 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs6 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs7 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs8 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs9 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs10 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs11 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs12 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs13 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs14 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
 xcpad outp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ pads the CG output to the CS output's RC product
 
 * HOLD ELEMENT AND BYPASS
