@@ -18,6 +18,58 @@ namespace eval harness {
         inj {4 7}
         latch {6 7}
     }
+    # Rising clock edge, counted from the first that sees rst_n high, after which the first decision starts.
+    variable first_decision_edge 5
+}
+
+# DECISION SCHEDULE
+proc harness::decision_cycles {} {
+    variable sequence
+    set cycles 0
+    dict for {control intervals} $sequence {
+        foreach {start stop} $intervals { set cycles [expr {max($cycles, $stop)}] }
+    }
+    return $cycles
+}
+
+# The time at which the test current of the first decision turns on, for a clock whose first
+# rising edge is at first_edge and a reset released at release.
+proc harness::first_inj_time {first_edge release} {
+    variable period
+    variable sequence
+    variable first_decision_edge
+    set first_high [expr {$first_edge + $period * ceil(($release - $first_edge) / $period)}]
+    set inj_start [lindex [dict get $sequence inj] 0]
+    return [expr {$first_high + ($first_decision_edge + $inj_start - 1) * $period}]
+}
+
+# Each decision's test current must turn on within a quarter period of its planned time.
+proc harness::check_inj_times {values first_inj decisions} {
+    variable period
+    set planned $first_inj
+    for {set decision 1} {$decision <= $decisions} {incr decision} {
+        set measured [spice::value $values inj_rise_$decision]
+        if {abs($measured - $planned) > 0.25 * $period} {
+            error "decision $decision: inj rose at $measured s, planned near $planned s"
+        }
+        set planned [expr {$planned + [harness::decision_cycles] * $period}]
+    }
+}
+
+# SEEDED ERRORS
+# Gaussian values of a given sigma from Tcl's own seeded generator, by the Box-Muller method.
+proc harness::gaussian_errors {seed count sigma} {
+    if {![string is integer -strict $seed] || ![string is integer -strict $count] || $count < 0} {
+        error "gaussian errors need a whole seed and count, got '$seed' and '$count'"
+    }
+    rf::number $sigma "sigma"
+    expr {srand($seed)}
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
+        lappend values [expr {$sigma * $radius * cos(2.0 * acos(-1) * rand())}]
+    }
+    return $values
 }
 
 # PWL TEXT

@@ -72,3 +72,46 @@ proc rf::least_code {contributions} {
     }
     return $best
 }
+
+# FRACTIONAL CODES
+# The least-noise code to a fraction, from the parabola through the least code and its two
+# neighbours. A least code at either end of the sweep is returned as it is.
+proc rf::fractional_least {contributions} {
+    set best [rf::least_code $contributions]
+    set below [expr {$best - 1}]
+    set above [expr {$best + 1}]
+    if {![dict exists $contributions $below] || ![dict exists $contributions $above]} {
+        return [expr {double($best)}]
+    }
+    set low [dict get $contributions $below]
+    set middle [dict get $contributions $best]
+    set high [dict get $contributions $above]
+    set curvature [expr {double($low) - 2.0 * $middle + $high}]
+    if {$curvature <= 0} { return [expr {double($best)}] }
+    return [expr {$best + 0.5 * ($low - $high) / $curvature}]
+}
+
+# The code at which a residual that is linear between two neighbouring codes crosses zero.
+proc rf::null_crossing {code residual next_residual} {
+    rf::number $code "code"
+    rf::number $residual "residual at code $code"
+    rf::number $next_residual "residual at code [expr {$code + 1}]"
+    if {$residual == $next_residual} {
+        error "the residual does not move between codes $code and [expr {$code + 1}]"
+    }
+    set crossing [expr {$code + double($residual) / ($residual - $next_residual)}]
+    if {abs($crossing - $code - 0.5) > 1.5} {
+        error "the residual crosses zero at code $crossing, more than a code outside $code to [expr {$code + 1}]"
+    }
+    return $crossing
+}
+
+# SHARE OF A STEP
+# The part of a step from start to end that lies below the quiescent level.
+proc rf::step_share {quiet start end} {
+    foreach {name value} [list "quiescent level" $quiet "level before the step" $start "level after the step" $end] {
+        rf::number $value $name
+    }
+    if {$end == $start} { error "the step from $start to $end is empty" }
+    return [expr {double($quiet - $start) / ($end - $start)}]
+}

@@ -60,6 +60,92 @@ test least-tie {a tie keeps the lower code in either order} -body {
 } -result {39 39}
 test least-empty {an empty sweep fails} -body { rf::least_code {} } -returnCodes error -match glob -result {no codes*}
 
+# FRACTIONAL CODES
+test fractional-vertex {the parabola through 3, 1 and 2 puts the least at 10.1667} -body {
+    near [rf::fractional_least {9 3.0 10 1.0 11 2.0}] 10.16667 1e-4
+} -result 1
+test fractional-mirror {the mirrored sweep puts it at 9.8333} -body {
+    near [rf::fractional_least {11 3.0 10 1.0 9 2.0}] 9.83333 1e-4
+} -result 1
+test fractional-edge {a least code at the end of the sweep stays whole} -body {
+    rf::fractional_least {0 1.0 1 2.0 2 3.0}
+} -result 0.0
+test fractional-empty {an empty sweep fails} -body { rf::fractional_least {} } -returnCodes error -match glob -result {no codes*}
+test crossing-falling {4 uV then -12 uV cross at a quarter code} -body {
+    near [rf::null_crossing 27 4e-6 -12e-6] 27.25 1e-9
+} -result 1
+test crossing-rising {the other sign crosses at the same place} -body {
+    near [rf::null_crossing 27 -4e-6 12e-6] 27.25 1e-9
+} -result 1
+test crossing-order {12 then -4 crosses at three quarters} -body {
+    near [rf::null_crossing 27 12e-6 -4e-6] 27.75 1e-9
+} -result 1
+test crossing-flat {a residual that does not move fails} -body {
+    rf::null_crossing 27 3e-6 3e-6
+} -returnCodes error -match glob -result {*does not move*}
+test crossing-far {a crossing far outside the pair fails} -body {
+    rf::null_crossing 27 10e-6 9e-6
+} -returnCodes error -match glob -result {*outside*}
+test crossing-garbled {a garbled residual fails} -body {
+    rf::null_crossing 27 nan 1e-6
+} -returnCodes error -match glob -result {*not a number*}
+
+# DECISION SCHEDULE AND SEEDED ERRORS
+test schedule-cycles {a decision lasts as long as its latest control} -body {
+    harness::decision_cycles
+} -result 8
+test schedule-first-inj {reset released at 200 ns with edges at 25 + 50n ns turns inj on at 625 ns} -body {
+    near [harness::first_inj_time 25e-9 200e-9] 625e-9 1e-12
+} -result 1
+test schedule-check {times within a quarter period pass} -body {
+    set values [dict create inj_rise_1 625.4e-9 inj_rise_2 1025.6e-9]
+    harness::check_inj_times $values 625e-9 2
+} -result {}
+test schedule-late {a decision a cycle late fails} -body {
+    set values [dict create inj_rise_1 625.4e-9 inj_rise_2 1075.6e-9]
+    harness::check_inj_times $values 625e-9 2
+} -returnCodes error -match glob -result {decision 2:*}
+test schedule-missing {a missing rise fails} -body {
+    harness::check_inj_times [dict create inj_rise_1 625e-9] 625e-9 2
+} -returnCodes error -match glob -result {*no value for inj_rise_2*}
+test gaussian-repeat {a seed gives the same values every time} -body {
+    expr {[harness::gaussian_errors 3 6 1e-4] eq [harness::gaussian_errors 3 6 1e-4]}
+} -result 1
+test gaussian-seeds {two seeds give different values} -body {
+    expr {[harness::gaussian_errors 3 6 1e-4] ne [harness::gaussian_errors 4 6 1e-4]}
+} -result 1
+test gaussian-sigma {4000 values have a sigma within 5 % of the one asked, and a mean near zero} -body {
+    set values [harness::gaussian_errors 1 4000 2.0]
+    set sum 0.0
+    set squares 0.0
+    foreach value $values { set sum [expr {$sum + $value}]; set squares [expr {$squares + $value * $value}] }
+    set mean [expr {$sum / 4000}]
+    set sigma [expr {sqrt($squares / 4000 - $mean * $mean)}]
+    list [llength $values] [near $sigma 2.0 0.1] [near $mean 0.0 0.1]
+} -result {4000 1 1}
+test gaussian-garbled {a garbled sigma fails} -body {
+    harness::gaussian_errors 1 6 x
+} -returnCodes error -match glob -result {*not a number*}
+test gaussian-seed {a seed that is no whole number fails} -body {
+    harness::gaussian_errors 1.5 6 1e-4
+} -returnCodes error -match glob -result {*whole seed*}
+
+# SHARE OF A STEP
+test share-half {a step from -1.5 mV to +1.5 mV about the level has half below} -body {
+    near [rf::step_share 0.5 0.4985 0.5015] 0.5 1e-9
+} -result 1
+test share-full {a step that starts at the level has none below} -body {
+    near [rf::step_share 0.5 0.5 0.503] 0.0 1e-9
+} -result 1
+test share-sunk {a sink of the whole step puts all of it below} -body {
+    near [rf::step_share 0.5 0.497 0.5] 1.0 1e-9
+} -result 1
+test share-falling {a falling step is measured the same way} -body {
+    near [rf::step_share 0.5 0.501 0.497] 0.25 1e-9
+} -result 1
+test share-empty {an empty step fails} -body { rf::step_share 0.5 0.49 0.49 } -returnCodes error -match glob -result {*empty*}
+test share-garbled {a garbled level fails} -body { rf::step_share x 0.49 0.5 } -returnCodes error -match glob -result {*not a number*}
+
 # TRIM SEARCH
 proc comparator {null code} { expr {$code < $null ? 1 : 0} }
 test trim-nulls {the search lands on floor of the null} -body {

@@ -78,7 +78,7 @@ make test      # tests of the calibration logic and of the measurement scripts
 | in | analog in | RF pad, DC near 0.5 V, AC coupled by an external 1 uF block |
 | outp, outn | analog out | to the mixer, 200 fF each |
 | clk | digital in | 20 MHz |
-| rst_n | digital in | must stay low for 0.5 ms after vdd reaches 1.7 V, so that the input block has charged (the pad settles in about 0.36 ms in the `startup` bench); its rise starts calibration |
+| rst_n | digital in | must stay low for 1 ms after vdd reaches 1.7 V, so that the input block has charged; its rise starts calibration |
 | code[5:0], done | digital out | readback for the baseband |
 | vdd, vss | supply | one domain, logic included |
 

@@ -43,11 +43,13 @@ With a regular-threshold M2 at L = 0.15 um, the noise figure was 4.7 dB at 100 M
 800 MHz at tt (`rf` bench with an ideal bias). M2's 1/f noise was as large as its channel noise at
 100 MHz. A low-threshold device with L = 0.25 um brought the worst case to 3.8 dB at tt.
 
-## Poly resistors are missing from the per-device noise list
+## Poly resistors in the per-device noise list
 
-ngspice lists no contribution vectors for the kit's poly resistors in `.noise`, although their noise is
-in the totals. We checked the total against a hand value (800 ohm unit in parallel with 1 kohm gives
-2.71 nV/sqrt(Hz)). The code sweep uses M1's own vector, which is listed.
+An earlier note here said that ngspice lists no contribution vectors for the kit's poly resistors in
+`.noise`. That was wrong. They are listed as `onoise_r.<path>.rbody` and `onoise_r.<path>.rhead`, not
+under the `onoise.` prefix that the MOSFETs use, so a search for `onoise.` misses them. Note also that
+`@r[resistance]` leaves out a poly resistor's temperature coefficient, so a resistor's true value is read
+from a current and a voltage.
 
 ## Bypass charge injection
 
