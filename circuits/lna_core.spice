@@ -51,10 +51,4 @@ xmbyd gate2 hold gate2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=
 xmhn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3 $ bypass driver
 xmhp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4 ps=4
 
-* WIRE LOADS
-cwoutp outp vss 8f
-cwoutn outn vss 8f
-cwin in vss 15f
-cwgate gate2 vss 10f
-cwcas cascode vss 10f
 .ends lna_core

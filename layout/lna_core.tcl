@@ -1,0 +1,426 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+set output [file join $root build layout]
+file mkdir $output
+
+# SIZES
+set cg_width 2.0            ;# one finger of M1
+set cg_length 0.15
+set cg_fingers 36
+set cs_width 5.0            ;# one finger of M2, drawn as two halves
+set cs_length 0.25
+set cs_half_fingers 72
+set cascode_width 5.0       ;# one finger of M3, drawn as two halves
+set cascode_length 0.15
+set cascode_half_fingers 40
+set bypass_width 5.0
+set bypass_fingers 4
+set dummy_width 10.0
+set driver_n_width 0.84
+set driver_p_width 1.68
+set unit_width 4.0          ;# the one res_high_po unit of Rcg, Rin and Rcs
+set unit_length 11.1
+set unit_pitch 4.48
+set hold_segments 80        ;# 80 x 75 um in series stands for 10 x 600 um
+set hold_length 75
+set hold_pitch 0.83
+set coupling_side 35        ;# each of the four Cc units
+set pad_side 6
+
+# FLOORPLAN
+set resistor_y 0.0
+set upper_row_y -15.0       ;# M1 and the cascode halves
+set lower_row_y -25.0       ;# CS halves
+set half_x 26.0             ;# centre of each CS and cascode half
+set coupling_y -69.0
+set hold_y -150.0
+set spine_x 56.5            ;# ground spines on both sides
+set supply_x 59.0           ;# supply spine on the left
+set switch_x -48.0
+
+# Resistor units from left to right: D dummy, G Rcg, S Rcs, I Rin.
+set unit_order {D S S G S S I S S G S I I S G S S I S S G S S D}
+
+# DRAWING HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc via {level x y {width 0} {height 0}} {
+    set least [dict get {1 0.26 2 0.28 3 0.32} $level]
+    if {$width < $least} { set width $least }
+    if {$height < $least} { set height $least }
+    box [format %.3fum [expr {$x - $width / 2.0}]] [format %.3fum [expr {$y - $height / 2.0}]] \
+        [format %.3fum [expr {$x + $width / 2.0}]] [format %.3fum [expr {$y + $height / 2.0}]]
+    sky130::via${level}_draw
+}
+
+# A vertical or horizontal wire of the given width between two points
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2)}] [expr {$x1 + $half}] [expr {max($y1, $y2)}]
+    } else {
+        rect $layer [expr {min($x1, $x2)}] [expr {$y1 - $half}] [expr {max($x1, $x2)}] [expr {$y1 + $half}]
+    }
+}
+
+# The generator puts the corner of a new cell at the box, so the cell is moved until its own
+# origin, about which the generator draws, sits at x y.
+proc place {device name x y args} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    load [instance list celldef $name]
+    select top cell
+    lassign [box values] inner_x inner_y
+    load lna_core
+    select cell $name
+    move to [expr {round($x * 200) + $inner_x}]i [expr {round($y * 200) + $inner_y}]i
+    select clear
+}
+
+proc pin {name layer x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+    port make
+}
+
+# TRANSISTOR WITH ITS STRAPS
+# Draws a device from the kit generator with its ring tied on the top side, then adds a poly
+# ladder so that every gate is contacted at both ends, first-metal gate bars at both ends joined
+# by second-metal links just outside the ring, and second-metal buses over the diffusion: bus a
+# on the even strips in the lower half, bus b on the odd strips in the upper half. links names
+# the sides that get a link; with none, the top bar ends in a via stack on the left.
+proc transistor {device name x y width length fingers {links {-1 1}}} {
+    # Strip pitch of the generator: short gates are held apart by their interleaved poly heads
+    if {$fingers == 1} {
+        set pitch [expr {$length + 0.29}]
+    } else {
+        set pitch [expr {max($length + 0.29, 0.48)}]
+    }
+    set half [expr {$fingers * $pitch / 2.0}]
+    set top [expr {$width / 2.0}]
+    place $device $name $x $y w $width l $length nf $fingers viagt 100
+
+    # Gate ladder
+    if {$fingers > 1} {
+        set first [expr {$x - $half + $pitch / 2.0 - 0.165}]
+        set last [expr {$x + $half - $pitch / 2.0 + 0.165}]
+        foreach side {1 -1} {
+            set inner [expr {$y + $side * ($top + 0.11)}]
+            set outer [expr {$y + $side * ($top + 0.44)}]
+            rect poly $first [expr {min($inner, $outer)}] $last [expr {max($inner, $outer)}]
+        }
+    }
+
+    # Gate bars and links
+    set link [expr {$half + 1.13}]
+    set left [expr {[lsearch $links -1] >= 0 || ![llength $links] ? $x - $link - 0.18 : $x - $half + 0.3}]
+    set right [expr {[lsearch $links 1] >= 0 ? $x + $link + 0.18 : $x + $half - 0.3}]
+    foreach side {1 -1} {
+        set bar [expr {$y + $side * ($top + 0.275)}]
+        if {$side == 1 || [llength $links]} {
+            wire m1 0.23 $left $bar $right $bar
+        }
+        foreach end $links {
+            via 1 [expr {$x + $end * $link}] $bar
+        }
+    }
+    foreach end $links {
+        wire m2 0.26 [expr {$x + $end * $link}] [expr {$y - $top - 0.4}] [expr {$x + $end * $link}] [expr {$y + $top + 0.4}]
+    }
+    if {![llength $links]} {
+        via 1 [expr {$x - $link}] [expr {$y + $top + 0.275}]
+        via 2 [expr {$x - $link}] [expr {$y + $top + 0.275}]
+    }
+
+    # Drain and source buses
+    if {$width >= 1.5} {
+        set low_a [expr {$y - $top + 0.1}]
+        set high_a [expr {$y - 0.15}]
+        set low_b [expr {$y + 0.15}]
+        set high_b [expr {$y + $top - 0.1}]
+    } else {
+        set low_a [expr {$y - 0.37}]
+        set high_a [expr {$y - 0.11}]
+        set low_b [expr {$y + 0.11}]
+        set high_b [expr {$y + 0.37}]
+    }
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set strip_x [expr {$x - $half + $strip * $pitch}]
+        if {$strip % 2 == 0} {
+            via 1 $strip_x [expr {($low_a + $high_a) / 2.0}] 0.26 [expr {$high_a - $low_a}]
+        } else {
+            via 1 $strip_x [expr {($low_b + $high_b) / 2.0}] 0.26 [expr {$high_b - $low_b}]
+        }
+    }
+    if {$fingers > 1} {
+        rect m2 [expr {$x - $half - 0.13}] [expr {$low_a - 0.05}] [expr {$x + $half + 0.13}] [expr {$high_a + 0.05}]
+        rect m2 [expr {$x - $half + $pitch - 0.13}] [expr {$low_b - 0.05}] [expr {$x + $half - $pitch + 0.13}] [expr {$high_b + 0.05}]
+    }
+
+    # Ring rail on the top side
+    set ring [expr {$y + $top + 0.785}]
+    set span [expr {$half + 0.4}]
+    rect m2 [expr {$x - $span}] [expr {$ring - 0.18}] [expr {$x + $span}] [expr {$ring + 0.18}]
+    set count [expr {max(2, int(2 * $span / 3.0))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        via 1 [expr {$x - $span + 0.2 + $index * (2 * $span - 0.4) / $count}] $ring
+    }
+
+    return [dict create x $x y $y top $top half $half link $link ring $ring \
+        bus_a [expr {($low_a + $high_a) / 2.0}] bus_b [expr {($low_b + $high_b) / 2.0}] \
+        strip_a [expr {$x - $half}] strip_b [expr {$x - $half + $pitch}]]
+}
+
+# A third-metal jumper from one second-metal line to another
+proc jumper {x y1 y2} {
+    wire m3 0.4 $x $y1 $x $y2
+    via 2 $x $y1
+    via 2 $x $y2
+}
+
+load lna_core -silent
+snap internal
+
+# RESISTOR ARRAY
+place res_high_po_5p73 resistors 0 $resistor_y w $unit_width l $unit_length nx [llength $unit_order] \
+    wmin $unit_width wmax $unit_width viagt 100
+set unit_top [expr {$resistor_y + 6.55}]
+set unit_bottom [expr {$resistor_y - 6.55}]
+set supply_bus [expr {$resistor_y + 7.1}]
+set ground_bus [expr {$resistor_y + 6.0}]
+set outp_bus [expr {$resistor_y - 7.25}]
+set outn_bus [expr {$resistor_y - 6.6}]
+set input_bus [expr {$resistor_y - 5.9}]
+set first_unit [expr {-($unit_pitch * ([llength $unit_order] - 1)) / 2.0}]
+proc unit_x {index} {
+    global first_unit unit_pitch
+    return [expr {$first_unit + $index * $unit_pitch}]
+}
+
+set index 0
+foreach kind $unit_order {
+    set x [unit_x $index]
+    switch $kind {
+        G { via 1 $x $supply_bus 3.2 0.6 ; via 1 $x $outp_bus 3.2 0.4 }
+        S { via 1 $x $supply_bus 3.2 0.6 ; via 1 $x $outn_bus 3.2 0.4 }
+        I { via 1 $x $ground_bus 3.2 0.6 ; via 1 $x $input_bus 3.2 0.5 }
+        D {
+            # Both ends of a dummy go to ground, so LVS drops it as shorted.
+            via 1 $x $ground_bus 3.2 0.6
+            rect m1 [expr {$x - 1.0}] $unit_bottom [expr {$x + 1.0}] $unit_top
+        }
+    }
+    incr index
+}
+wire m2 0.7 [unit_x 1] $supply_bus -$supply_x $supply_bus
+wire m2 0.7 [unit_x 22] $supply_bus [unit_x 1] $supply_bus
+wire m2 0.7 -$spine_x $ground_bus $spine_x $ground_bus
+wire m2 0.6 [unit_x 6] $input_bus [unit_x 17] $input_bus
+wire m2 0.5 [unit_x 1] $outn_bus 63.5 $outn_bus
+wire m2 0.5 [unit_x 3] $outp_bus 63.5 $outp_bus
+
+# Array ring to the ground spines
+set array_ring [expr {$resistor_y + 8.195}]
+foreach side {-1 1} {
+    rect m1 [expr {min($side * 54.0, $side * ($spine_x + 0.4))}] [expr {$array_ring - 0.115}] \
+        [expr {max($side * 54.0, $side * ($spine_x + 0.4))}] [expr {$array_ring + 0.115}]
+    via 1 [expr {$side * ($spine_x - 0.6)}] $array_ring
+    wire m2 0.36 [expr {$side * ($spine_x - 0.6)}] $array_ring [expr {$side * $spine_x}] $array_ring
+}
+
+# GROUND AND SUPPLY SPINES
+foreach side {-1 1} {
+    wire m3 1.0 [expr {$side * $spine_x}] [expr {$array_ring + 0.3}] [expr {$side * $spine_x}] -192.0
+    via 2 [expr {$side * $spine_x}] $array_ring
+    via 2 [expr {$side * $spine_x}] $ground_bus
+}
+wire m3 1.0 -$supply_x [expr {$supply_bus + 0.3}] -$supply_x -75.0
+via 2 -$supply_x $supply_bus
+
+# COMMON GATE
+set cg [transistor nfet_01v8 cg 0 $upper_row_y $cg_width $cg_length $cg_fingers]
+foreach x {-4 0 4} {
+    jumper $x [dict get $cg bus_a] $input_bus
+}
+foreach x {-6 -2 2 6} {
+    jumper $x [dict get $cg bus_b] $outp_bus
+}
+
+# CASCODE HALVES
+set cascodes {}
+foreach side {-1 1} name {cascode_left cascode_right} {
+    set x [expr {$side * $half_x}]
+    set device [transistor nfet_01v8 $name $x $upper_row_y $cascode_width $cascode_length $cascode_half_fingers]
+    lappend cascodes $device
+    foreach offset {-6 -2 2 6} {
+        jumper [expr {$x + $offset}] [dict get $device bus_b] $outn_bus
+    }
+    wire m2 0.36 [expr {$x + $side * ([dict get $device half] + 0.4)}] [dict get $device ring] \
+        [expr {$side * $spine_x}] [dict get $device ring]
+    via 2 [expr {$side * $spine_x}] [dict get $device ring]
+}
+
+# Cascode nodes and gates of both halves joined over M1 on the fourth metal
+set cascode_y [dict get [lindex $cascodes 0] bus_a]
+foreach side {-1 1} {
+    via 2 [expr {$side * ($half_x - 9.2)}] $cascode_y
+    via 3 [expr {$side * ($half_x - 9.2)}] $cascode_y
+}
+wire m4 0.6 [expr {-($half_x - 9.2)}] $cascode_y [expr {$half_x - 9.2}] $cascode_y
+
+set bias_y [expr {$upper_row_y + 2.0}]
+foreach side {-1 1} {
+    set x [expr {$side * ($half_x - [dict get [lindex $cascodes 0] link])}]
+    via 2 $x $bias_y
+    via 3 $x $bias_y
+}
+wire m4 0.6 [expr {-($half_x - [dict get [lindex $cascodes 0] link])}] $bias_y \
+    [expr {$half_x - [dict get [lindex $cascodes 0] link]}] $bias_y
+
+# COMMON SOURCE HALVES
+# The halves sit either side of the input column and the gate feed, so that both see the
+# same wiring to the coupling capacitor.
+foreach side {-1 1} name {common_source_left common_source_right} cascode $cascodes {
+    set x [expr {$side * $half_x}]
+    set device [transistor nfet_01v8_lvt $name $x $lower_row_y $cs_width $cs_length $cs_half_fingers]
+    foreach offset {-8 -4 0 4 8} {
+        jumper [expr {$x + $offset}] [dict get $cascode bus_a] [dict get $device bus_b]
+    }
+    foreach offset {-17 -12 12} {
+        jumper [expr {$x + $side * $offset}] [dict get $device bus_a] [dict get $device ring]
+    }
+    jumper [expr {$side * 8.0}] [dict get $cg ring] [dict get $device ring]
+    wire m2 0.36 [expr {$x + $side * ([dict get $device half] + 0.4)}] [dict get $device ring] \
+        [expr {$side * $spine_x}] [dict get $device ring]
+    via 2 [expr {$side * $spine_x}] [dict get $device ring]
+    set cs_link [dict get $device link]
+}
+set gate_x [expr {$half_x - $cs_link}]
+wire m2 0.4 -$gate_x $lower_row_y $gate_x $lower_row_y
+
+# COUPLING CAPACITOR
+place cap_mim_m3_1 coupling 0 $coupling_y w $coupling_side l $coupling_side nx 2 ny 2 \
+    wmax $coupling_side lmax $coupling_side
+set plate_top [expr {$coupling_y + 36.0}]
+rect m3 -0.6 [expr {$coupling_y - 36.0}] 0.6 [expr {$coupling_y + 36.0}]
+foreach x {-19.76 18.3} {
+    wire m4 0.52 $x [expr {$coupling_y + 36.0}] $x [expr {$coupling_y + 38.0}]
+}
+rect m4 -20.02 [expr {$coupling_y + 37.0}] 18.56 [expr {$coupling_y + 38.0}]
+
+# Input column and gate feed
+wire m3 0.4 0 $input_bus 0 [expr {$coupling_y + 37.5}]
+via 3 0 [expr {$coupling_y + 37.5}]
+foreach x {-3 3} {
+    wire m3 0.4 $x $lower_row_y $x [expr {$plate_top - 0.5}]
+    via 2 $x $lower_row_y
+}
+
+# PADDING CAPACITOR
+set pad_x 64.5
+set pad_y -13.5
+place cap_mim_m3_1 padding $pad_x $pad_y w $pad_side l $pad_side
+via 2 63.0 $outp_bus
+via 3 63.0 $outp_bus
+wire m4 0.5 63.0 $outp_bus 63.0 [expr {$pad_y + 2.6}]
+rect m3 $spine_x [expr {$pad_y - 1.0}] [expr {$pad_x - 3.5}] [expr {$pad_y + 1.0}]
+
+# HOLD ELEMENT
+place res_high_po_0p35 hold_chain 0 $hold_y l $hold_length nx $hold_segments viagb 100
+set hold_top [expr {$hold_y + $hold_length / 2.0 + 1.0}]
+set hold_bottom [expr {$hold_y - $hold_length / 2.0 - 1.0}]
+proc segment_x {index} {
+    global hold_segments hold_pitch
+    return [expr {($index - ($hold_segments - 1) / 2.0) * $hold_pitch}]
+}
+for {set index 0} {$index < $hold_segments - 1} {incr index} {
+    set end [expr {$index % 2 == 0 ? $hold_bottom : $hold_top}]
+    rect m1 [expr {[segment_x $index] - 0.125}] [expr {$end - 0.5}] [expr {[segment_x [expr {$index + 1}]] + 0.125}] [expr {$end + 0.5}]
+}
+set hold_ring [expr {$hold_y - $hold_length / 2.0 - 2.645}]
+foreach side {-1 1} {
+    rect m1 [expr {min($side * 33.0, $side * ($spine_x + 0.4))}] [expr {$hold_ring - 0.115}] \
+        [expr {max($side * 33.0, $side * ($spine_x + 0.4))}] [expr {$hold_ring + 0.115}]
+    via 1 [expr {$side * ($spine_x - 0.6)}] $hold_ring
+    wire m2 0.36 [expr {$side * ($spine_x - 0.6)}] $hold_ring [expr {$side * $spine_x}] $hold_ring
+    via 2 [expr {$side * $spine_x}] $hold_ring
+}
+
+# Gate end up to the coupling plate
+set gate_end [segment_x [expr {$hold_segments - 1}]]
+via 1 $gate_end $hold_top
+via 2 $gate_end $hold_top
+wire m3 0.4 $gate_end $hold_top $gate_end [expr {$coupling_y - 35.5}]
+
+# Bias end out to the switch
+set bias_end [segment_x 0]
+via 1 $bias_end $hold_top
+wire m2 0.6 -53.0 $hold_top $bias_end $hold_top
+
+# BYPASS SWITCH AND DRIVER
+set bypass [transistor nfet_01v8 bypass $switch_x -53.0 $bypass_width 0.15 $bypass_fingers 1]
+set dummy [transistor nfet_01v8 bypass_dummy $switch_x -40.0 $dummy_width 0.15 1 {}]
+set driver_n [transistor nfet_01v8 driver_n $switch_x -61.0 $driver_n_width 0.15 1 {}]
+set driver_p [transistor pfet_01v8 driver_p $switch_x -67.0 $driver_p_width 0.15 1 {}]
+set bias_track -53.0
+set hold_track -51.0
+set inverted_track -44.0
+
+# Gate side of the switch and its dummy
+rect m2 [expr {[dict get $dummy strip_a] - 0.13}] [expr {[dict get $dummy bus_a] - 0.3}] \
+    [expr {[dict get $dummy strip_b] + 0.13}] [expr {[dict get $dummy bus_b] + 0.3}]
+jumper $switch_x [dict get $dummy y] [dict get $bypass bus_b]
+wire m3 0.6 $switch_x [dict get $dummy y] -37.0 [dict get $dummy y]
+
+# Bias side of the switch
+rect m2 $bias_track [expr {[dict get $bypass bus_a] - 0.2}] [dict get $bypass strip_a] [expr {[dict get $bypass bus_a] + 0.2}]
+jumper $bias_track [dict get $bypass bus_a] $hold_top
+
+# Driver output to the switch gate
+foreach device [list $driver_n $driver_p] {
+    rect m2 [dict get $device strip_b] [expr {[dict get $device bus_b] - 0.2}] $inverted_track [expr {[dict get $device bus_b] + 0.2}]
+    via 2 $inverted_track [dict get $device bus_b]
+}
+wire m3 0.4 $inverted_track [dict get $driver_p bus_b] $inverted_track [dict get $bypass y]
+via 2 $inverted_track [dict get $bypass y]
+wire m2 0.4 [expr {$switch_x + [dict get $bypass link]}] [dict get $bypass y] $inverted_track [dict get $bypass y]
+
+# Hold input to the dummy and driver gates
+wire m3 0.4 $hold_track [expr {[dict get $dummy y] + [dict get $dummy top] + 0.275}] \
+    $hold_track [expr {[dict get $driver_p y] + [dict get $driver_p top] + 0.275}]
+foreach device [list $dummy $driver_n $driver_p] {
+    set gate_y [expr {[dict get $device y] + [dict get $device top] + 0.275}]
+    wire m3 0.4 $hold_track $gate_y [expr {$switch_x - [dict get $device link]}] $gate_y
+}
+
+# Driver sources and rings
+foreach device [list $bypass $dummy $driver_n] {
+    wire m2 0.36 [expr {$switch_x - [dict get $device half] - 0.4}] [dict get $device ring] -$spine_x [dict get $device ring]
+    via 2 -$spine_x [dict get $device ring]
+}
+rect m2 -$spine_x [expr {[dict get $driver_n bus_a] - 0.18}] [dict get $driver_n strip_a] [expr {[dict get $driver_n bus_a] + 0.18}]
+via 2 -$spine_x [dict get $driver_n bus_a]
+wire m2 0.36 [expr {$switch_x - [dict get $driver_p half] - 0.4}] [dict get $driver_p ring] -$supply_x [dict get $driver_p ring]
+via 2 -$supply_x [dict get $driver_p ring]
+rect m2 -$supply_x [expr {[dict get $driver_p bus_a] - 0.18}] [dict get $driver_p strip_a] [expr {[dict get $driver_p bus_a] + 0.18}]
+via 2 -$supply_x [dict get $driver_p bus_a]
+
+# PORTS
+pin in metal2 [unit_x 11] $input_bus
+pin outp metal2 62.0 $outp_bus
+pin outn metal2 62.0 $outn_bus
+pin vbcg metal2 [expr {[dict get $cg link]}] $upper_row_y
+pin vbcas metal4 0 $bias_y
+pin vbcs metal2 -40.0 $hold_top
+pin hold metal3 $hold_track -64.0
+pin vdd metal2 -50.0 $supply_bus
+pin vss metal2 -50.0 $ground_bus
+
+# OUTPUT
+select top cell
+cd $output
+gds write lna_core.gds
+save lna_core
+quit -noprompt
