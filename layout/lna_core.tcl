@@ -119,9 +119,7 @@ proc transistor {device name x y width length fingers {links {-1 1}}} {
     set right [expr {[lsearch $links 1] >= 0 ? $x + $link + 0.18 : $x + $half - 0.3}]
     foreach side {1 -1} {
         set bar [expr {$y + $side * ($top + 0.275)}]
-        if {$side == 1 || [llength $links]} {
-            wire m1 0.23 $left $bar $right $bar
-        }
+        wire m1 0.23 $left $bar $right $bar
         foreach end $links {
             via 1 [expr {$x + $end * $link}] $bar
         }
@@ -163,7 +161,7 @@ proc transistor {device name x y width length fingers {links {-1 1}}} {
     set ring [expr {$y + $top + 0.785}]
     set span [expr {$half + 0.4}]
     rect m2 [expr {$x - $span}] [expr {$ring - 0.18}] [expr {$x + $span}] [expr {$ring + 0.18}]
-    set count [expr {max(2, int(2 * $span / 3.0))}]
+    set count [expr {max(1, int((2 * $span - 0.4) / 3.0))}]
     for {set index 0} {$index <= $count} {incr index} {
         via 1 [expr {$x - $span + 0.2 + $index * (2 * $span - 0.4) / $count}] $ring
     }
@@ -171,6 +169,13 @@ proc transistor {device name x y width length fingers {links {-1 1}}} {
     return [dict create x $x y $y top $top half $half link $link ring $ring \
         bus_a [expr {($low_a + $high_a) / 2.0}] bus_b [expr {($low_b + $high_b) / 2.0}] \
         strip_a [expr {$x - $half}] strip_b [expr {$x - $half + $pitch}]]
+}
+
+# From second metal up to fourth, with a third-metal pad large enough for its area rule
+proc stack {x y} {
+    via 2 $x $y
+    via 3 $x $y
+    rect m3 [expr {$x - 0.28}] [expr {$y - 0.28}] [expr {$x + 0.28}] [expr {$y + 0.28}]
 }
 
 # A third-metal jumper from one second-metal line to another
@@ -265,16 +270,14 @@ foreach side {-1 1} name {cascode_left cascode_right} {
 # Cascode nodes and gates of both halves joined over M1 on the fourth metal
 set cascode_y [dict get [lindex $cascodes 0] bus_a]
 foreach side {-1 1} {
-    via 2 [expr {$side * ($half_x - 9.2)}] $cascode_y
-    via 3 [expr {$side * ($half_x - 9.2)}] $cascode_y
+    stack [expr {$side * ($half_x - 9.2)}] $cascode_y
 }
 wire m4 0.6 [expr {-($half_x - 9.2)}] $cascode_y [expr {$half_x - 9.2}] $cascode_y
 
 set bias_y [expr {$upper_row_y + 2.0}]
 foreach side {-1 1} {
     set x [expr {$side * ($half_x - [dict get [lindex $cascodes 0] link])}]
-    via 2 $x $bias_y
-    via 3 $x $bias_y
+    stack $x $bias_y
 }
 wire m4 0.6 [expr {-($half_x - [dict get [lindex $cascodes 0] link])}] $bias_y \
     [expr {$half_x - [dict get [lindex $cascodes 0] link]}] $bias_y
@@ -322,8 +325,7 @@ foreach x {-3 3} {
 set pad_x 64.5
 set pad_y -13.5
 place cap_mim_m3_1 padding $pad_x $pad_y w $pad_side l $pad_side
-via 2 63.0 $outp_bus
-via 3 63.0 $outp_bus
+stack 63.0 $outp_bus
 wire m4 0.5 63.0 $outp_bus 63.0 [expr {$pad_y + 2.6}]
 rect m3 $spine_x [expr {$pad_y - 1.0}] [expr {$pad_x - 3.5}] [expr {$pad_y + 1.0}]
 
@@ -388,11 +390,11 @@ via 2 $inverted_track [dict get $bypass y]
 wire m2 0.4 [expr {$switch_x + [dict get $bypass link]}] [dict get $bypass y] $inverted_track [dict get $bypass y]
 
 # Hold input to the dummy and driver gates
-wire m3 0.4 $hold_track [expr {[dict get $dummy y] + [dict get $dummy top] + 0.275}] \
-    $hold_track [expr {[dict get $driver_p y] + [dict get $driver_p top] + 0.275}]
+wire m3 0.4 $hold_track [expr {[dict get $dummy y] + [dict get $dummy top] + 0.475}] \
+    $hold_track [expr {[dict get $driver_p y] + [dict get $driver_p top] + 0.075}]
 foreach device [list $dummy $driver_n $driver_p] {
     set gate_y [expr {[dict get $device y] + [dict get $device top] + 0.275}]
-    wire m3 0.4 $hold_track $gate_y [expr {$switch_x - [dict get $device link]}] $gate_y
+    wire m3 0.4 [expr {$hold_track - 0.2}] $gate_y [expr {$switch_x - [dict get $device link]}] $gate_y
 }
 
 # Driver sources and rings
