@@ -120,23 +120,54 @@ proc harness::calibrate {session vdd} {
 }
 
 # CG NOISE AGAINST CODE
-# The CG transistor's output noise power, summed over 100 to 800 MHz, at every code
-# with the half unit on as in normal operation.
+# The noise vectors of the CG transistor in lna_core: the schematic's xm1, or every finger of an
+# extracted core, which Magic renumbers. Fingers are found by their gate on vbcg.
+proc harness::cg_noise_vectors {text} {
+    set text [regsub -all {\n\+} $text " "]
+    set inside 0
+    set vectors {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lrange $words 0 1] eq {.subckt lna_core}} {
+            set inside 1
+            continue
+        }
+        if {!$inside} { continue }
+        if {[lindex $words 0] eq ".ends"} { break }
+        if {[string index [lindex $words 0] 0] ne "x" || [lindex $words 5] ne "sky130_fd_pr__nfet_01v8"} { continue }
+        if {[lindex $words 2] eq "vbcg"} {
+            lappend vectors onoise.m.xtop.xcore.[lindex $words 0].msky130_fd_pr__nfet_01v8
+        }
+    }
+    if {!$inside} { error "no lna_core subcircuit in the netlist" }
+    if {![llength $vectors]} { error "no CG transistor with its gate on vbcg in lna_core" }
+    return $vectors
+}
+
+# The CG transistor's output noise power, summed over its fingers and over 100 to 800 MHz, at
+# every code with the half unit on as in normal operation.
 proc harness::noise_sweep {session vdd} {
     set dir [spice::workdir]
-    set device onoise.m.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8
+    set handle [open [spice::env netlist]]
+    set vectors [harness::cg_noise_vectors [read $handle]]
+    close $handle
     harness::operate $session $vdd
     set powers [dict create]
     for {set code 0} {$code < 64} {incr code} {
         harness::set_code $session $code $vdd
         spice::send $session "noise v(outp,outn) vsrc lin 8 100meg 800meg 1"
         spice::send $session "setplot [spice::newest_plot $session {Noise Spectral Density Curves}]"
-        spice::send $session "wrdata [file join $dir cg_noise.txt] $device"
+        spice::send $session "wrdata [file join $dir cg_noise.txt] [join $vectors]"
         set power 0.0
         set rows [spice::table [file join $dir cg_noise.txt]]
         if {[llength $rows] != 8} { error "code $code: expected 8 noise frequencies, got [llength $rows]" }
         foreach row $rows {
-            set power [expr {$power + [lindex $row 1] ** 2}]
+            if {[llength $row] != 2 * [llength $vectors]} {
+                error "code $code: expected [llength $vectors] noise vectors, got [expr {[llength $row] / 2}]"
+            }
+            foreach {frequency density} $row {
+                set power [expr {$power + $density ** 2}]
+            }
         }
         dict set powers $code $power
         spice::send $session "destroy all"

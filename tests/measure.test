@@ -183,4 +183,31 @@ test pwl-interval {one high interval from cycle 1 to 3 with 0.2 ns edges} -body 
     harness::pwl {1 3} 1.8
 } -result {pwl(0 0 5e-08 0 5.02e-08 1.8 1.5e-07 1.8 1.502e-07 0)}
 
+# CG NOISE VECTORS
+test cg-schematic {the schematic core gives its one CG device} -body {
+    harness::cg_noise_vectors ".subckt lna_core in outp outn vbcg vbcs vbcas hold vdd vss
+xm1 outp vbcg in vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36
+xm2 cascode gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=720 l=0.25 nf=144
+.ends lna_core"
+} -result {onoise.m.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8}
+test cg-extracted {an extracted core gives every finger on vbcg, continuation lines too, and no cascode finger} -body {
+    harness::cg_noise_vectors "* lna_core, extracted
+.subckt lna_core in outp outn vbcg vbcs vbcas hold vdd vss
+X7 in vbcg outp vss sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33
++ as=0.33 ps=2.33 w=2 l=0.15
+X8 outn vbcas cascode vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X9 outp vbcg in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+C1 in vss 1f
+.ends
+.subckt other a vbcg b vss
+X1 a vbcg b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends"
+} -result {onoise.m.xtop.xcore.x7.msky130_fd_pr__nfet_01v8 onoise.m.xtop.xcore.x9.msky130_fd_pr__nfet_01v8}
+test cg-missing {a netlist without the core fails} -body {
+    harness::cg_noise_vectors ".subckt bias_gen vbcg vss\n.ends"
+} -returnCodes error -match glob -result {*no lna_core*}
+test cg-none {a core without a device on vbcg fails} -body {
+    harness::cg_noise_vectors ".subckt lna_core in vbcg vss\nxm2 a gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25\n.ends"
+} -returnCodes error -match glob -result {*no CG transistor*}
+
 cleanupTests
