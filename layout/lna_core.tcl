@@ -35,7 +35,13 @@ set coupling_y -69.0
 set hold_y -150.0
 set spine_x 56.5            ;# ground spines on both sides
 set supply_x 59.0           ;# supply spine on the left
+set output_end 63.5         ;# both output buses end here, past the right spine
+set pad_x 64.5
+set pad_y -13.5
 set switch_x -48.0
+set bias_track -53.0        ;# third-metal tracks beside the switch
+set hold_track -51.0
+set inverted_track -44.0
 
 # Resistor units from left to right: D dummy, G Rcg, S Rcs, I Rin.
 set unit_order {D S S G S S I S S G S I I S G S S I S S G S S D}
@@ -223,8 +229,8 @@ wire m2 0.7 [unit_x 1] $supply_bus -$supply_x $supply_bus
 wire m2 0.7 [unit_x 22] $supply_bus [unit_x 1] $supply_bus
 wire m2 0.7 -$spine_x $ground_bus $spine_x $ground_bus
 wire m2 0.6 [unit_x 6] $input_bus [unit_x 17] $input_bus
-wire m2 0.5 [unit_x 1] $outn_bus 63.5 $outn_bus
-wire m2 0.5 [unit_x 3] $outp_bus 63.5 $outp_bus
+wire m2 0.5 [unit_x 1] $outn_bus $output_end $outn_bus
+wire m2 0.5 [unit_x 3] $outp_bus $output_end $outp_bus
 
 # Array ring to the ground spines
 set array_ring [expr {$resistor_y + 8.195}]
@@ -307,6 +313,7 @@ wire m2 0.4 -$gate_x $lower_row_y $gate_x $lower_row_y
 place cap_mim_m3_1 coupling 0 $coupling_y w $coupling_side l $coupling_side nx 2 ny 2 \
     wmax $coupling_side lmax $coupling_side
 set plate_top [expr {$coupling_y + 36.0}]
+set coupling_edge 37.46     ;# outer edge of the bottom plates
 rect m3 -0.6 [expr {$coupling_y - 36.0}] 0.6 [expr {$coupling_y + 36.0}]
 foreach x {-19.76 18.3} {
     wire m4 0.52 $x [expr {$coupling_y + 36.0}] $x [expr {$coupling_y + 38.0}]
@@ -322,11 +329,10 @@ foreach x {-3 3} {
 }
 
 # PADDING CAPACITOR
-set pad_x 64.5
-set pad_y -13.5
 place cap_mim_m3_1 padding $pad_x $pad_y w $pad_side l $pad_side
-stack 63.0 $outp_bus
-wire m4 0.5 63.0 $outp_bus 63.0 [expr {$pad_y + 2.6}]
+set pad_feed [expr {$output_end - 0.5}]
+stack $pad_feed $outp_bus
+wire m4 0.5 $pad_feed $outp_bus $pad_feed [expr {$pad_y + 2.6}]
 rect m3 $spine_x [expr {$pad_y - 1.0}] [expr {$pad_x - 3.5}] [expr {$pad_y + 1.0}]
 
 # HOLD ELEMENT
@@ -359,22 +365,19 @@ wire m3 0.4 $gate_end $hold_top $gate_end [expr {$coupling_y - 35.5}]
 # Bias end out to the switch
 set bias_end [segment_x 0]
 via 1 $bias_end $hold_top
-wire m2 0.6 -53.0 $hold_top $bias_end $hold_top
+wire m2 0.6 $bias_track $hold_top $bias_end $hold_top
 
 # BYPASS SWITCH AND DRIVER
 set bypass [transistor nfet_01v8 bypass $switch_x -53.0 $bypass_width 0.15 $bypass_fingers 1]
 set dummy [transistor nfet_01v8 bypass_dummy $switch_x -40.0 $dummy_width 0.15 1 {}]
 set driver_n [transistor nfet_01v8 driver_n $switch_x -61.0 $driver_n_width 0.15 1 {}]
 set driver_p [transistor pfet_01v8 driver_p $switch_x -67.0 $driver_p_width 0.15 1 {}]
-set bias_track -53.0
-set hold_track -51.0
-set inverted_track -44.0
 
 # Gate side of the switch and its dummy
 rect m2 [expr {[dict get $dummy strip_a] - 0.13}] [expr {[dict get $dummy bus_a] - 0.3}] \
     [expr {[dict get $dummy strip_b] + 0.13}] [expr {[dict get $dummy bus_b] + 0.3}]
 jumper $switch_x [dict get $dummy y] [dict get $bypass bus_b]
-wire m3 0.6 $switch_x [dict get $dummy y] -37.0 [dict get $dummy y]
+wire m3 0.6 $switch_x [dict get $dummy y] [expr {-$coupling_edge + 0.5}] [dict get $dummy y]
 
 # Bias side of the switch
 rect m2 $bias_track [expr {[dict get $bypass bus_a] - 0.2}] [dict get $bypass strip_a] [expr {[dict get $bypass bus_a] + 0.2}]
@@ -411,11 +414,11 @@ via 2 -$supply_x [dict get $driver_p bus_a]
 
 # PORTS
 pin in metal2 [unit_x 11] $input_bus
-pin outp metal2 62.0 $outp_bus
-pin outn metal2 62.0 $outn_bus
+pin outp metal2 [expr {$output_end - 1.5}] $outp_bus
+pin outn metal2 [expr {$output_end - 1.5}] $outn_bus
 pin vbcg metal2 [expr {[dict get $cg link]}] $upper_row_y
 pin vbcas metal4 0 $bias_y
-pin vbcs metal2 -40.0 $hold_top
+pin vbcs metal2 [expr {$bias_track + 10.0}] $hold_top
 pin hold metal3 $hold_track -64.0
 pin vdd metal2 -50.0 $supply_bus
 pin vss metal2 -50.0 $ground_bus
@@ -424,5 +427,4 @@ pin vss metal2 -50.0 $ground_bus
 select top cell
 cd $output
 gds write lna_core.gds
-save lna_core
 quit -noprompt
