@@ -1,9 +1,9 @@
 CONFIG := signoff/lna.toml
 BUILD := build
 
-.PHONY: all system test signoff logic layout picture clean
+.PHONY: all system test signoff logic layout extracted picture clean
 
-all: logic layout
+all: logic layout extracted
 
 # Compiles the calibration logic; the system bench builds its own copy for d_cosim.
 logic: $(BUILD)/cal_logic.vvp
@@ -17,6 +17,13 @@ layout: $(BUILD)/layout/lna_core.gds
 
 $(BUILD)/layout/lna_core.gds: layout/lna_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+
+# The core's extraction with the fingers of each transistor merged, for the whole-circuit benches.
+extracted: $(BUILD)/extracted/lna_core_merged.spice
+
+$(BUILD)/extracted/lna_core_merged.spice: $(BUILD)/layout/lna_core.gds layout/merge_fingers.tcl
+	signoff extract signoff/lna_core.toml lna_core
+	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/lna_core.spice $@
 
 # Picture of the drawn core for doc/layout.md, from KLayout's LayoutView.
 picture: doc/lna_core.png
