@@ -24,7 +24,7 @@ the differential output. It runs from 1.7 to 1.9 V over -40 to 85 C with a 20 MH
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one run of `bash .ci/run`, whose
+Every figure below is from the schematic, from one run of `bash .ci/run` made before the core was drawn, whose
 `signoff run signoff/lna.toml` simulates the three corners, with 8 fixed-seed mismatch samples where the row asks
 for them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff,
 1.9 V, 85 C, low R and C).
@@ -57,9 +57,9 @@ built yet. The noise figure is from `.noise` on the transistors and the detector
 ## Getting started
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus bridge (`ivlng`),
-Icarus Verilog 13, Tcl 8.6 with tcllib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
-`signoff/pending`, a whole run ends in SIGNOFF OPEN.
+Icarus Verilog 13, Tcl 8.6 with tcllib, Magic 8.3 and KLayout 0.30 (for the core's layout), the SKY130
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is
+SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a whole run ends in SIGNOFF OPEN.
 
 Two commands do all the set-up work:
 
@@ -110,4 +110,5 @@ edge after reset is released.
 | scripts | measurement procedures (noise figure, S11, tone amplitude, trim and offset searches) |
 | signoff | configuration, locked limits and the pending list |
 | tests | Tcl tests and their inputs in `tests/cases` |
-| doc | design review table and design notes |
+| layout | the core's Magic script, the finger merge for its extraction and the picture script |
+| doc | design review table, design notes and the core's layout notes |
