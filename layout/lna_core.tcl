@@ -106,7 +106,13 @@ proc transistor {device name x y width length fingers {links {-1 1}}} {
     }
     set half [expr {$fingers * $pitch / 2.0}]
     set top [expr {$width / 2.0}]
-    place $device $name $x $y w $width l $length nf $fingers viagt 100
+    if {$width >= 1.5} {
+        # First metal on the source strips covers the lower part only and on the drain strips the
+        # upper part only, so that neighbouring strips of the two nets do not run side by side.
+        place $device $name $x $y w $width l $length nf $fingers viagt 100 viasrc -40 viadrn +40
+    } else {
+        place $device $name $x $y w $width l $length nf $fingers viagt 100
+    }
 
     # Gate ladder
     if {$fingers > 1} {
@@ -139,11 +145,14 @@ proc transistor {device name x y width length fingers {links {-1 1}}} {
     }
 
     # Drain and source buses
+    # Each bus is kept to a narrow band at the outer end of the fingers, so that it overlaps
+    # little of the other net's strips; full-height buses put 84 fF between outn and the cascode node.
     if {$width >= 1.5} {
+        set band [expr {min(0.6, $top - 0.25)}]
         set low_a [expr {$y - $top + 0.1}]
-        set high_a [expr {$y - 0.15}]
-        set low_b [expr {$y + 0.15}]
+        set high_a [expr {$low_a + $band}]
         set high_b [expr {$y + $top - 0.1}]
+        set low_b [expr {$high_b - $band}]
     } else {
         set low_a [expr {$y - 0.37}]
         set high_a [expr {$y - 0.11}]
