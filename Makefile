@@ -1,9 +1,9 @@
 CONFIG := signoff/lna.toml
 BUILD := build
 
-.PHONY: all system test signoff crossings logic clean
+.PHONY: all system test signoff crossings logic layout extracted picture clean
 
-all: logic
+all: logic layout extracted
 
 # Compiles the calibration logic; the system bench builds its own copy for d_cosim.
 logic: $(BUILD)/cal_logic.vvp
@@ -11,6 +11,26 @@ logic: $(BUILD)/cal_logic.vvp
 $(BUILD)/cal_logic.vvp: rtl/cal_logic.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# Draws the LNA core from the kit's device generators.
+layout: $(BUILD)/layout/lna_core.gds
+
+$(BUILD)/layout/lna_core.gds: layout/lna_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+
+# The core's extraction with the fingers of each transistor merged, for the whole-circuit benches.
+extracted: $(BUILD)/extracted/lna_core_merged.spice
+
+$(BUILD)/extracted/lna_core_merged.spice: $(BUILD)/layout/lna_core.gds layout/merge_fingers.tcl
+	signoff extract signoff/lna_core.toml lna_core
+	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/lna_core.spice $@
+
+# Picture of the drawn core for doc/layout.md, from KLayout's LayoutView.
+picture: doc/lna_core.png
+
+doc/lna_core.png: $(BUILD)/layout/lna_core.gds layout/lna_core_png.py
+	klayout -zz -r layout/lna_core_png.py -rd gds=$< -rd png=$@ \
+		-rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 system:
 	signoff sim $(CONFIG) system --corner tt --samples 0
