@@ -1,5 +1,5 @@
 * bias_gen
-.subckt bias_gen vbcg vbcas ib_dac ib_inj ib_det vdd vss
+.subckt bias_gen vbcg vbcas ib_inj ib_det vdd vss
 
 * CONSTANT-GM REFERENCE
 * Both branches carry about 23 uA at tt, and gm of xmn_ref_a is set by the poly resistor alone.
@@ -51,8 +51,7 @@ xr_vbcas cascode vbcas vss sky130_fd_pr__res_high_po w=1 l=6 $ 2.3 kohm, so a ki
 xc_vbcas vbcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vss
 
 * CURRENT OUTPUTS
-xmp_dac ib_dac mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 9/20 of the reference, 10 uA
-xmp_inj ib_inj mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xmp_inj ib_inj mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 9/20 of the reference, 10 uA
 xmp_det ib_det mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
 
 * WIRE LOADS
@@ -61,7 +60,6 @@ cw_ref_drain ref_drain vss 3f
 cw_replica replica vss 3f
 cw_vbcg vbcg vss 10f
 cw_vbcas vbcas vss 10f
-cw_ib_dac ib_dac vss 8f
 cw_ib_inj ib_inj vss 8f
 cw_ib_det ib_det vss 8f
 .ends bias_gen
