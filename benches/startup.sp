@@ -31,7 +31,7 @@ coutp outp 0 200f
 coutn outn 0 200f
 cdec dec 0 10f
 
-.save v(xtop.xbias.ref_source) v(xtop.xbias.replica_source) v(in)
+.save v(xtop.xbias.ref_source) v(xtop.xbias.replica_source) v(xtop.xdac.ref_source) v(in)
 .tran 0.1u 1m 0 0.1u
 
 .control
@@ -39,8 +39,9 @@ run
 
 * BIAS CURRENTS
 * The voltages on the reference and replica resistors stand for the currents. The replica current sets
-* M1's and follows the mirror gate filter, so it is the bias current that is timed. The last exit from
-* the 2 % band is taken, and a current that never settles leaves the measure empty and voids the run.
+* M1's and follows the mirror gate filter, and the trim DAC's own reference sets M2's, so those two are
+* timed and the later one counts. The last exit from the 2 % band is taken, and a current that never
+* settles leaves the measure empty and voids the run.
 meas tran ref_final find v(xtop.xbias.ref_source) at=1m
 let ref_error = abs(v(xtop.xbias.ref_source) / ref_final - 1)
 meas tran ref_last when ref_error=0.02 cross=last
@@ -49,7 +50,17 @@ let ref_settle_us = (ref_last - 10u) * 1e6
 meas tran replica_final find v(xtop.xbias.replica_source) at=1m
 let replica_error = abs(v(xtop.xbias.replica_source) / replica_final - 1)
 meas tran replica_last when replica_error=0.02 cross=last
-let settle_us = (replica_last - 10u) * 1e6
+let replica_settle_us = (replica_last - 10u) * 1e6
+
+meas tran dac_final find v(xtop.xdac.ref_source) at=1m
+let dac_error = abs(v(xtop.xdac.ref_source) / dac_final - 1)
+meas tran dac_last when dac_error=0.02 cross=last
+let dac_settle_us = (dac_last - 10u) * 1e6
+
+let settle_us = replica_settle_us
+if dac_settle_us > settle_us
+  let settle_us = dac_settle_us
+end
 if settle_us < 0
   let settle_us = 0
 end
@@ -65,7 +76,7 @@ let pad_error = abs(v(in) - pad_final) - pad_band
 meas tran pad_last when pad_error=0 cross=last
 let pad_settle_us = (pad_last - 10u) * 1e6
 
-print settle_us ref_settle_us pad_settle_us
+print settle_us ref_settle_us replica_settle_us dac_settle_us pad_settle_us
 .endc
 
 .end
