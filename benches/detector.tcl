@@ -15,12 +15,15 @@ set search_high 2e-3
 set search_steps 12
 
 # TIMING
-# The run starts at the end of cycle 2, with store high since the last latch cycle, so store falls at 10 ns.
+# The run starts 10 ns before store falls, with store high since the new trial code. The test step
+# and the latch follow the calibration sequence.
+set period $harness::period
+set store_end [lindex [dict get $harness::sequence store] 1]
 set store_fall 10e-9
-set step_time 60e-9
-set latch_rise 160e-9
-set read_time 200e-9
-set stop_time 205e-9
+set step_time [expr {$store_fall + ([lindex [dict get $harness::sequence inj] 0] - $store_end) * $period}]
+set latch_rise [expr {$store_fall + ([lindex [dict get $harness::sequence latch] 0] - $store_end) * $period}]
+set read_time [expr {$latch_rise + 40e-9}]
+set stop_time [expr {$read_time + 5e-9}]
 
 # DECK
 if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }

@@ -11,12 +11,14 @@ namespace eval harness {
     variable edge 0.2e-9
     variable controls {code0 code1 code2 code3 code4 code5 cal inj pre hold store latch det_en}
     # One decision of the calibration, as high intervals in clock cycles of the decision.
+    # The logic keeps the bit on the edge that ends the last cycle.
+    variable cycles 9
     variable sequence {
-        hold {1 8}
+        hold {1 9}
         store {0 3}
-        pre {2 7}
-        inj {4 7}
-        latch {6 7}
+        pre {2 9}
+        inj {6 9}
+        latch {8 9}
     }
 }
 
@@ -99,9 +101,10 @@ proc harness::probe {session expression} {
 # that would sample it.
 proc harness::decide {session vdd code} {
     variable period
+    variable cycles
     harness::set_code $session $code $vdd
-    spice::send $session "tran 0.1n [expr {7 * $period}]"
-    set output [spice::send $session "meas tran dec_level find v(dec) at=[expr {7 * $period - 1e-9}]"]
+    spice::send $session "tran 0.1n [expr {$cycles * $period}]"
+    set output [spice::send $session "meas tran dec_level find v(dec) at=[expr {$cycles * $period - 1e-9}]"]
     set level [spice::value [spice::values $output] dec_level]
     if {[catch {offset_search::level_decision $level $vdd} decision]} {
         error "at the decision of code $code: $decision"
@@ -163,15 +166,18 @@ proc harness::vbcs_step {session vdd code} {
 # with cal high, as in a trial, and its step from just before inj rises to just before latch.
 proc harness::step_at {session vdd code} {
     variable period
+    variable sequence
+    set before [expr {[lindex [dict get $sequence inj] 0] * $period - 1e-9}]
+    set after [expr {[lindex [dict get $sequence latch] 0] * $period - 1e-9}]
     harness::set_code $session $code $vdd
-    spice::send $session "tran 0.1n [expr {6 * $period}]"
+    spice::send $session "tran 0.1n [expr {$after + 1e-9}]"
     spice::send $session "let difference = v(outn) - v(outp)"
     spice::send $session "let common = (v(outn) + v(outp)) / 2"
     set values {}
-    foreach {name vector time} [list before_difference difference [expr {4 * $period - 1e-9}] \
-            after_difference difference [expr {6 * $period - 1e-9}] \
-            before_common common [expr {4 * $period - 1e-9}] \
-            after_common common [expr {6 * $period - 1e-9}]] {
+    foreach {name vector time} [list before_difference difference $before \
+            after_difference difference $after \
+            before_common common $before \
+            after_common common $after] {
         set output [spice::send $session "meas tran $name find $vector at=$time"]
         dict set values $name [spice::value [spice::values $output] $name]
     }

@@ -24,7 +24,10 @@ xmn_start_kick ref_drain start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29
 
 * MIRROR GATE FILTER
 xr_gate ref_drain mirror_gate vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
-xc_gate mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to vdd, tau near 180 ns
+xc_gate1 mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7.2 pF to vdd in four plates, tau near 0.7 us with the mirror gates
+xc_gate2 mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc_gate3 mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc_gate4 mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * CG REPLICA
 * One eighteenth of M1 on eighteen times Rin, so vbcg carries M1's body effect and M1 runs at 18 times this current.
@@ -44,11 +47,25 @@ xc_vbcg2 vbcg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * CASCODE BIAS
 * The resistor drop follows the reference current, which rises where M2's overdrive does, so M2 keeps
 * at least 0.2 V above its saturation voltage.
-xmp_cascode cascode mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=1 nf=22 ad=6.67 as=6.67 pd=52.67 ps=52.67 $ 1.1 x reference, about 25 uA
-xmn_cascode cascode cascode cascode_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode replica at about its current density
-xr_cascode cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50 $ 16 kohm, sets M2's drain
-xr_vbcas cascode vbcas vss sky130_fd_pr__res_high_po w=1 l=6 $ 2.3 kohm, so a kick from the cascode settles within a trial cycle
-xc_vbcas vbcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vss
+* The replica runs eight fingers at 25 uA each, because a single short finger's flicker noise on vbcas
+* reached the detector in the 1 to 3 MHz band, below the vbcas filter's corner.
+xmp_cascode cascode mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=352 l=1 nf=176 ad=53.36 as=53.36 pd=421.36 ps=421.36 $ 8.8 x reference, about 200 uA
+xmn_cascode cascode cascode cascode_source vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ cascode replica at about its current density
+xr_cascode1 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50 $ eight 16 kohm in parallel, sets M2's drain
+xr_cascode2 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr_cascode3 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr_cascode4 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr_cascode5 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr_cascode6 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr_cascode7 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr_cascode8 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+* The filter's corner near 1.7 MHz keeps the bias noise out of the detector's band. A kick from the cascode at a
+* new trial code is four times smaller than with the earlier 5 pF and settles within the decision (about 5 time constants).
+xr_vbcas cascode vbcas vss sky130_fd_pr__res_high_po w=1 l=12 $ 4.6 kohm
+xc_vbcas1 vbcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 20 pF to vss in four plates, tau near 92 ns
+xc_vbcas2 vbcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc_vbcas3 vbcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc_vbcas4 vbcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * CURRENT OUTPUTS
 xmp_dac ib_dac mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 9/20 of the reference, 10 uA

@@ -34,7 +34,7 @@ cw_nbias nbias vss 3f
 
 * STORE TIMING
 * Each release waits for a 2.5 uA mirror current to charge a MIM cap, which holds the stagger within about 25 % over the corners.
-* The last release must come before the test step 50 ns after store falls (31 ns at ss, -40 C).
+* The last release must come before the test step 150 ns after store falls (about 130 ns at ss, -40 C).
 xst_n1 store_b store vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic
 xst_p1 store_b store vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
 xst_n2 s0 store_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives four switch gates
@@ -58,7 +58,7 @@ cw_s1_b s1_b vss 3f
 xd2_source d2_top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA from the bias mirror
 xd2_up slow2 s1 d2_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic
 xd2_down slow2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fast reset when store rises
-xd2_cap slow2 vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; 6 ns
+xd2_cap slow2 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 ; 13 ns, about three time constants of stage 2
 xd2_n1 s2 slow2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
 xd2_p1 s2 slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; logic
 xd2_n2 s2_b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
@@ -69,7 +69,9 @@ cw_s2_b s2_b vss 3f
 xd3_source d3_top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA from the bias mirror
 xd3_up slow3 s2 d3_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic
 xd3_down slow3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fast reset when store rises
-xd3_cap slow3 vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; 6 ns
+* Stage 3 sets the noise bandwidth and settles slowly, so the latch storage is released only after about
+* two of its time constants. Stage 2's wideband noise frozen at the previous release is then mostly stored away.
+xd3_cap slow3 vss sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1 ; 75 ns
 xd3_n1 s3 slow3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
 xd3_p1 s3 slow3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; logic
 xd3_n2 s3_b s3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
@@ -78,27 +80,27 @@ cw_s3 s3 vss 3f
 cw_s3_b s3_b vss 3f
 
 * INPUT SAMPLING
-* A 0.5 pF input cap keeps the stage-1 gate division near 0.94, and its kT/C (90 uV rms per side) is stored by stage 2.
-xcin_p inp g1p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; 0.5 pF
-xcin_n inn g1n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; 0.5 pF
+* A 1.2 pF input cap keeps the stage-1 gate division near 0.9, and its kT/C is stored by stage 2.
+xcin_p inp g1p sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 ; 1.2 pF
+xcin_n inn g1n sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 ; 1.2 pF
 xsw0_pn g1p s0 vbg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tracks the LNA's DC steps within store, its charge is stored away by stage 2
 xsw0_pp g1p s0_b vbg vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; carries the bias near 1.35 V, where the NMOS is weak
 xsw0_nn g1n s0 vbg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tracks the LNA's DC steps within store, its charge is stored away by stage 2
 xsw0_np g1n s0_b vbg vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; carries the bias near 1.35 V, where the NMOS is weak
 
 * STAGE 1
-xt1_tail t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6 ; 100 uA
-xt1_cascode c1 vcasc t1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6 ; cm rejection
-xm1_p o1n g1p c1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 ; gm for noise, low vt for headroom
-xm1_n o1p g1n c1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 ; gm for noise, low vt for headroom
-xr1_p vdd o1p vss sky130_fd_pr__res_high_po w=1 l=36 ; 12 kohm
-xr1_n vdd o1n vss sky130_fd_pr__res_high_po w=1 l=36 ; 12 kohm
+xt1_tail t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=80 ad=46.4 as=46.4 pd=366.4 ps=366.4 ; 400 uA, the detector is off after calibration
+xt1_cascode c1 vcasc t1 vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=80 ad=46.4 as=46.4 pd=366.4 ps=366.4 ; cm rejection
+xm1_p o1n g1p c1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 ; gm for noise, low vt for headroom
+xm1_n o1p g1n c1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 ; gm for noise, low vt for headroom
+xr1_p vdd o1p vss sky130_fd_pr__res_high_po w=2 l=18 ; 3 kohm
+xr1_n vdd o1n vss sky130_fd_pr__res_high_po w=2 l=18 ; 3 kohm
 cw_o1p o1p vss 4f
 cw_o1n o1n vss 4f
 
 * STAGE 2 STORAGE
-* Stage-1 noise frozen here when s1 opens is not cancelled. From .noise at tt it is at most 0.82 mV rms across the pair
-* (about 100 uV input-referred, the input-switch kT/C included), and transient noise is silent, so the offset search leaves it out.
+* Stage-1 noise frozen here when s1 opens is not cancelled. The detector_noise bench estimates it with the rest of a
+* decision's noise, since transient noise is silent and the offset search leaves it out.
 xcc1_p o1p g2p sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF
 xcc1_n o1n g2n sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF
 xsw1_pn g2p s1 vbg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum charge

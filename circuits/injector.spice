@@ -7,9 +7,10 @@ xmim gatep ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xmpd gatep gatep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * FLOATING SOURCE BIAS
-xmrs replica_top gatep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ 10 uA into the replica, on with pre
-xmren replica_feed preb replica_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrcas replica_feed gateinj vss sky130_fd_pr__res_high_po_0p35 l=30 $ 0.3 V above the source gate, for the cascode
+xmrs replica_top gatep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=0.87 as=0.87 pd=3.87 ps=3.87 $ 15 uA into the replica, on with pre
+* The replica's drain sits 1.3 V above vss at ff, so its mirror gets no series resistor, which would
+* starve the replica at 1.7 V and leave the sink larger than half the test current.
+xmren gateinj preb replica_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrep gateinj gateinj in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the source, its own source on the pad
 
 xmrpd gateinj preb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the source off while pre is low
@@ -24,8 +25,8 @@ xmrep2 cascode_replica cascode_replica in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=
 xmrpd2 cascode_replica preb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * FLOATING SOURCE
-xmsrc source_drain gatesrc in vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=13.7 ps=15.7 $ 20 replicas, about 170 uA between outp and in after its lower Vds, short for a small gate charge
-xmcas outp gatecas source_drain vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=18.96 ps=21.9 $ low threshold leaves headroom below outp
+xmsrc source_drain gatesrc in vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=13.7 ps=15.7 $ 20 replicas at 15 uA, about 250 uA between outp and in after its lower Vds, short for a small gate charge
+xmcas outp gatecas source_drain vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.35 nf=18 ad=13.05 as=14.5 pd=28.44 ps=31.3 $ low threshold leaves headroom below outp
 * The source is switched at its gate, so its drain stays on outp and no charge is shared
 * with outp when inj rises.
 xmgon gatesrc injb gateinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the replica gate while inj is high
@@ -34,7 +35,10 @@ xmgoff gatesrc injb in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 
 * PRE-BIAS SINK
-xmpre pre_source ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=6.9 ps=8.9 $ ten times ib, half the floating current plus both replicas'
+* The sink is not cancelled at the null, so its gate is filtered to keep the bias generator's noise out of the decision.
+xrpre ib pre_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm
+xcpre pre_gate vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, corner near 250 kHz
+xmpre pre_source pre_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=11.04 ps=13.04 $ sixteen times ib at a low Vds, half the floating current plus both replicas'
 xmprec pre_drain biascas pre_source vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58
 xmpsw in pre pre_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ connects the sink while pre is high
 xmcb biascas biascas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode bias from the replica current

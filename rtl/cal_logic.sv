@@ -17,12 +17,13 @@ module cal_logic (
 );
 
     // SEQUENCE STEPS
-    // Step 0 is the reset state, then two start-up steps, 48 decision steps,
-    // one final settling step and the terminal done step.
+    // Step 0 is the reset state, then two start-up steps, 54 decision steps of
+    // nine cycles each, one final settling step and the terminal done step.
     localparam logic [5:0] DECISION_FIRST = 6'd3;
-    localparam logic [5:0] DECISION_LAST  = 6'd50;
-    localparam logic [5:0] FINAL          = 6'd51;
-    localparam logic [5:0] FINISHED       = 6'd52;
+    localparam logic [5:0] DECISION_LAST  = 6'd56;
+    localparam logic [5:0] FINAL          = 6'd57;
+    localparam logic [5:0] FINISHED       = 6'd58;
+    localparam logic [5:0] CYCLES         = 6'd9;
 
     localparam logic [5:0] CODE_RESET = 6'd32;
 
@@ -42,17 +43,21 @@ module cal_logic (
     logic [5:0] step;
     logic [5:0] step_next;
     logic [5:0] offset;
+    logic [5:0] decision_wide;
+    logic [5:0] phase_wide;
     logic [2:0] decision;
-    logic [2:0] phase;
+    logic [3:0] phase;
     logic [2:0] bit_index;
     logic       deciding;
 
-    assign step_next = (step == FINISHED) ? step : step + 6'd1;
-    assign deciding  = (step_next >= DECISION_FIRST) && (step_next <= DECISION_LAST);
-    assign offset    = step_next - DECISION_FIRST;
-    assign decision  = offset[5:3];
-    assign phase     = offset[2:0];
-    assign bit_index = 3'd5 - decision;
+    assign step_next     = (step == FINISHED) ? step : step + 6'd1;
+    assign deciding      = (step_next >= DECISION_FIRST) && (step_next <= DECISION_LAST);
+    assign offset        = step_next - DECISION_FIRST;
+    assign decision_wide = offset / CYCLES;
+    assign phase_wide    = offset % CYCLES;
+    assign decision      = decision_wide[2:0];
+    assign phase         = phase_wide[3:0];
+    assign bit_index     = 3'd5 - decision;
 
     // REGISTERED OUTPUTS
     always_ff @(posedge clk or negedge reset_sync_n) begin
@@ -71,25 +76,29 @@ module cal_logic (
             step <= step_next;
 
             // dec is taken without a synchroniser because the detector holds
-            // it steady for the whole latch cycle before this edge.
+            // it steady for the whole latch cycle before this edge. The bit of one
+            // decision is kept on the edge that starts the next one, or the final step.
             if (deciding) begin
-                if (phase == 3'd0) code[bit_index] <= 1'b1;
-                if (phase == 3'd7) code[bit_index] <= dec;
+                if (phase == 4'd0) begin
+                    code[bit_index] <= 1'b1;
+                    if (decision != 3'd0) code[bit_index + 3'd1] <= dec;
+                end
                 cal    <= 1'b1;
-                hold   <= (phase != 3'd0);
-                // The detector stays in store from the latch cycle to cycle 2, so it tracks
-                // the LNA's output steps at inj off and at each new trial code instead of
-                // saturating and recovering through its storage switches.
-                store  <= (phase <= 3'd2) || (phase == 3'd7);
-                pre    <= (phase >= 3'd2) && (phase <= 3'd6);
-                inj    <= (phase >= 3'd4) && (phase <= 3'd6);
-                latch  <= (phase == 3'd6);
+                hold   <= (phase != 4'd0);
+                // The detector stores from the new trial code to cycle 2, so it tracks the
+                // LNA's output steps at inj off and at each new code instead of saturating
+                // and recovering through its storage switches.
+                store  <= (phase <= 4'd2);
+                pre    <= (phase >= 4'd2);
+                inj    <= (phase >= 4'd6);
+                latch  <= (phase == 4'd8);
                 det_en <= 1'b1;
                 done   <= 1'b0;
             end else if (step_next < DECISION_FIRST) begin
                 det_en <= 1'b1;
                 store  <= 1'b1;
             end else if (step_next == FINAL) begin
+                code[0] <= dec;
                 cal    <= 1'b0;
                 hold   <= 1'b0;
                 store  <= 1'b0;

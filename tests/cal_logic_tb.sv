@@ -3,7 +3,8 @@
 module cal_logic_tb;
 
     localparam real PERIOD        = 50.0;
-    localparam int  DONE_EDGE     = 54;
+    localparam int  DONE_EDGE     = 60;
+    localparam int  CYCLES        = 9;
     localparam int  QUIET_CYCLES  = 100;
     localparam int  TIMEOUT_EDGES = 200;
 
@@ -93,26 +94,30 @@ module cal_logic_tb;
             return;
         end
 
-        if (edge_number < 53) begin
+        // The previous decision's bit is kept on the edge that starts the next one.
+        if (edge_number < 5 + 6 * CYCLES) begin
             offset   = edge_number - 5;
-            decision = offset / 8;
-            phase    = offset % 8;
-            trial    = decided | (6'd1 << (5 - decision));
-            if (phase == 7) begin
+            decision = offset / CYCLES;
+            phase    = offset % CYCLES;
+            if (phase == 0 && decision > 0) begin
+                trial = decided | (6'd1 << (6 - decision));
                 if (applied_level(trial, 1'b1) < level) decided = trial;
-                expected.code = decided;
-            end else begin
-                expected.code = trial;
             end
+            trial           = decided | (6'd1 << (5 - decision));
+            expected.code   = trial;
             expected.hold   = (phase != 0);
-            expected.store  = (phase <= 2 || phase == 7);
-            expected.pre    = (phase >= 2 && phase <= 6);
-            expected.inj    = (phase >= 4 && phase <= 6);
-            expected.latch  = (phase == 6);
+            expected.store  = (phase <= 2);
+            expected.pre    = (phase >= 2);
+            expected.inj    = (phase >= 6);
+            expected.latch  = (phase == 8);
             expected.det_en = 1'b1;
             return;
         end
 
+        if (edge_number == 5 + 6 * CYCLES) begin
+            trial = decided | 6'd1;
+            if (applied_level(trial, 1'b1) < level) decided = trial;
+        end
         expected.code = decided;
         expected.cal  = 1'b0;
         expected.hold = (edge_number >= DONE_EDGE);

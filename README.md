@@ -84,21 +84,26 @@ make test      # tests of the calibration logic and of the measurement scripts
 
 ## Calibration
 
-Each decision takes 8 clock cycles, MSB first. The half DAC unit is off during every trial and on after
-done, so the result rounds to the nearest code. After the last decision the logic applies the final code,
-holds the CS gate bypass closed for one cycle, then raises hold and done. done rises on the 54th clock
-edge after reset is released.
+Each decision takes 9 clock cycles, MSB first. The half DAC unit is off during every trial and on after
+done, so the result rounds to the nearest code. The bit of one decision is kept on the edge that starts
+the next trial, and the last bit on the edge that applies the final code. The logic then holds the CS gate
+bypass closed for one cycle, raises hold and done. done rises on the 60th clock edge after reset is
+released.
 
 | Cycle | Action |
 |---|---|
-| 0 | trial code applied, hold low so that the CS gate settles, detector storing |
+| 0 | previous bit kept, trial code applied, test current and sink off, hold low so that the CS gate settles, detector storing |
 | 1 | hold high |
 | 2 | pre-bias sink on |
 | 3 | store low: the detector releases its input switches first, then each stage in turn |
-| 4 | test current on |
-| 5 | settle |
-| 6 | latch |
-| 7 | bit kept if dec is high, test current and sink off, detector storing again |
+| 4, 5 | stage 3 settles before the latch storage is released |
+| 6 | test current on, 150 ns after store falls |
+| 7 | settle |
+| 8 | latch |
+
+The test current is near 270 uA at tt (170 to 380 uA over the corners), with a sink of about half of it.
+The detector's noise per decision is estimated by the `detector_noise` bench from `.noise`, because devices
+are silent in a transient.
 
 ## Layout of the repository
 
