@@ -91,12 +91,19 @@ test crossing-garbled {a garbled residual fails} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # DECISION SCHEDULE AND SEEDED ERRORS
-test schedule-cycles {a decision lasts as long as its latest control} -body {
+set kept_sequence $harness::sequence
+set harness::sequence {hold {1 8} store {0 3} pre {2 7} inj {4 7} latch {6 7}}
+test schedule-cycles {an eight-cycle decision lasts as long as its latest control} -body {
     harness::decision_cycles
 } -result 8
 test schedule-first-inj {reset released at 200 ns with edges at 25 + 50n ns turns inj on at 625 ns} -body {
     near [harness::first_inj_time 25e-9 200e-9] 625e-9 1e-12
 } -result 1
+set harness::sequence {hold {1 9} store {0 3} pre {2 9} inj {6 9} latch {8 9}}
+test schedule-nine {a nine-cycle decision with inj from cycle 6 turns inj on two cycles later} -body {
+    list [harness::decision_cycles] [near [harness::first_inj_time 25e-9 200e-9] 725e-9 1e-12]
+} -result {9 1}
+set harness::sequence {hold {1 8} store {0 3} pre {2 7} inj {4 7} latch {6 7}}
 test schedule-check {times within a quarter period pass} -body {
     set values [dict create inj_rise_1 625.4e-9 inj_rise_2 1025.6e-9]
     harness::check_inj_times $values 625e-9 2
@@ -108,6 +115,7 @@ test schedule-late {a decision a cycle late fails} -body {
 test schedule-missing {a missing rise fails} -body {
     harness::check_inj_times [dict create inj_rise_1 625e-9] 625e-9 2
 } -returnCodes error -match glob -result {*no value for inj_rise_2*}
+set harness::sequence $kept_sequence
 test gaussian-repeat {a seed gives the same values every time} -body {
     expr {[harness::gaussian_errors 3 6 1e-4] eq [harness::gaussian_errors 3 6 1e-4]}
 } -result 1
