@@ -1,0 +1,139 @@
+# Layout of lna_core
+
+The core is drawn by `layout/lna_core.tcl`, a Magic script that places every device from the PDK's own
+generators and wires them with straight metal. `make layout` runs it in batch and writes
+`build/layout/lna_core.gds`. Sizes, ports and topology are those of `circuits/lna_core.spice`.
+
+![lna_core](lna_core.png)
+
+The picture is made by `make picture`, which runs `layout/lna_core_png.py` in KLayout (`klayout -zz`,
+`pya.LayoutView`) on the GDS. Only the layers up to the fourth metal and the MIM plate are shown.
+
+## Floorplan
+
+From top to bottom:
+
+- The resistor array is one row of 24 `res_high_po` units (w = 4 um, l = 11.1 um, about 1 kohm), with a
+  dummy at each end. Rcg (4 units), Rin (4 units) and Rcs (14 units) are interleaved symmetrically about
+  the centre, so a gradient along the row moves all three alike. The order is
+  `D S S G S S I S S G S I I S G S S I S S G S S D` (G for Rcg, S for Rcs, I for Rin, D for a dummy).
+  Supply and ground run on second metal over the top ends, and the outp, outn and input buses over the
+  bottom ends.
+- M1 sits in the middle of the next row, right under the input bus, with the two cascode halves (M3,
+  40 fingers each) on either side.
+- M2 is drawn as two halves of 72 fingers, mirrored about the centre line. The input column and the
+  gate feed from the coupling capacitor run down that centre line between them, so both halves see the
+  same wiring. Each cascode half stands over its own M2 half, joined by five third-metal jumpers.
+- Cc is four 35 x 35 um MIM units in a 2 x 2 array under the transistors. Its top plate is the input,
+  its bottom plate the CS gate.
+- The hold element fills the bottom: 80 segments of `res_high_po_0p35`, 75 um each, in series. LVS
+  merges them into the schematic's ten 600 um segments (6000 um in all).
+- The bypass switch, its dummy and the driver inverter are placed left of Cc, beside the hold element's
+  bias end.
+
+Every gate of M1, M2 and M3 is contacted at both ends. The generator's interleaved poly heads are joined
+by a poly bar along each end of the fingers, a first-metal bar runs over the heads, and second-metal
+links just outside the guard ring join the two bars.
+
+Sources and drains are strapped in first metal over 40 % of the finger only, sources at the lower end
+and drains at the upper end, and a narrow second-metal bus runs across each end. Strips of the two
+nets therefore never run side by side in metal. With full-length straps and buses over the whole
+finger, the cascode node carried 156 fF to ground and 84 fF to outn, and M1 had 21 fF from drain to
+source. The price is local-interconnect resistance along the unstrapped part of each strip, which the
+capacitance-only extraction does not see. It is about 75 ohm/um of strip, a few percent of
+degeneration on each M2 finger.
+
+Both outputs leave the array on second-metal buses of equal width and length that end side by side at
+the right edge, where the ports are labelled. The padding capacitor (6 x 6 um) hangs off the end of the
+outp bus.
+
+Every guard ring is a p-tap on vss, except the driver PMOS's n-tap on vdd, so the substrate has one
+ground. Two third-metal spines at the left and right edges carry vss, and a third one on the left
+carries vdd down to the driver.
+
+## Ports
+
+Every port is a label on metal in the top cell.
+
+| Port | Layer | Where |
+|---|---|---|
+| in | metal2 | input bus under the resistor array, centre |
+| outp | metal2 | end of the outp bus, right edge |
+| outn | metal2 | end of the outn bus, right edge |
+| vbcg | metal2 | M1's right gate link |
+| vbcas | metal4 | bar joining the cascode gates over M1 |
+| vbcs | metal2 | wire from the hold element's bias end to the switch |
+| hold | metal3 | track beside the switch |
+| vdd | metal2 | supply bus over the resistor array |
+| vss | metal2 | ground bus over the resistor array |
+
+vbcg, vbcas and in are labelled inside the cell. The level above must reach them from above (fourth or
+fifth metal) until they are brought out to the edge.
+
+## Results
+
+`signoff run signoff/lna_core.toml` checks the drawn core alone and ends in SIGNOFF PASS in about
+40 s on one core. The core bench (`benches/core_gain.sp`) biases the core with one-finger replicas of
+M1, M2 and M3 fed from ideal currents, and reads the gain from the pad to the differential output at
+400 MHz into 200 fF loads.
+
+| Check | Result |
+|---|---|
+| Area | 25,649 um2 (127.9 x 200.5 um) |
+| DRC, KLayout deck and Magic full rules | no errors |
+| LVS, Netgen | match |
+| Core gain at 400 MHz, at least 12 dB | 17.06 dB (tt), 18.84 dB (ss_cold), 15.35 dB (ff_hot) |
+
+The extracted core replaces the schematic in `signoff/lna.toml` (`[[cell]]` with `parasitics = "c"`).
+Magic writes each finger as its own device, 267 transistors where the schematic has seven, and the
+whole-circuit benches ran about three times slower on it. The `rf` bench took 4 min against 1.5 min at
+ff_hot, and the `system` bench had not finished after its 10 min time-out at tt. `make extracted`
+therefore runs `signoff extract` and `layout/merge_fingers.tcl`, which writes every transistor's
+parallel fingers back as one device with the total width, nf and summed junction areas, and the
+configuration points `extracted` at that file. Every wiring capacitance is kept.
+
+The `rf` bench calibrates the whole circuit and reads gain, noise figure and S11 from 100 to 800 MHz
+with the 0.4 pF pad. Each row below is one `signoff sim signoff/lna.toml rf --corner CORNER` run.
+
+| Corner | Code | Gain, least (dB) | NF, greatest (dB) | S11, greatest (dB) |
+|---|---|---|---|---|
+| tt | 30 | 19.74 | 3.56 | -10.61 |
+| ss_cold | 50 | 20.12 | 2.81 | -10.57 |
+| ff_hot | 16 | 19.07 | 4.18 | -10.38 |
+
+The limits are at least 12 dB, at most 4.5 dB and at most -8 dB. On the schematic, at the commit
+before the layout, the same bench gave code 29, 19.87 dB, 3.52 dB and -11.50 dB at tt. S11 is about
+0.9 dB worse on the layout because of the input node's wiring.
+
+The layout also moves the calibration. One nominal run of the `system` bench at each corner
+(`--samples 0`) gave:
+
+| Corner | Schematic: code, optimum, power | Layout: code, optimum, power |
+|---|---|---|
+| tt | 29, 28, 19.55 mW | 30, 29, 19.86 mW |
+| ss_cold | 48, 47, 13.87 mW | 50, 49, 14.20 mW |
+| ff_hot | 16, 14, 27.19 mW | 16, 15, 27.21 mW |
+
+The schematic is already two codes from the optimum at ff_hot in this run. Before the source and drain
+straps were split, the layout calibrated to code 32 at tt, two codes from the optimum and 20.05 mW, so
+both `cal_code` and `power_tt` failed there. The tt power keeps only 0.14 mW of margin. The eight mismatch samples of `cal_code` and `psrr` have not been run on the layout.
+
+The largest extracted wiring capacitances are listed below. Wire resistance is not extracted
+(`parasitics = "c"`), so neither gate resistance nor strap resistance enters the noise figure.
+
+| Between | Capacitance (fF) | Mostly from |
+|---|---|---|
+| in and gate2 | 435 | input column over the gate feed, in parallel with Cc |
+| gate2 and vss | 155 | bottom plate of Cc |
+| cascode and vss | 64 | M2's drain strips and buses |
+| cascode and outn | 31 | M3's strips |
+| outp and outn | 22 | the parallel output buses |
+| outn and vss | 21 | |
+| in and vss | 17 | input bus and column |
+| outp and vss | 15 | |
+| in and outn, in and outp | 13, 12 | |
+
+## Planted fault
+
+`tests/faults/rcs_unit_dropped.patch` draws one of the fourteen Rcs units as a grounded dummy. LVS
+catches it, because Rcs is then 52 um wide against 56 um in the schematic.
