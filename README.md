@@ -27,7 +27,8 @@ the differential output. It runs from 1.7 to 1.9 V over -40 to 85 C with a 20 MH
 Every figure below is from the schematic, from one run of `bash .ci/run` made before the core was drawn, whose
 `signoff run signoff/lna.toml` simulates the three corners, with 8 fixed-seed mismatch samples where the row asks
 for them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff,
-1.9 V, 85 C, low R and C).
+1.9 V, 85 C, low R and C). The core has since been drawn, and `signoff/lna.toml` now simulates its
+extraction. `doc/layout.md` gives the rf and calibration figures on the extracted core.
 
 | Row | Limit | Worst figure | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|
