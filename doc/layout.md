@@ -101,7 +101,9 @@ with the 0.4 pF pad. Each row below is one `signoff sim signoff/lna.toml rf --co
 | ss_cold | 50 | 20.12 | 2.81 | -10.57 |
 | ff_hot | 16 | 19.07 | 4.18 | -10.38 |
 
-The limits are at least 12 dB, at most 4.5 dB and at most -8 dB. On the schematic, at the commit
+The limits are at least 12 dB, at most 4.5 dB and at most -8 dB. The same run on Magic's per-finger
+netlist at ff_hot gave code 16, 19.12 dB, 4.09 dB and -10.35 dB, so the merged netlist reads the
+noise figure 0.09 dB higher. On the schematic, at the commit
 before the layout, the same bench gave code 29, 19.87 dB, 3.52 dB and -11.50 dB at tt. S11 is about
 0.9 dB worse on the layout because of the input node's wiring.
 
