@@ -94,9 +94,10 @@ proc pin {name layer x y} {
 # TRANSISTOR WITH ITS STRAPS
 # Draws a device from the kit generator with its ring tied on the top side, then adds a poly
 # ladder so that every gate is contacted at both ends, first-metal gate bars at both ends joined
-# by second-metal links just outside the ring, and second-metal buses over the diffusion: bus a
-# on the even strips in the lower half, bus b on the odd strips in the upper half. links names
-# the sides that get a link; with none, the top bar ends in a via stack on the left.
+# by second-metal links just outside the ring, and two second-metal buses across the fingers:
+# bus a on the even (source) strips at the lower end, bus b on the odd (drain) strips at the
+# upper end. links names the sides that get a link; with none, the top bar ends in a via stack
+# on the left.
 proc transistor {device name x y width length fingers {links {-1 1}}} {
     # Strip pitch of the generator: short gates are held apart by their interleaved poly heads
     if {$fingers == 1} {
