@@ -36,6 +36,9 @@ set hold_y -150.0
 set spine_x 56.5            ;# ground spines on both sides
 set supply_x 59.0           ;# supply spine on the left
 set output_end 63.5         ;# both output buses end here, past the right spine
+set left_edge -59.5         ;# pins on the left edge
+set top_edge 9.0            ;# pins on the top edge
+set bias_pin_x -12.0        ;# vbcas leaves over the resistor array here
 set pad_x 64.5
 set pad_y -13.5
 set switch_x -48.0
@@ -423,15 +426,31 @@ rect m2 -$supply_x [expr {[dict get $driver_p bus_a] - 0.18}] [dict get $driver_
 via 2 -$supply_x [dict get $driver_p bus_a]
 
 # PORTS
-pin in metal2 [unit_x 11] $input_bus
-pin outp metal2 [expr {$output_end - 1.5}] $outp_bus
-pin outn metal2 [expr {$output_end - 1.5}] $outn_bus
-pin vbcg metal2 [expr {[dict get $cg link]}] $upper_row_y
-pin vbcas metal4 0 $bias_y
-pin vbcs metal2 [expr {$bias_track + 10.0}] $hold_top
-pin hold metal3 $hold_track -64.0
-pin vdd metal2 -50.0 $supply_bus
-pin vss metal2 -50.0 $ground_bus
+# Inputs and biases leave over the resistor array to the top edge, and supplies, vbcs and hold to
+# the left edge. Third-metal lines there cross only second-metal buses.
+wire m3 0.4 0 $input_bus 0 $top_edge
+set gate_link [dict get $cg link]
+via 2 $gate_link $upper_row_y
+wire m3 0.4 $gate_link $upper_row_y $gate_link $top_edge
+wire m4 0.6 $bias_pin_x $bias_y $bias_pin_x $top_edge
+wire m2 0.7 $left_edge $supply_bus -$supply_x $supply_bus
+wire m2 0.7 $left_edge $ground_bus -$spine_x $ground_bus
+wire m2 0.6 $left_edge $hold_top $bias_track $hold_top
+set hold_pin_y -64.0
+via 3 $hold_track $hold_pin_y
+rect m3 [expr {$hold_track - 0.28}] [expr {$hold_pin_y - 0.28}] [expr {$hold_track + 0.28}] [expr {$hold_pin_y + 0.28}]
+wire m4 0.6 $left_edge $hold_pin_y $hold_track $hold_pin_y
+
+set pin_inset 0.3
+pin in metal3 0 [expr {$top_edge - $pin_inset}]
+pin vbcg metal3 $gate_link [expr {$top_edge - $pin_inset}]
+pin vbcas metal4 $bias_pin_x [expr {$top_edge - $pin_inset}]
+pin outp metal2 [expr {$output_end - $pin_inset}] $outp_bus
+pin outn metal2 [expr {$output_end - $pin_inset}] $outn_bus
+pin vdd metal2 [expr {$left_edge + $pin_inset}] $supply_bus
+pin vss metal2 [expr {$left_edge + $pin_inset}] $ground_bus
+pin vbcs metal2 [expr {$left_edge + $pin_inset}] $hold_top
+pin hold metal4 [expr {$left_edge + $pin_inset}] $hold_pin_y
 
 # OUTPUT
 select top cell
