@@ -53,22 +53,19 @@ carries vdd down to the driver.
 
 ## Ports
 
-Every port is a label on metal in the top cell.
+Every port is a label on metal in the top cell, at the cell's edge.
 
-| Port | Layer | Where |
-|---|---|---|
-| in | metal2 | input bus under the resistor array, centre |
-| outp | metal2 | end of the outp bus, right edge |
-| outn | metal2 | end of the outn bus, right edge |
-| vbcg | metal2 | M1's right gate link |
-| vbcas | metal4 | bar joining the cascode gates over M1 |
-| vbcs | metal2 | wire from the hold element's bias end to the switch |
-| hold | metal3 | track beside the switch |
-| vdd | metal2 | supply bus over the resistor array |
-| vss | metal2 | ground bus over the resistor array |
-
-vbcg, vbcas and in are labelled inside the cell. The level above must reach them from above (fourth or
-fifth metal) until they are brought out to the edge.
+| Port | Layer | Edge | Reached from |
+|---|---|---|---|
+| in | metal3 | top | input bus, by a line over the resistor array |
+| vbcg | metal3 | top | M1's right gate link, over the array |
+| vbcas | metal4 | top | bar joining the cascode gates over M1, over the array |
+| outp | metal2 | right | end of the outp bus |
+| outn | metal2 | right | end of the outn bus |
+| vdd | metal2 | left | supply bus over the array |
+| vss | metal2 | left | ground bus over the array |
+| vbcs | metal2 | left | wire from the hold element's bias end to the switch |
+| hold | metal4 | left | track beside the switch |
 
 ## Results
 
@@ -79,7 +76,7 @@ M1, M2 and M3 fed from ideal currents, and reads the gain from the pad to the di
 
 | Check | Result |
 |---|---|
-| Area | 25,649 um2 (127.9 x 200.5 um) |
+| Area | 25,714 um2 (127.9 x 201.0 um) |
 | DRC, KLayout deck and Magic full rules | no errors |
 | LVS, Netgen | match |
 | Core gain at 400 MHz, at least 12 dB | 17.06 dB (tt), 18.84 dB (ss_cold), 15.35 dB (ff_hot) |
