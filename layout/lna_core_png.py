@@ -1,4 +1,4 @@
-# Run as: klayout -zz -r layout/lna_core_png.py -rd gds=GDS -rd png=PNG -rd layers=LYP
+# Draws doc/lna_core.png for `make picture`: klayout -zz -r layout/lna_core_png.py -rd gds=GDS -rd png=PNG -rd layers=LYP
 import pya
 
 WIDTH = 900
