@@ -27,7 +27,8 @@ From top to bottom:
 - Cc is four 35 x 35 um MIM units in a 2 x 2 array under the transistors. Its top plate is the input,
   its bottom plate the CS gate.
 - The hold element fills the bottom: 80 segments of `res_high_po_0p35`, 75 um each, in series. LVS
-  merges them into the schematic's ten 600 um segments (6000 um in all).
+  merges series resistors on both sides, so they compare with the schematic's ten 600 um segments
+  (6000 um in all).
 - The bypass switch, its dummy and the driver inverter are placed left of Cc, beside the hold element's
   bias end.
 
@@ -40,8 +41,8 @@ and drains at the upper end, and a narrow second-metal bus runs across each end.
 nets therefore never run side by side in metal. With full-length straps and buses over the whole
 finger, the cascode node carried 156 fF to ground and 84 fF to outn, and M1 had 21 fF from drain to
 source. The price is local-interconnect resistance along the unstrapped part of each strip, which the
-capacitance-only extraction does not see. It is about 75 ohm/um of strip, a few percent of
-degeneration on each M2 finger.
+capacitance-only extraction does not see. It is about 75 ohm/um of strip, which we estimate at a few
+percent of degeneration on each M2 finger.
 
 Both outputs leave the array on second-metal buses of equal width and length that end side by side at
 the right edge, where the ports are labelled. The padding capacitor (6 x 6 um) hangs off the end of the
