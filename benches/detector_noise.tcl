@@ -2,13 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches harness.tcl]
 source [file join $root scripts decision_noise.tcl]
 
-# Every figure here is an estimate from .noise, since devices are silent in a transient. The
-# decision is taken as a sum of uncorrelated parts, one for each storage release and one for
-# the comparison. At a release, the voltage across a storage capacitor pair is frozen. Its
-# spectrum comes from .noise with the switches as they are just before that release, and its
-# weight at the latch from a noiseless transient in which a series step on that pair stands
-# for the frozen sample. The comparison adds the latch input's own spectrum with every switch
-# open. The latch's own noise is left out, since the preamplifier's gain divides it.
+# The noise figures are estimates from .noise, because devices are silent in a transient.
 
 set vdd [spice::env vdd]
 set dir [spice::workdir]
@@ -30,7 +24,9 @@ set sweep "dec 40 10k 10g 1"
 # LNA AT ITS NULL
 # The source resistor is noisy here, because the source's own noise reaches the detector
 # while the loop runs.
-set lna_text [string map {"rsrc emf port 50 noisy=0" "rsrc emf port 50"} [harness::netlist $vdd]]
+set bench_text [harness::netlist $vdd]
+set lna_text [string map {"rsrc emf port 50 noisy=0" "rsrc emf port 50"} $bench_text]
+if {$lna_text eq $bench_text} { error "no noiseless source resistor found in the bench netlist" }
 set session [spice::open_session lna_noise [spice::deck "lna output noise" "$lna_text\nitest outp in dc 0 ac 0\n"]]
 harness::trial $session $vdd
 
@@ -91,7 +87,7 @@ proc detector_deck {mode} {
     append text "cload_p inp 0 200f\ncload_n inn 0 200f\n\n"
     append text "* FROZEN SAMPLE STEPS AND CAPACITOR VOLTAGES\n"
     dict for {release pair} $probe_nodes {
-        foreach side {0 1} suffix {p n} sign {0.5 -0.5} {
+        foreach side {0 1} suffix {p n} {
             dict with pair $side {
                 append text "vseries${release}_$suffix $series $drive dc 0 pwl(0 0 1 0)\n"
                 append text "ecap${release}_$suffix cap${release}_$suffix 0 $series $released 1\n"
@@ -121,9 +117,10 @@ proc detector_deck {mode} {
 }
 
 # RELEASE TIMES AND WEIGHTS
-# A differential series step on a storage pair just after its release, or on the input at the
-# test step, is run with both signs. Its change at the latch input, just before the latch,
-# over the input step's change gives the input-referred weight of a frozen sample.
+# A release freezes the voltage across its storage pair. A differential series step on the pair
+# just after the release stands for that sample, and a step on the input at the test step for
+# the signal. Each is run with both signs, and the change at the latch input just before the
+# latch, over the input step's, is the input-referred weight of the frozen sample.
 set amplitudes {input 100e-6 0 50e-6 1 0.5e-3 2 2e-3 3 10e-3}
 set session [spice::open_session decision_weights [detector_deck transient]]
 spice::send $session "save v(s0) v(s1) v(s2) v(s3) v(g4p) v(g4n)"
@@ -136,18 +133,13 @@ foreach release {0 1 2 3} {
 spice::send $session "destroy all"
 
 set responses [dict create]
+set base [expr {$outn_level - $outp_level}]
+set read [expr {$latch_time - 0.5e-9}]
 dict for {name amplitude} $amplitudes {
+    set start [expr {$name eq "input" ? $inj_time : [lindex $release_times $name] + 0.5e-9}]
     set levels {}
     foreach sign {1 -1} {
         set step [expr {$sign * $amplitude}]
-        if {$name eq "input"} {
-            set start $inj_time
-            set source vdifference
-            set base [expr {$outn_level - $outp_level}]
-        } else {
-            set start [expr {[lindex $release_times $name] + 0.5e-9}]
-            set base 0
-        }
         if {$name eq "input"} {
             set level [expr {$base + $step}]
             spice::send $session "alter @vdifference\[pwl\] = \[ 0 $base $start $base [expr {$start + 0.2e-9}] $level \]"
@@ -157,7 +149,6 @@ dict for {name amplitude} $amplitudes {
             }
         }
         spice::send $session "tran 0.1n $latch_time 0 0.1n"
-        set read [expr {$latch_time - 0.5e-9}]
         set values [spice::values [spice::send $session "meas tran latch_p find v(g4p) at=$read"]]
         set values [dict merge $values [spice::values [spice::send $session "meas tran latch_n find v(g4n) at=$read"]]]
         lappend levels [expr {[spice::value $values latch_p] - [spice::value $values latch_n]}]
@@ -177,7 +168,7 @@ set gain [dict get $responses input]
 if {$gain == 0} { error "the test step does not reach the latch" }
 
 # SPECTRA AT EACH RELEASE AND AT THE COMPARISON
-# Phase k has switches 0 to k-1 open and the rest closed; phase 4 has all open.
+# Phase k has switches 0 to k-1 open and the rest closed, and phase 4 has every switch open.
 set session [spice::open_session decision_spectra [detector_deck noise]]
 set detector_spectra [dict create]
 set transfers [dict create]
@@ -203,6 +194,9 @@ spice::close_session $session
 # POWERS
 # Each part's input-referred power: its density at the capacitor pair, the LNA's carried there
 # by the detector's transfer in that phase, weighted over frequency and scaled by the weight.
+# The samples and the comparison are taken as uncorrelated apart from that frequency weight.
+# The StrongARM's own noise is left out, because the preamplifier's gain of several hundred
+# divides it.
 set powers [dict create]
 set release_powers [dict create]
 foreach phase {0 1 2 3 4} {

@@ -24,9 +24,11 @@ the differential output. It runs from 1.7 to 1.9 V over -40 to 85 C with a 20 MH
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one run of `bash .ci/run`, whose
-`signoff run signoff/lna.toml` simulates the three corners, with 8 fixed-seed mismatch samples where the row asks
-for them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff,
+Every figure below is from the schematic (no block is drawn yet). The rows for the calibration cycles, the
+calibrated code, the detector's offset and noise, the test-current timing and the final gate level come from
+`signoff sim` runs of their benches after the core was resized and the decision went to nine cycles. The
+others are from the last run of `bash .ci/run` on the earlier core, whose `signoff run signoff/lna.toml`
+simulates the three corners, with 8 fixed-seed mismatch samples where the row asks for them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff,
 1.9 V, 85 C, low R and C).
 
 | Row | Limit | Worst figure | Where | Source | Bench | Status |
@@ -35,24 +37,26 @@ for them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R an
 | Noise figure, 0.4 pF pad, 100 to 800 MHz | at most 4.5 dB | 4.46 dB | ff_hot | schematic | rf | met |
 | S11, 0.4 pF pad, 100 to 800 MHz | at most -8 dB | -12.5 dB | ff_hot | schematic | rf | met |
 | Supply rejection at 20 MHz, 8 samples | at least 30 dB | 31.6 dB | ff_hot sample 1 | schematic | psrr | met |
-| Calibration cycles | at most 64 | 54 | every corner | schematic | system | met |
-| Calibrated code from the .noise optimum | at most 1 code | 1 code | ss_cold, ff_hot (0 at tt) | schematic | system | met |
+| Calibration cycles | at most 64 | 60 | tt | schematic | system | met |
+| Calibrated code from the .noise optimum, 8 samples | at most 1 code | 2 codes in 5 of 8 samples (1 without mismatch) | tt | schematic | system | missed, pending |
 | Supply power after calibration | at most 20 mW | 16.6 mW | tt | schematic | system | met |
-| Detector offset over one code's step, 8 samples | at most 0.5 | 0.93 (0.18 at tt) | ff_hot sample 2 | schematic | detector | missed, pending |
+| Detector offset over one code's step, 8 samples | at most 0.5 | 0.14 (0.12 at tt, 0.04 at ff_hot) | ss_cold sample 4 | schematic | detector | met |
+| Detector noise per decision over the step between codes 62 and 63, estimate from .noise (own row) | at most 0.35 code | 0.31 code (0.25 at ss_cold, 0.09 at ff_hot) | tt | schematic | detector_noise | met |
 | Tone gain at 400 MHz after calibration | at least 12 dB | 18.3 dB at tt, 17.6 dB over all | ff_hot | schematic | system | met |
-| Test current after store falls (own row) | at least 45 ns | 50.0 ns | ss_cold | schematic | system | met |
-| CS gate against the DAC replica at done (own row) | at most 0.5 code | 0.29 code | ss_cold | schematic | system | met |
+| Test current after store falls (own row) | at least 45 ns | 150 ns | tt | schematic | system | met |
+| CS gate against the DAC replica at done (own row) | at most 0.5 code | 0.23 code | tt sample 5 | schematic | system | met |
 | Bias settling after a 10 us ramp | at most 2 us | 0 us | every corner | schematic | startup | met |
 | IIP3 at 400 MHz (stretch) | at least -10 dBm | not measured | | | | pending |
 | Model gain against transistors | at most 0.5 dB | not measured | | | | pending |
 | Logic bench, reset test, flow | zero failures, unknowns, violations; no negative slack | not measured | | | | pending |
 
-The calibrated codes at tt, ss_cold and ff_hot are 27, 47 and 13, and the `.noise` sweep puts the least
-CG noise at 27, 46 and 12 (`system` bench). The detector's offsets stay within 22 uV in every sample, but at
-ff_hot the CS gain flattens at the top codes, so the step between codes 62 and 63 falls to 10 to 50 uV
-there, against 70 to 90 uV at tt. `signoff/pending` lists this row and every part not
-built yet. The noise figure is from `.noise` on the transistors and the detector's noise is an estimate from
-`.noise`, because devices are silent in a transient.
+At tt the calibrated code is 28 and the `.noise` sweep puts the least CG noise at 27 (`system` bench). Without
+mismatch and in sample 1 the detector lands on the small-signal null of the test current, and the optimum
+sits one or two codes below it, as it did before the nine-cycle decision. The detector's offsets stay within
+23 uV in every sample, against a step between codes 62 and 63 of 125 to 180 uV at tt and ss_cold and over
+500 uV at ff_hot. `signoff/pending` lists the missed row and every part not built yet. The noise figure is
+from `.noise` on the transistors and the detector's noise is an estimate from `.noise`, because devices are
+silent in a transient.
 
 ## Getting started
 

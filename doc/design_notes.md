@@ -99,3 +99,36 @@ calibrated codes at the three corners did not change, so it was removed.
   divides in floating point. The test of a gain below unity caught it.
 - Tcl's `string is double` accepts `nan`, so a garbled value passed the number check. The check now
   refuses NaN and infinity, and a test covers it.
+
+## Detector noise per decision
+
+The `detector_noise` bench estimates a decision's noise from `.noise`. Each storage release freezes the
+voltage across its capacitor pair, so the bench takes that voltage's spectrum with the switches as they are
+just before the release, and weights it at the latch by a series step on the same pair in a noiseless
+transient. The comparison adds the latch input's own spectrum with every switch open. A sample and the
+value at the latch cancel for noise slower than the time between them, so each spectrum is weighted by
+2 sin^2(pi f T). The LNA's output noise at the null code is carried to each capacitor pair by the detector's
+own transfer in that phase.
+
+On the first cut with the new core it gave 102 uV at tt against a step of 83 uV between codes 62 and 63
+(1.23 codes). The causes, largest first:
+
+- Stage 3 settled only about 6 % between the last two releases, so stage 2's wideband output noise (mostly
+  stage 1's) frozen at the stage-2 release reached the latch almost whole (73 uV). The latch storage is now
+  released about 60 ns after stage 2's, two time constants of stage 3, and a ninth cycle keeps the test step
+  150 ns after store falls. The bit of one decision is kept on the edge that starts the next one, which
+  brings done to edge 60.
+- The cascode bias replica was a single 1 um by 0.15 um finger. Its flicker noise on vbcas reached the
+  output between 1 and 3 MHz, below the old filter's 14 MHz corner. The replica now has eight fingers at the
+  same density, and the filter's corner is near 1.7 MHz (4.6 kohm, 20 pF), which still lets a kick from a
+  trial code settle within the decision.
+- The pre-bias sink is not cancelled at the null, and its gate carried the bias generator's noise
+  multiplied by the mirror ratio. Its gate is now filtered near 250 kHz.
+- Stage 1 now runs at four times the current with a quarter of the load, for half the noise power.
+- The test current's replica had a 0.3 V resistor left over from before the cascode got its own replica.
+  It starved the replica at ff and 1.7 V, where the sink then exceeded half the test current. Without it the
+  test current is about 270 uA at tt.
+
+The estimate is now 44 uV at tt over a step of 140 uV (0.31 code). What remains is shared by the LNA's CS
+device and load, the source resistor, stage 1 and the bias generator, and most of it is the white noise of
+the last release and of the comparison, both band-limited by stage 3.
