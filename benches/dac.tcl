@@ -5,9 +5,11 @@ set vdd [spice::env vdd]
 set session [spice::open_session dac [spice::deck "dac bench" [harness::netlist $vdd]]]
 
 # CS CURRENT AT EVERY CODE
-# Half unit on, cal low and the CS gate on its hold element, as after done.
+# Half unit on, cal low and the CS gate on its hold element, as after done. M2's whole current
+# flows through Rcs, so the drop across Rcs stands for it; the drawn core's devices are renamed
+# by the extraction, so no device current is probed in the core.
 harness::operate $session $vdd
-set device @m.xtop.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt\[id\]
+set device "$vdd - v(outn)"
 set currents {}
 for {set code 0} {$code < 64} {incr code} {
     harness::set_code $session $code $vdd
@@ -29,9 +31,9 @@ foreach error $inl { lappend inl_magnitudes [expr {abs($error)}] }
 spice::print dnl_min_lsb [rf::worst $dnl least]
 spice::print dnl_max_lsb [rf::worst $dnl greatest]
 spice::print inl_max_lsb [rf::worst $inl_magnitudes greatest]
-spice::print id_code0_ma [expr {[lindex $currents 0] * 1e3}]
-spice::print id_code32_ma [expr {[lindex $currents 32] * 1e3}]
-spice::print id_code63_ma [expr {[lindex $currents 63] * 1e3}]
+spice::print rcs_drop_code0_mv [expr {[lindex $currents 0] * 1e3}]
+spice::print rcs_drop_code32_mv [expr {[lindex $currents 32] * 1e3}]
+spice::print rcs_drop_code63_mv [expr {[lindex $currents 63] * 1e3}]
 spice::print step_min_percent [expr {100 * [dac::smallest_share $currents]}]
 spice::print replica_code32_ua [expr {$replica * 1e6}]
 spice::print reference_ua [expr {$reference * 1e6}]

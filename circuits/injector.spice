@@ -4,13 +4,13 @@
 * REFERENCE
 xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the 10 uA from bias_gen
 xmim gatep ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpd gatep gatep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmpd gatep gatep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ wide units, so the replica feed stays saturated 0.3 V below vdd at ff and 1.7 V
 
 * FLOATING SOURCE BIAS
-xmrs replica_top gatep vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=0.87 as=0.87 pd=3.87 ps=3.87 $ 15 uA into the replica, on with pre
+xmrs replica_top gatep vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ 15 uA into the replica, on with pre
 * The replica's drain sits 1.3 V above vss at ff, so its mirror gets no series resistor, which would
 * starve the replica at 1.7 V and leave the sink larger than half the test current.
-xmren gateinj preb replica_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmren gateinj preb replica_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, for the same headroom
 xmrep gateinj gateinj in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the source, its own source on the pad
 
 xmrpd gateinj preb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the source off while pre is low
@@ -18,7 +18,7 @@ xmrpd gateinj preb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * CASCODE BIAS
 * A second replica holds the cascode gate, because a cascode gate that dipped with the source gate
 * would couple the dip into outp through Cgd.
-xmrs2 cascode_top gatep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ 10 uA, on with pre
+xmrs2 cascode_top gatep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 10 uA, on with pre
 xmren2 gatecas preb cascode_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrcas2 gatecas cascode_replica vss sky130_fd_pr__res_high_po_0p35 l=30 $ 0.3 V above a source gate
 xmrep2 cascode_replica cascode_replica in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same replica, its own source on the pad
@@ -38,11 +38,20 @@ xmgoff gatesrc injb in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * The sink is not cancelled at the null, so its gate is filtered to keep the bias generator's noise out of the decision.
 xrpre ib pre_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm
 xcpre pre_gate vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, corner near 250 kHz
-xmpre pre_source pre_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=11.04 ps=13.04 $ sixteen times ib at a low Vds, half the floating current plus both replicas'
+xmpre pre_source pre_gate vss vss sky130_fd_pr__nfet_01v8 w=42 l=2 nf=21 ad=6.09 as=6.09 pd=48.09 ps=48.09 $ 21 times ib, sets the pre-bias share of the step near 0.5 at every corner
 xmprec pre_drain biascas pre_source vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58
 xmpsw in pre pre_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ connects the sink while pre is high
+* PRE-BIAS SOURCE INTO OUTP
+* A source of the sink's current into outp makes the pre-bias a floating current like the test current.
+* A sink alone leaves outp where it is, while the test current pulls outp down and M1's output
+* resistance takes part of it back from the pad, so the step was lopsided about the quiescent pad
+* level by a share of 0.56 to 0.82 over the corners.
+xrpfs gatep pfs_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm, keeps the mirror's noise out of outp
+xcpfs vdd pfs_gate sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF to vdd
+xmpfs pfs_source pfs_gate vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=0.5 nf=42 ad=24.36 as=24.36 pd=180 ps=180 $ 21 times ib, as the sink
+xmpfsw outp preb pfs_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ on with pre, small so outp gains little junction
 xmcb biascas biascas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode bias from the replica current
-xmcbs biascas gatep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmcbs biascas gatep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * CONTROL INVERTERS
 xmin0 injb inj vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
