@@ -95,9 +95,9 @@ with the 0.4 pF pad. Each row below is one `signoff sim signoff/lna.toml rf --co
 
 | Corner | Code | Gain, least (dB) | NF, greatest (dB) | S11, greatest (dB) |
 |---|---|---|---|---|
-| tt | 30 | 19.74 | 3.56 | -10.61 |
+| tt | 30 | 19.74 | 3.56 | -10.60 |
 | ss_cold | 50 | 20.12 | 2.81 | -10.57 |
-| ff_hot | 16 | 19.07 | 4.18 | -10.38 |
+| ff_hot | 16 | 19.07 | 4.18 | -10.37 |
 
 The limits are at least 12 dB, at most 4.5 dB and at most -8 dB. The same run on Magic's per-finger
 netlist at ff_hot gave code 16, 19.12 dB, 4.09 dB and -10.35 dB, so the merged netlist reads the
@@ -108,22 +108,24 @@ before the layout, the same bench gave code 29, 19.87 dB, 3.52 dB and -11.50 dB 
 The layout also moves the calibration. One nominal run of the `system` bench at each corner
 (`--samples 0`) gave:
 
-| Corner | Schematic: code, optimum, power | Layout: code, optimum, power |
+| Corner | Schematic: code, optimum, power, gate offset | Layout: code, optimum, power, gate offset |
 |---|---|---|
-| tt | 29, 28, 19.55 mW | 30, 29, 19.86 mW |
-| ss_cold | 48, 47, 13.87 mW | 50, 49, 14.20 mW |
-| ff_hot | 16, 14, 27.19 mW | 16, 15, 27.21 mW |
+| tt | 29, 28, 19.55 mW, 0.10 code | 30, 29, 19.86 mW, 0.19 code |
+| ss_cold | 48, 47, 13.87 mW, 0.29 code | 50, 49, 14.20 mW, 0.49 code |
+| ff_hot | 16, 14, 27.19 mW, 0.08 code | 16, 15, 27.21 mW, 0.15 code |
 
 The schematic is already two codes from the optimum at ff_hot in this run. Before the source and drain
 straps were split, the layout calibrated to code 32 at tt, two codes from the optimum and 20.05 mW, so
-both `cal_code` and `power_tt` failed there. The tt power keeps only 0.14 mW of margin. The eight mismatch samples of `cal_code` and `psrr` have not been run on the layout.
+both `cal_code` and `power_tt` failed there. The tt power keeps only 0.14 mW of margin, and the CS
+gate offset at done (`final_gate`, at most 0.5 code) only 0.01 code at ss_cold. The gate offset grows
+from -0.29 mV to -0.48 mV there, and we have not found which parasitic moves it. The eight mismatch samples of `cal_code` and `psrr` have not been run on the layout.
 
 The largest extracted wiring capacitances are listed below. Wire resistance is not extracted
 (`parasitics = "c"`), so neither gate resistance nor strap resistance enters the noise figure.
 
 | Between | Capacitance (fF) | Mostly from |
 |---|---|---|
-| in and gate2 | 435 | input column over the gate feed, in parallel with Cc |
+| in and gate2 | 435 | Cc's fourth-metal top plate over its third-metal bottom plate (see below) |
 | gate2 and vss | 155 | bottom plate of Cc |
 | cascode and vss | 64 | M2's drain strips and buses |
 | cascode and outn | 31 | M3's strips |
@@ -132,6 +134,11 @@ The largest extracted wiring capacitances are listed below. Wire resistance is n
 | in and vss | 17 | input bus and column |
 | outp and vss | 15 | |
 | in and outn, in and outp | 13, 12 | |
+
+The 435 fF between in and gate2 is Magic's metal4-to-metal3 overlap rule (84 aF/um2) applied across
+the 4790 um2 where the top-plate metal covers the MIM plate. The MIM plate lies between those metals at
+the top plate's potential, so this capacitance appears to be counted on top of the MIM device. It adds
+about 4 % to Cc in every simulation of the extracted core.
 
 ## Planted fault
 
