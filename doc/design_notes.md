@@ -134,3 +134,59 @@ On the first cut with the new core it gave 102 uV at tt against a step of 83 uV 
 The estimate is now 44 uV at tt over a step of 140 uV (0.31 code). What remains is shared by the LNA's CS
 device and load, the source resistor, stage 1 and the bias generator, and most of it is the white noise of
 the last release and of the comparison, both band-limited by stage 3.
+
+## NF margin bought with Rcg and M2
+
+The first cut gave 4.46 dB at ff_hot on the schematic, 0.04 dB inside the limit. We moved Rcg, Rin and Rcs
+onto one 1 kohm unit (Rcg and Rin four units each, near 250 ohm) and swept Rcs and M2 with `.noise` at the
+least-noise code of every corner and crossing. The runs, at ff_hot and tt, on the schematic:
+
+| Rcs units | M2 width | NF at ff_hot | supply at tt |
+|---|---|---|---|
+| 13 | 600 um | 4.21 dB | 18.8 mW |
+| 14 | 600 um | 4.08 dB | 21.2 mW |
+| 14 | 720 um | 4.15 dB | 19.4 mW |
+
+The wider M2 costs 0.07 dB of NF through its gate capacitance on the input node, but saves about 2 mW,
+so we kept 14 units and 720 um. The crossings read at most 4.14 dB (ff at 1.7 V and 85 C). On the extracted
+core the `rf` bench reads 4.18 dB at ff_hot. The CG padding barely moves the NF at ff_hot (4.14 to
+4.19 dB from no pad to a 10 um square).
+
+## Pre-bias share lopsided over the corners
+
+The injector bench measures the pad with the injector off, with the pre-bias sink alone, and with the
+sink and the test current. The share of the step below the quiescent level was 0.64 at tt, 0.40 at ss_cold
+and 0.86 at ff_hot on the first cut, and 0.62, 0.56 and 0.82 after the test current was raised. Two causes
+were found:
+
+- A sink from the pad leaves outp where it is, while the test current also pulls outp down, and M1's output
+  resistance then takes part of the test current back from the pad. The pre-bias now adds a matched
+  current into outp, so both steps are floating currents between outp and the pad.
+- The PMOS that feeds the test current's replica ran out of headroom at ff_hot (its gate sits near the
+  pad plus 0.8 V because of body effect), so the test current fell against the sink's. The injector's PMOS
+  mirror now uses wide units at L = 1 um.
+
+The share is now 0.52 at tt, 0.57 at ss_cold, 0.47 at ff_hot and 0.47 at ff with 1.7 V and 85 C. On the
+first cut the share alone moved the decision null by about 0.27 code for 0.15 of share at tt.
+
+## Decision null above the least-noise code
+
+The transient decision null (the trial code at which the test step's residual at the outputs crosses zero)
+lay 0.7 code above the fractional least-noise code at tt, 0.6 at ff_hot and 0.9 at ss_cold on the first
+core, half unit included. We split it with a scratch bench on the schematic:
+
+- the pre-bias share (above), about 0.3 code at tt;
+- the half unit is 0.59 of a unit at tt and 0.67 at ss_cold, not 0.5, because it is one narrower device;
+- the hold element droops by about 0.17 % in the 100 ns between the test step and the latch, about 0.1 code;
+- the band-summed `.noise` optimum sits away from the low-frequency null by an amount that depends on the
+  CG padding, strongly at ss_cold: no pad gave -0.24 code, the 6 um pad +0.88 and an 8 um pad +2.2.
+
+With the nine-cycle decision, the tracking DAC and the extracted core, the `system` bench reads a null
+offset of about 2 codes at tt and ff_hot, larger than any of these parts alone, so a part of it is not
+understood yet. The codes of the DAC are a smaller share of the CS gain now, so the same error in gain is
+more codes. The row stays open.
+
+## Supply power over the limit after the tracking DAC
+
+The tracking DAC's reference and its larger CS replica add about 0.5 mW, and the tt supply after
+calibration reads 20.1 mW against 20 mW. The core's own current is unchanged.
