@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it and
-worked failing cases by hand. A second reading of the plan added cases 9 to 12.
+worked failing cases by hand. A second reading of the plan added cases 9 to 12, and the review after the first cut cases 13 to 22.
 Each finding below is fixed in the design or has a stated reason, and each names
 the test or run that covers it. Where that run is not built yet, the row says
 which later work brings it, and the item stands in ``signoff/pending``.
@@ -103,3 +103,71 @@ which later work brings it, and the item stands in ``signoff/pending``.
      - The logic applies the final code with the half unit on, pulses hold low for
        one cycle, then raises hold and done. Hold stays high in normal operation.
      - ``system.gate_offset_codes`` (own row); ``tests/cal_logic.test``
+   * - 13
+     - After the first cut, mismatch at ss_cold needs code 65 in one sample, so the
+       code rails at 63; the null's spread is 3.5, 6.2 and 1.8 codes (one sigma)
+       because the DAC's reference follows the constant-gm current.
+     - blocks the cancellation in some parts
+     - The trim DAC has its own constant-gm reference on an M2-type device and the
+       core's poly unit, and a larger CS replica.
+     - ``system.rail_codes`` in 8 samples at every corner (own row rail_margin)
+   * - 14
+     - The calibrated code sits one to two codes above the least-noise code; the
+       decision null lies above the small-signal null.
+     - blocks cal_code
+     - Partly fixed: the pre-bias is now a floating current, so the step is near
+       symmetric about the pad's level at every corner. The rest is open and
+       listed in ``signoff/pending``.
+     - ``system.null_offset_codes`` (own row null_offset), ``injector.pre_share``
+       (own row pre_share, with a planted fault); ``system.code_error``
+   * - 15
+     - The detector's noise per decision is 0.5 code or more at ff_hot, so
+       about one part in three lands two codes off.
+     - blocks cal_code on silicon
+     - Nine-cycle decision with the latch storage released after stage 3 settles,
+       a test current near 270 uA, a filtered sink and cascode bias. Still open at
+       ff_hot, where the tracking DAC made the top step smaller.
+     - ``detector_noise.noise_estimate_codes`` (own row, an estimate from .noise);
+       ``system_seeded`` with four seeds at tt and ff_hot (own row seeded_errors)
+   * - 16
+     - The step between codes 62 and 63 collapses at ff_hot, so detector_offset
+       misses in 11 of 32 samples.
+     - blocks detector_offset
+     - The tracking reference of case 13.
+     - ``detector.offset_ratio`` in 8 samples at every corner
+   * - 17
+     - One steering switch carries all 32 MSB units, so M2's current falls from
+       code 31 to 32.
+     - blocks cal_code near the carry
+     - Each bit's switches are scaled with its weight.
+     - ``dac.dnl_min_lsb`` (own row dac_monotonic)
+   * - 18
+     - NF is 4.46 dB at ff_hot on the schematic, 0.04 dB inside the limit, before
+       the drawn core adds anything.
+     - blocks nf on the extracted core
+     - Rcg near 250 ohm on one 1 kohm unit, Rcs of 14 units, M2 720 um wide.
+     - ``rf.nf_max_db`` on the extracted core at every corner
+   * - 19
+     - Equal output RC products leave the CG path leading, and the CG padding also
+       moves the band-summed noise optimum, most at ss_cold.
+     - costs NF and moves cal_code
+     - The padding stays at 6 um; the sweep is recorded in the design notes.
+     - the padding sweep in ``doc/design_notes.md``
+   * - 20
+     - After a 0.5 ms reset wait the pad still drifts by 24 to 30 uV/us, which reads
+       as a fixed error in every decision.
+     - costs 0.15 to 0.25 code
+     - rst_n stays low for 1 ms (port table). The pad then drifts by about
+       0.2 uV/us.
+     - ``system_wait`` at tt and ss_cold (own row wait_shift)
+   * - 21
+     - The CI estimate left out the mismatch runs of the system bench.
+     - costs the 30-minute aim
+     - The wall time of the whole run is recorded with each landing.
+     - ``bash .ci/run``
+   * - 22
+     - Two design notes were wrong: poly resistors do appear in the per-device
+       noise list, and eta is near 0.86, not 0.98.
+     - misleads later work
+     - Both notes are corrected.
+     - ``doc/design_notes.md``, the lna_core comments
