@@ -183,8 +183,7 @@ core, half unit included. We split it with a scratch bench on the schematic:
 
 With the nine-cycle decision, the tracking DAC and the extracted core, the `system` bench reads a null
 offset of about 2 codes at tt and ff_hot, larger than any of these parts alone, so a part of it is not
-understood yet. The codes of the DAC are a smaller share of the CS gain now, so the same error in gain is
-more codes. The row stays open.
+understood yet. The row stays open.
 
 ## Supply power over the limit after the tracking DAC
 
