@@ -60,7 +60,7 @@ silent in a transient.
 ## Getting started
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus bridge (`ivlng`),
-Icarus Verilog 13, Tcl 8.6 with tcllib, Magic 8.3 and KLayout 0.30 (for the core's layout), the SKY130
+Icarus Verilog 13, Tcl 8.6 with tcllib, Magic 8.3, Netgen 1.5 and KLayout 0.30 (for the core's layout), the SKY130
 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a whole run ends in SIGNOFF OPEN.
 
@@ -70,6 +70,10 @@ Two commands do all the set-up work:
 make system    # whole-circuit calibration at tt: prints the code, the cycle count and the tone gain
 make test      # tests of the calibration logic and of the measurement scripts
 ```
+
+`make all` also draws the core (`make layout`) and writes its extraction for the whole-circuit benches
+(`make extracted`). `make crossings` runs every row at the corners and the four crossings outside CI and
+writes `doc/crossings.md`, and `make picture` redraws `doc/lna_core.png`.
 
 `bash .ci/run` installs the Debian packages it uses, builds the logic, runs `make test` and then
 `signoff run` on every configuration in `signoff/`. A whole run takes about 6 minutes on 8 cores.
@@ -104,7 +108,15 @@ released.
 | 7 | settle |
 | 8 | latch |
 
-The test current is near 270 uA at tt (170 to 380 uA over the corners), with a sink of about half of it.
+The test current is near 270 uA at tt (170 to 400 uA over the corners). The pre-bias is a floating current
+of about half of it (a sink from the pad and a matched source into outp), so the pad steps from about -v/2 to
++v/2 about its quiescent level, and the `injector` bench holds that share between 0.4 and 0.6.
+
+The 1 uF input block charges through the source and the pad's own DC resistance with a time constant near
+98 us (`system_wait` at tt). Its remaining drift after a wait t is V_pad exp(-t/tau)/tau, about 0.2 uV/us after
+1 ms, against 24 to 30 uV/us after 0.5 ms, which read as 0.15 to 0.25 code of one sign in every decision.
+The `system_wait` bench starts the calibration with the block short of its charge at 1 ms and prints the
+change of the code.
 The detector's noise per decision is estimated by the `detector_noise` bench from `.noise`, because devices
 are silent in a transient.
 
@@ -119,4 +131,5 @@ are silent in a transient.
 | signoff | configuration, locked limits and the pending list |
 | tests | Tcl tests and their inputs in `tests/cases` |
 | layout | the core's Magic script, the finger merge for its extraction and the picture script |
-| doc | design review table, design notes and the core's layout notes |
+| crossings | the configuration that runs every row at the crossings, outside CI |
+| doc | design review table, design notes, the core's layout notes and the crossings table |
