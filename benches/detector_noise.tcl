@@ -30,8 +30,7 @@ if {$lna_text eq $bench_text} { error "no noiseless source resistor found in the
 set session [spice::open_session lna_noise [spice::deck "lna output noise" "$lna_text\nitest outp in dc 0 ac 0\n"]]
 harness::trial $session $vdd
 
-lassign [harness::step_at $session $vdd 63] - common_step
-set code_step [harness::code_step $session $vdd $common_step]
+lassign [harness::smallest_step $session $vdd] code_step
 
 # The null is found bit by bit from the sign of the small-signal test-current transfer,
 # with hold high as in a trial.

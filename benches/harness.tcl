@@ -12,7 +12,6 @@ namespace eval harness {
     variable controls {code0 code1 code2 code3 code4 code5 cal inj pre hold store latch det_en}
     # One decision of the calibration, as high intervals in clock cycles of the decision.
     # The logic keeps the bit on the edge that ends the last cycle.
-    variable cycles 9
     variable sequence {
         hold {1 9}
         store {0 3}
@@ -153,7 +152,7 @@ proc harness::probe {session expression} {
 # that would sample it.
 proc harness::decide {session vdd code} {
     variable period
-    variable cycles
+    set cycles [harness::decision_cycles]
     harness::set_code $session $code $vdd
     spice::send $session "tran 0.1n [expr {$cycles * $period}]"
     set output [spice::send $session "meas tran dec_level find v(dec) at=[expr {$cycles * $period - 1e-9}]"]
@@ -277,9 +276,15 @@ proc harness::detector_levels {session vdd} {
         spice::send $session "op"
         dict set differences code$code [harness::probe $session "v(outn) - v(outp)"]
     }
-    lassign [harness::step_at $session $vdd 63] - common
-    set code_step [harness::code_step $session $vdd $common]
+    lassign [harness::smallest_step $session $vdd] code_step common
     return [dict create dc_difference_v $differences common_step_v $common code_step_v $code_step]
+}
+
+# The smallest code step and the common-mode step of the test current at code 63, with the
+# controls of a trial already set.
+proc harness::smallest_step {session vdd} {
+    lassign [harness::step_at $session $vdd 63] - common
+    return [list [harness::code_step $session $vdd $common] $common]
 }
 
 # The smallest change of the differential step for one code, between codes 62 and 63. The

@@ -244,8 +244,7 @@ switch -- $mode {
         # Error size: the budget's share of the smallest code step at this corner, taken from the
         # floating test current as in the detector bench.
         harness::trial $session $vdd
-        lassign [harness::step_at $session $vdd 63] - common
-        set code_step [harness::code_step $session $vdd $common]
+        lassign [harness::smallest_step $session $vdd] code_step
         spice::send $session "alter vsrc acmag=0"
         spice::send $session "alter iprobe acmag=1"
         harness::set_levels $session [dict create hold $vdd]
