@@ -4,13 +4,13 @@
 * CONSTANT-GM REFERENCE
 * xmna is a two-finger slice of M2, and the loop sets its gm against five poly units, so the unit
 * current follows what M2 needs for a given gm2 Rcs over process and temperature.
-xmpa ref_gate gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ eight units, so one unit carries 1/8 of the reference
-xmpd gatep gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ diode of the unit gates
+xmpa ref_gate gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ four units, so one unit carries a quarter of the reference
+xmpd gatep gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ diode of the unit gates
 xmna ref_gate ref_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ M2's device and fingers, about 20 uA at tt, near a fifth of M2's current density against mismatch
 xmnb ref_mid ref_gate ref_source vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ K = 16
 xmncb gatep ref_cas ref_mid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ cascode, holds xmnb's drain off the supply against DIBL
 xmpcas ref_cas gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ one unit for the cascode bias
-xmncas ref_cas ref_cas vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode, puts the cascode gate near 1 V
+xmncas ref_cas ref_cas vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode, puts the cascode gate near 1 V
 xr_ref1 ref_source ref1 vss sky130_fd_pr__res_high_po w=4 l=11.1 $ five of the core's 1 kohm units, about 5 kohm
 xr_ref2 ref1 ref2 vss sky130_fd_pr__res_high_po w=4 l=11.1
 xr_ref3 ref2 ref3 vss sky130_fd_pr__res_high_po w=4 l=11.1
@@ -26,7 +26,7 @@ xmst_sense start ref_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 
 xmst_kick gatep start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BASE CURRENT
-xmbase vbcs gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=4 nf=140 ad=40.6 as=41.18 pd=320.6 ps=325.18 $ 70 units, puts the tt null near code 26
+xmbase vbcs gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 20 units, puts the tt null near code 28
 
 * BINARY UNITS
 * Each bit's steering pair is scaled with its weight, so every unit sees the same drop.

@@ -28,6 +28,47 @@ codes 62 and 63. A 400 um cascode keeps the step monotonic, and the CG padding w
 match the slower CS output. The gain still flattens at the top codes at ff_hot, where some samples give
 10 uV between codes 62 and 63 against about 80 uV at tt.
 
+## Trim DAC reference that follows M2
+
+After the core was resized, the DAC built on bias_gen's constant-gm current put the least-noise code at 14
+(ff_hot), 28 (tt) and 47 (ss_cold). That current comes from long regular devices in weak inversion and rises
+by about 60 % at ff_hot, while M2 is a short low-threshold device in moderate inversion.
+
+The DAC now has its own beta multiplier. Its diode (xmna) is M2's device with M2's length and 5 um fingers,
+and the loop sets its gm against five of the core's 1 kohm poly units, so gm2 Rcs at a given code hardly
+moves with process or temperature. What is left is mostly the absolute poly value, which moves the target
+itself: the high-passive corners need about 28 % more current than the low-passive ones.
+
+- At M2's current density the reference's own mismatch was 5 % of its current (one sigma, 37 uA), because
+  the Vgs difference that the resistor sees is only about 100 mV. xmna runs at about a fifth of M2's
+  density instead (20 uA in 10 um). A device twice as wide gave 3 % instead of 4.4 %, but it tracked M2
+  less well, and the spread of the samples over corners grew.
+- Without a cascode, xmnb's drain sat on the PMOS diode, and DIBL at L = 0.25 um made the current follow
+  the supply. ff at 1.7 V and at 1.9 V then needed codes 8 apart. The cascode (xmncb, its gate near 1 V
+  from a long diode) holds the reference within 1 % over the supply range.
+- A regular PMOS unit needs 1.35 V from source to gate at ss_cold, which left the cascode no headroom at
+  1.7 V. The mirror, base and units are low-threshold PMOS, which need 0.9 V there.
+- The CS replica has four of M2's fingers (1/36 of its width). Its Vgs mismatch (2.5 mV, one sigma) is
+  still worth 2.8 % of M2's current, and the replica carries 250 uA at tt, 120 uA more than before.
+- In seeds 1 to 8 the least-noise code lands 0 to 5 codes above the nominal one at every corner, and the
+  same seeds are high or low at every corner.
+- A 70-unit base with 2.5 uA units (one code near 1 % of the current at tt) left the calibrated code 2 codes
+  above the `.noise` optimum in six of eight tt samples (`system`), so the base is now 20 units of 5 uA,
+  about 2 % a code at tt as in the first cut. The samples still keep more than 20 codes from either rail.
+
+| Corner | Reference | Nominal code | Codes in seeds 1 to 8 |
+|---|---|---|---|
+| tt | 20.2 uA | 28 | 28 to 31 |
+| ss_cold | 14.4 uA | 37 | 38 to 42 |
+| ff_hot | 27.8 uA | 20 | 20 to 22 |
+| ss_hot | 20.4 uA | 33 | not run |
+| ff_low_supply | 27.6 uA | 22 | not run |
+| ss_low_passives | 20.1 uA | 25 | not run |
+| ff_high_passives | 20.1 uA | 32 | not run |
+
+Codes are from `.noise` sweeps with the half unit on. Each bit's steering pair has one finger for each unit
+of the bit, so the MSB carry is as good as any other step.
+
 ## Code step lost in the transient tolerance
 
 The detector bench first took one code's step as the difference of two transients at codes 62 and 63,
