@@ -5,7 +5,7 @@ set vdd [spice::env vdd]
 set session [spice::open_session dac [spice::deck "dac bench" [harness::netlist $vdd]]]
 
 # CS CURRENT AT EVERY CODE
-# Half unit on, cal low and the CS gate on its hold element, as after done. M2's whole current
+# The CS gate on its hold element, as after done. M2's whole current
 # flows through Rcs, so the drop across Rcs stands for it; the drawn core's devices are renamed
 # by the extraction, so no device current is probed in the core.
 harness::operate $session $vdd

@@ -9,7 +9,7 @@ namespace eval harness {
     variable top [file normalize [file join [file dirname [info script]] .. circuits lna_top.spice]]
     variable period 50e-9
     variable edge 0.2e-9
-    variable controls {code0 code1 code2 code3 code4 code5 cal inj pre hold store latch det_en}
+    variable controls {code0 code1 code2 code3 code4 code5 inj pre hold store latch det_en}
     # One decision of the calibration, as high intervals in clock cycles of the decision.
     # The logic keeps the bit on the edge that ends the last cycle.
     variable sequence {
@@ -132,14 +132,14 @@ proc harness::set_levels {session levels} {
     }
 }
 
-# Controls for a trial (half unit off, detector on and storing), and for normal operation
-# after done (half unit on, detector and injector off, CS gate on its hold element).
+# Controls for a trial (detector on and storing), and for normal operation after done
+# (detector and injector off, CS gate on its hold element).
 proc harness::trial {session vdd} {
-    harness::set_levels $session [dict create cal $vdd det_en $vdd store $vdd]
+    harness::set_levels $session [dict create det_en $vdd store $vdd]
 }
 
 proc harness::operate {session vdd} {
-    harness::set_levels $session [dict create cal 0 det_en 0 hold $vdd store 0 pre 0 inj 0 latch 0]
+    harness::set_levels $session [dict create det_en 0 hold $vdd store 0 pre 0 inj 0 latch 0]
 }
 
 # The value of a vector expression at the last operating point or single-point analysis.
@@ -163,7 +163,7 @@ proc harness::decide {session vdd code} {
     return $decision
 }
 
-# Trim search with the calibration sequence, then the half unit on and the detector off.
+# Trim search with the calibration sequence, then the detector off.
 proc harness::calibrate {session vdd} {
     harness::trial $session $vdd
     set found [trim::search [list harness::decide $session $vdd]]
@@ -199,7 +199,7 @@ proc harness::cg_noise_vectors {text} {
 }
 
 # The CG transistor's output noise power, summed over its fingers and over 100 to 800 MHz, at
-# every code with the half unit on as in normal operation.
+# every code as in normal operation.
 proc harness::noise_sweep {session vdd} {
     set dir [spice::workdir]
     set handle [open [spice::env netlist]]
@@ -229,7 +229,7 @@ proc harness::noise_sweep {session vdd} {
     return $powers
 }
 
-# The change of the CS bias for one code about a given code, with the half unit on.
+# The change of the CS bias for one code about a given code.
 proc harness::vbcs_step {session vdd code} {
     set neighbour [expr {$code < 63 ? $code + 1 : $code - 1}]
     set levels {}
@@ -245,7 +245,7 @@ proc harness::vbcs_step {session vdd code} {
 
 # LEVELS AT THE DETECTOR
 # The detector sees outn on its positive input. Its DC difference is taken at codes 0, 32 and 63
-# with cal high, as in a trial, and its step from just before inj rises to just before latch.
+# with the detector on, as in a trial, and its step from just before inj rises to just before latch.
 proc harness::step_at {session vdd code} {
     variable period
     variable sequence
@@ -266,6 +266,33 @@ proc harness::step_at {session vdd code} {
     dict with values {
         return [list [expr {$after_difference - $before_difference}] [expr {$after_common - $before_common}]]
     }
+}
+
+# The trial code at which the test step's residual crosses zero, with the controls of a trial
+# already set. The pair of codes starts at the given code and moves a code at a time towards the
+# crossing, at most four codes, because a sample may calibrate a few codes off its null.
+proc harness::decision_null {session vdd code} {
+    set low [expr {min($code, 62)}]
+    set residual [lindex [harness::step_at $session $vdd $low] 0]
+    set next [lindex [harness::step_at $session $vdd [expr {$low + 1}]] 0]
+    for {set moves 0} {$moves < 4} {incr moves} {
+        rf::number $residual "residual at code $low"
+        rf::number $next "residual at code [expr {$low + 1}]"
+        if {$residual == $next} { break }
+        set crossing [expr {$low + double($residual) / ($residual - $next)}]
+        if {$crossing > $low + 1 && $low < 62} {
+            incr low
+            set residual $next
+            set next [lindex [harness::step_at $session $vdd [expr {$low + 1}]] 0]
+        } elseif {$crossing < $low && $low > 0} {
+            incr low -1
+            set next $residual
+            set residual [lindex [harness::step_at $session $vdd $low] 0]
+        } else {
+            break
+        }
+    }
+    return [rf::null_crossing $low $residual $next]
 }
 
 proc harness::detector_levels {session vdd} {

@@ -10,14 +10,13 @@ cblock in pad_source 1u
 rsource pad_source 0 50
 
 * CONTROLS
-* Every control is held through 10 kohm: code 32, cal low, hold high, injector and detector off.
+* Every control is held through 10 kohm: code 32, hold high, injector and detector off.
 rcode0 code0 0 10k
 rcode1 code1 0 10k
 rcode2 code2 0 10k
 rcode3 code3 0 10k
 rcode4 code4 0 10k
 rcode5 code5 vdd 10k
-rcal cal 0 10k
 rinj inj 0 10k
 rpre pre 0 10k
 rhold hold vdd 10k
@@ -26,7 +25,7 @@ rlatch latch 0 10k
 rdet_en det_en 0 10k
 
 * DEVICE UNDER TEST
-xtop in outp outn code0 code1 code2 code3 code4 code5 cal inj pre hold store latch det_en dec vdd 0 lna_top
+xtop in outp outn code0 code1 code2 code3 code4 code5 inj pre hold store latch det_en dec vdd 0 lna_top
 coutp outp 0 200f
 coutn outn 0 200f
 cdec dec 0 10f

@@ -76,7 +76,7 @@ proc system_deck {vdd vvp options} {
     }
     append body "cpad in 0 0.4p\n\n"
     append body "* DEVICE UNDER TEST\n"
-    append body "xtop in outp outn code0 code1 code2 code3 code4 code5 cal inj pre hold store latch det_en dec vdd vss lna_top\n"
+    append body "xtop in outp outn code0 code1 code2 code3 code4 code5 inj pre hold store latch det_en dec vdd vss lna_top\n"
     append body "cloadp outp 0 200f\ncloadn outn 0 200f\n\n"
     if {[dict exists $options errors]} {
         # Each decision's error is a voltage across the outputs while the test current is on,
@@ -107,7 +107,6 @@ proc system_deck {vdd vvp options} {
     foreach bit {0 1 2 3 4 5} {
         append body "meas tran code${bit}_level find v(code$bit) at=[expr {$tone_start - 1e-9}]\n"
     }
-    append body "meas tran cal_level find v(cal) at=[expr {$tone_start - 1e-9}]\n"
     if {$tone} {
         append body "let difference = v(outp) - v(outn)\n"
         append body "wrdata [file join $dir tone.txt] v(in) difference\n"
@@ -145,7 +144,6 @@ proc system_run {name vdd vvp options} {
             error "$name: code bit $bit sits at $level V after done"
         }
     }
-    if {[spice::value $values cal_level] > 0.2 * $vdd} { error "$name: cal is still high after done" }
     dict set values code $code
     return $values
 }
@@ -174,18 +172,12 @@ switch -- $mode {
         set code_step [harness::vbcs_step $session $vdd $code]
 
         # DECISION NULL
-        # The residual of the trial at the calibrated code and the next one, half unit off as in a trial.
-        set low [expr {min($code, 62)}]
         harness::trial $session $vdd
-        set residuals {}
-        foreach trial [list $low [expr {$low + 1}]] {
-            lappend residuals [lindex [harness::step_at $session $vdd $trial] 0]
-        }
-        set null [rf::null_crossing $low {*}$residuals]
+        set null [harness::decision_null $session $vdd $code]
         spice::close_session $session
 
-        # The SAR keeps the largest trial short of the null and then adds the half unit, so a null
-        # at trial code x is best served by an operating code of x - 0.5.
+        # The SAR keeps the largest trial short of the null, so a null at trial code x gives the
+        # code x - 0.5 on average.
         set null_offset [expr {$null - 0.5 - $fractional_optimum}]
 
         # TONE GAIN

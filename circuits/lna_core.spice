@@ -33,7 +33,6 @@ xrcs11 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrcs12 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrcs13 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrcs14 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
-xcpad outp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ pads the CG output to the CS output's RC product
 
 * HOLD ELEMENT AND BYPASS
 xrh1 vbcs hold1 vss sky130_fd_pr__res_high_po_0p35 l=600  $ ten in series, 6 Mohm against 10 pF, tau near 60 us

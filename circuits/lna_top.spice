@@ -1,8 +1,8 @@
 * lna_top
-.subckt lna_top in outp outn code0 code1 code2 code3 code4 code5 cal inj pre hold store latch det_en dec vdd vss
+.subckt lna_top in outp outn code0 code1 code2 code3 code4 code5 inj pre hold store latch det_en dec vdd vss
 xcore in outp outn vbcg vbcs vbcas hold vdd vss lna_core
 xbias vbcg vbcas ib_inj ib_det vdd vss bias_gen
-xdac code0 code1 code2 code3 code4 code5 cal vbcs vdd vss trim_dac
+xdac code0 code1 code2 code3 code4 code5 vbcs vdd vss trim_dac
 xinj outp in inj pre ib_inj vdd vss injector
 
 * The detector sees outn on its positive input, so dec is high while the CS gain is short of the null.

@@ -1,5 +1,5 @@
 * trim_dac
-.subckt trim_dac code0 code1 code2 code3 code4 code5 cal vbcs vdd vss
+.subckt trim_dac code0 code1 code2 code3 code4 code5 vbcs vdd vss
 
 * CONSTANT-GM REFERENCE
 * xmna is a two-finger slice of M2, and the loop sets its gm against five poly units, so the unit
@@ -112,11 +112,6 @@ xmu63 unit5 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.
 xmon5 vbcs codeb5 unit5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
 xmoff5 vss code5 unit5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
 
-* HALF UNIT
-xmhalf unithalf gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, on after calibration so the SAR result rounds
-xmhon vbcs cal unithalf vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmhoff vss calb unithalf vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
 * CONTROL INVERTERS
 xmin0 codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmip0 codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -130,8 +125,6 @@ xmin4 codeb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xmip4 codeb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmin5 codeb5 code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmip5 codeb5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmin6 calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmip6 calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * CS REPLICA
 xmrep vbcs vbcs vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ four fingers of M2, 1/36 of its width, sized for matching

@@ -24,7 +24,6 @@ set hold_segments 80        ;# 80 x 75 um in series stands for 10 x 600 um
 set hold_length 75
 set hold_pitch 0.83
 set coupling_side 35        ;# each of the four Cc units
-set pad_side 6
 
 # FLOORPLAN
 set resistor_y 0.0
@@ -39,8 +38,6 @@ set output_end 63.5         ;# both output buses end here, past the right spine
 set left_edge -59.5         ;# pins on the left edge
 set top_edge 9.0            ;# pins on the top edge
 set bias_pin_x -12.0        ;# vbcas leaves over the resistor array here
-set pad_x 64.5
-set pad_y -13.5
 set switch_x -48.0
 set bias_track -53.0        ;# third-metal tracks beside the switch
 set hold_track -51.0
@@ -340,13 +337,6 @@ foreach x {-3 3} {
     wire m3 0.4 $x $lower_row_y $x [expr {$plate_top - 0.5}]
     via 2 $x $lower_row_y
 }
-
-# PADDING CAPACITOR
-place cap_mim_m3_1 padding $pad_x $pad_y w $pad_side l $pad_side
-set pad_feed [expr {$output_end - 0.5}]
-stack $pad_feed $outp_bus
-wire m4 0.5 $pad_feed $outp_bus $pad_feed [expr {$pad_y + 2.6}]
-rect m3 $spine_x [expr {$pad_y - 1.0}] [expr {$pad_x - 3.5}] [expr {$pad_y + 1.0}]
 
 # HOLD ELEMENT
 place res_high_po_0p35 hold_chain 0 $hold_y l $hold_length nx $hold_segments viagb 100

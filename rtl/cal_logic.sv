@@ -6,7 +6,6 @@ module cal_logic (
     input  logic       rst_n,
     input  logic       dec,
     output logic [5:0] code,
-    output logic       cal,
     output logic       inj,
     output logic       pre,
     output logic       hold,
@@ -64,7 +63,6 @@ module cal_logic (
         if (!reset_sync_n) begin
             step   <= 6'd0;
             code   <= CODE_RESET;
-            cal    <= 1'b1;
             inj    <= 1'b0;
             pre    <= 1'b0;
             hold   <= 1'b0;
@@ -83,7 +81,6 @@ module cal_logic (
                     code[bit_index] <= 1'b1;
                     if (decision != 3'd0) code[bit_index + 3'd1] <= dec;
                 end
-                cal    <= 1'b1;
                 hold   <= (phase != 4'd0);
                 // The detector stores from the new trial code to cycle 2, so it tracks the
                 // LNA's output steps at inj off and at each new code instead of saturating
@@ -99,7 +96,6 @@ module cal_logic (
                 store  <= 1'b1;
             end else if (step_next == FINAL) begin
                 code[0] <= dec;
-                cal    <= 1'b0;
                 hold   <= 1'b0;
                 store  <= 1'b0;
                 pre    <= 1'b0;

@@ -12,7 +12,7 @@ module cal_logic_tb;
     logic       rst_n = 1'b1;
     logic       dec;
     logic [5:0] code;
-    logic       cal, inj, pre, hold, store, latch, det_en, done;
+    logic       inj, pre, hold, store, latch, det_en, done;
 
     real null_level;
     real first_level;
@@ -30,26 +30,26 @@ module cal_logic_tb;
     // COMPARATOR MODEL
     // The decision is only valid while latch is high, so it is random otherwise
     // to catch a sample taken on the wrong edge.
-    function automatic real applied_level(input logic [5:0] value, input logic half_off);
-        return value + (half_off ? 0.0 : 0.5);
+    function automatic real applied_level(input logic [5:0] value);
+        return value;
     endfunction
 
     always @(negedge clk) noise = $random(seed);
 
-    assign dec = latch ? (applied_level(code, cal) < comparator_null) : noise;
+    assign dec = latch ? (applied_level(code) < comparator_null) : noise;
 
     // CHECKS
     typedef struct packed {
         logic [5:0] code;
-        logic       cal, inj, pre, hold, store, latch, det_en, done;
+        logic       inj, pre, hold, store, latch, det_en, done;
     } outputs_t;
 
     function automatic outputs_t observed();
-        return {code, cal, inj, pre, hold, store, latch, det_en, done};
+        return {code, inj, pre, hold, store, latch, det_en, done};
     endfunction
 
     function automatic outputs_t reset_state();
-        return {6'd32, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
+        return {6'd32, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
     endfunction
 
     task automatic fail(input string message);
@@ -58,8 +58,8 @@ module cal_logic_tb;
     endtask
 
     function automatic string describe(input outputs_t value);
-        return $sformatf("code=%0d cal=%b inj=%b pre=%b hold=%b store=%b latch=%b det_en=%b done=%b",
-                         value.code, value.cal, value.inj, value.pre, value.hold, value.store,
+        return $sformatf("code=%0d inj=%b pre=%b hold=%b store=%b latch=%b det_en=%b done=%b",
+                         value.code, value.inj, value.pre, value.hold, value.store,
                          value.latch, value.det_en, value.done);
     endfunction
 
@@ -74,7 +74,7 @@ module cal_logic_tb;
     // is used because $isunknown of a concatenation is wrong in Icarus 13.
     logic armed = 1'b0;
 
-    always @(code, cal, inj, pre, hold, store, latch, det_en, done)
+    always @(code, inj, pre, hold, store, latch, det_en, done)
         if (armed && (^observed()) === 1'bx) fail("output is X or Z");
 
     // REFERENCE SEQUENCE
@@ -101,7 +101,7 @@ module cal_logic_tb;
             phase    = offset % CYCLES;
             if (phase == 0 && decision > 0) begin
                 trial = decided | (6'd1 << (6 - decision));
-                if (applied_level(trial, 1'b1) < level) decided = trial;
+                if (applied_level(trial) < level) decided = trial;
             end
             trial           = decided | (6'd1 << (5 - decision));
             expected.code   = trial;
@@ -116,10 +116,9 @@ module cal_logic_tb;
 
         if (edge_number == 5 + 6 * CYCLES) begin
             trial = decided | 6'd1;
-            if (applied_level(trial, 1'b1) < level) decided = trial;
+            if (applied_level(trial) < level) decided = trial;
         end
         expected.code = decided;
-        expected.cal  = 1'b0;
         expected.hold = (edge_number >= DONE_EDGE);
         expected.done = (edge_number >= DONE_EDGE);
     endtask
@@ -201,7 +200,7 @@ module cal_logic_tb;
         final_step  = dut.step;
         fork
             begin : watch
-                @(code, cal, inj, pre, hold, store, latch, det_en, done, dut.step)
+                @(code, inj, pre, hold, store, latch, det_en, done, dut.step)
                     fail("output or step counter toggled after done");
             end
             begin

@@ -15,11 +15,11 @@ the differential output. It runs from 1.7 to 1.9 V over -40 to 85 C with a 20 MH
         |    | source    drain  |                            |
         |   Rin       injector: floating source outp->in     detector --> dec --> cal_logic
         |    |        and pre-bias sink in->vss              |                      |
-        +-Cc-+-- M2 + cascode --+----------- outn -------+---+      code[5:0], cal, inj, pre,
+        +-Cc-+-- M2 + cascode --+----------- outn -------+---+      code[5:0], inj, pre,
              |                Rcs                        |          hold, store, latch, det_en, done
        hold element || bypass                         200 fF
              |
-           vbcs <-- CS replica <-- trim_dac <-- code[5:0], half unit     bias_gen --> vbcg, vbcas, currents
+           vbcs <-- CS replica <-- trim_dac <-- code[5:0]     bias_gen --> vbcg, vbcas, currents
 ```
 
 ## Results
@@ -98,8 +98,10 @@ writes `doc/crossings.md`, and `make picture` redraws `doc/lna_core.png`.
 
 ## Calibration
 
-Each decision takes 9 clock cycles, MSB first. The half DAC unit is off during every trial and on after
-done, so the result rounds to the nearest code. The bit of one decision is kept on the edge that starts
+Each decision takes 9 clock cycles, MSB first. The search ends on the largest code short of the test
+step's null, and that code is applied as it is. No half unit is added to round it, because the least-noise
+code over the band lies about half a code below the low-frequency null that the test step finds.
+The bit of one decision is kept on the edge that starts
 the next trial, and the last bit on the edge that applies the final code. The logic then holds the CS gate
 bypass closed for one cycle, raises hold and done. done rises on the 60th clock edge after reset is
 released.

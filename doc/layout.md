@@ -45,8 +45,9 @@ capacitance-only extraction does not see. It is about 75 ohm/um of strip, which 
 percent of degeneration on each M2 finger.
 
 Both outputs leave the array on second-metal buses of equal width and length that end side by side at
-the right edge, where the ports are labelled. The padding capacitor (6 x 6 um) hangs off the end of the
-outp bus.
+the right edge, where the ports are labelled. The first layout hung a 6 x 6 um padding capacitor off the
+end of the outp bus. It was taken out after a `.noise` sweep on the extraction showed the CG output
+already too slow without it (see the design notes).
 
 Every guard ring is a p-tap on vss, except the driver PMOS's n-tap on vdd, so the substrate has one
 ground. Two third-metal spines at the left and right edges carry vss, and a third one on the left
