@@ -78,8 +78,8 @@ which later work brings it, and the item stands in ``signoff/pending``.
        below the nearest code, so with a detector offset the loop can land two
        codes off.
      - blocks cal_code
-     - The half unit is off during every trial (cal high) and on after done. The
-       rf, psrr and code-sweep runs keep it on.
+     - First a half unit, off during trials and on after done. It was removed
+       later (case 14), so the search's own code is applied.
      - ``tests/cal_logic.test`` (nulls at 32.2 and 32.6 both give 32);
        ``tests/measure.test`` (trim search); ``system.code_error``
    * - 10
@@ -100,7 +100,7 @@ which later work brings it, and the item stands in ``signoff/pending``.
      - After the last decision hold stays high, so the CS gate keeps the last
        trial level and creeps to the final code over tens of microseconds.
      - blocks cal_code in use
-     - The logic applies the final code with the half unit on, pulses hold low for
+     - The logic applies the final code, pulses hold low for
        one cycle, then raises hold and done. Hold stays high in normal operation.
      - ``system.gate_offset_codes`` (own row); ``tests/cal_logic.test``
    * - 13
@@ -115,9 +115,10 @@ which later work brings it, and the item stands in ``signoff/pending``.
      - The calibrated code sits one to two codes above the least-noise code; the
        decision null lies above the small-signal null.
      - blocks cal_code
-     - Partly fixed: the pre-bias is now a floating current, so the step is near
-       symmetric about the pad's level at every corner. The rest is open and
-       listed in ``signoff/pending``.
+     - The pre-bias is a floating current, so the step is near symmetric about
+       the pad's level. The CG padding is gone from the drawn core, which was too
+       slow at outp, and the half unit is removed because the band's optimum lies
+       about half a code below the low-frequency null.
      - ``system.null_offset_codes`` (own row null_offset), ``injector.pre_share``
        (own row pre_share, with a planted fault); ``system.code_error``
    * - 15
@@ -151,8 +152,9 @@ which later work brings it, and the item stands in ``signoff/pending``.
      - Equal output RC products leave the CG path leading, and the CG padding also
        moves the band-summed noise optimum, most at ss_cold.
      - costs NF and moves cal_code
-     - The padding stays at 6 um; the sweep is recorded in the design notes.
-     - the padding sweep in ``doc/design_notes.md``
+     - A sweep of outp's capacitance on the extraction showed the 6 um pad too
+       large, and the pad was taken out of the layout.
+     - the sweep in ``doc/design_notes.md``; ``system.null_offset_codes``
    * - 20
      - After a 0.5 ms reset wait the pad still drifts by 24 to 30 uV/us, which reads
        as a fixed error in every decision.

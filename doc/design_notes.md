@@ -222,9 +222,32 @@ core, half unit included. We split it with a scratch bench on the schematic:
 - the band-summed `.noise` optimum sits away from the low-frequency null by an amount that depends on the
   CG padding, strongly at ss_cold: no pad gave -0.24 code, the 6 um pad +0.88 and an 8 um pad +2.2.
 
-With the nine-cycle decision, the tracking DAC and the extracted core, the `system` bench reads a null
-offset of about 2 codes at tt and ff_hot, larger than any of these parts alone, so a part of it is not
-understood yet. The row stays open.
+With the nine-cycle decision, the tracking DAC and the extracted core the `system` bench read about 2 codes
+at tt and ff_hot. We then took the drawn core apart with a scratch bench that finds, at each corner, the CG
+transistor's noise null at single frequencies, the null of a small-signal floating current from outp to in at
+1 MHz, and the transient null, all on the extraction with the 20-unit DAC:
+
+| Corner | Null at 2 MHz | Null at 800 MHz | Band optimum | Transient null, trial | Offset, half unit on |
+|---|---|---|---|---|---|
+| tt, 6 um pad | 29.32 | 26.88 | 28.45 | 29.99 | 1.04 |
+| tt, no pad | 29.32 | 29.01 | 29.17 | 29.99 | 0.32 |
+| ff_hot, no pad | 20.97 | 20.11 | 20.64 | 21.87 | 0.73 |
+| ss_cold, no pad | 39.60 | 38.53 | 39.20 | 40.18 | 0.48 |
+
+- The null falls with frequency because the CG output is too slow. The extraction adds wiring and the
+  injector's and detector's loads to outp, so the 6 um pad left the CG path short of the CS path at 800 MHz
+  by about 5 % at tt. Taking capacitance off outp in the scratch bench raised the band optimum until about
+  -120 fF. Beyond that the phase error takes over and the optimum falls again at ff_hot. The pad (36 um2 of
+  MIM, near 75 fF) is gone from the layout. In the scratch bench -80 fF on outp also lowered NF at 800 MHz
+  by 0.02 to 0.03 dB.
+- The floating current's null at 1 MHz matches the CG noise null at 2 MHz within 0.07 code, so the test
+  current stands for the CG noise as planned.
+- The transient null lies 0.1 code above the small-signal one at tt, 0.37 at ff_hot and none at ss_cold. We
+  have not split this part further.
+- Without the pad the band optimum still lies 0.3 to 0.7 code below the decision null, half unit on. Half a
+  code of that is the half unit itself, so we removed it. The search's last code is applied as it is, which
+  puts the code on average half a code below the trial null. The `system` bench then reads -0.17 (tt), +0.23
+  (ff_hot) and -0.01 (ss_cold) code against 0.3, nominal runs with `--samples 0`.
 
 ## Supply power over the limit after the tracking DAC
 
