@@ -198,35 +198,45 @@ proc harness::cg_noise_vectors {text} {
     return $vectors
 }
 
-# The CG transistor's output noise power, summed over its fingers and over 100 to 800 MHz, at
-# every code as in normal operation.
+# The CG transistor's output noise power, summed over its fingers and over 100 to 800 MHz, as in
+# normal operation. It is the square of a residual that moves monotonically with the code, so it has
+# one least code, and the sweep takes every fourth code and then every code near the least of those.
 proc harness::noise_sweep {session vdd} {
-    set dir [spice::workdir]
     set handle [open [spice::env netlist]]
     set vectors [harness::cg_noise_vectors [read $handle]]
     close $handle
     harness::operate $session $vdd
     set powers [dict create]
-    for {set code 0} {$code < 64} {incr code} {
-        harness::set_code $session $code $vdd
-        spice::send $session "noise v(outp,outn) vsrc lin 8 100meg 800meg 1"
-        spice::send $session "setplot [spice::newest_plot $session {Noise Spectral Density Curves}]"
-        spice::send $session "wrdata [file join $dir cg_noise.txt] [join $vectors]"
-        set power 0.0
-        set rows [spice::table [file join $dir cg_noise.txt]]
-        if {[llength $rows] != 8} { error "code $code: expected 8 noise frequencies, got [llength $rows]" }
-        foreach row $rows {
-            if {[llength $row] != 2 * [llength $vectors]} {
-                error "code $code: expected [llength $vectors] noise vectors, got [expr {[llength $row] / 2}]"
-            }
-            foreach {frequency density} $row {
-                set power [expr {$power + $density ** 2}]
-            }
+    foreach code [rf::coarse_codes 4] {
+        dict set powers $code [harness::cg_noise_power $session $vdd $code $vectors]
+    }
+    foreach code [rf::codes_near [rf::least_code $powers] 3] {
+        if {![dict exists $powers $code]} {
+            dict set powers $code [harness::cg_noise_power $session $vdd $code $vectors]
         }
-        dict set powers $code $power
-        spice::send $session "destroy all"
     }
     return $powers
+}
+
+proc harness::cg_noise_power {session vdd code vectors} {
+    set file [file join [spice::workdir] cg_noise.txt]
+    harness::set_code $session $code $vdd
+    spice::send $session "noise v(outp,outn) vsrc lin 8 100meg 800meg 1"
+    spice::send $session "setplot [spice::newest_plot $session {Noise Spectral Density Curves}]"
+    spice::send $session "wrdata $file [join $vectors]"
+    set power 0.0
+    set rows [spice::table $file]
+    if {[llength $rows] != 8} { error "code $code: expected 8 noise frequencies, got [llength $rows]" }
+    foreach row $rows {
+        if {[llength $row] != 2 * [llength $vectors]} {
+            error "code $code: expected [llength $vectors] noise vectors, got [expr {[llength $row] / 2}]"
+        }
+        foreach {frequency density} $row {
+            set power [expr {$power + $density ** 2}]
+        }
+    }
+    spice::send $session "destroy all"
+    return $power
 }
 
 # The change of the CS bias for one code about a given code.

@@ -91,6 +91,28 @@ proc rf::fractional_least {contributions} {
     return [expr {$best + 0.5 * ($low - $high) / $curvature}]
 }
 
+# CODE GRIDS
+# Every step-th trim code from 0, and the top code.
+proc rf::coarse_codes {step} {
+    if {![string is integer -strict $step] || $step < 1} { error "code step '$step' is not a positive integer" }
+    set codes {}
+    for {set code 0} {$code < 63} {incr code $step} { lappend codes $code }
+    lappend codes 63
+    return $codes
+}
+
+# The trim codes within distance of a code.
+proc rf::codes_near {code distance} {
+    foreach {name value} [list code $code distance $distance] {
+        if {![string is integer -strict $value] || $value < 0} { error "$name '$value' is not a whole number" }
+    }
+    set codes {}
+    for {set near [expr {max(0, $code - $distance)}]} {$near <= min(63, $code + $distance)} {incr near} {
+        lappend codes $near
+    }
+    return $codes
+}
+
 # The code at which a residual that is linear between two neighbouring codes crosses zero.
 proc rf::null_crossing {code residual next_residual} {
     rf::number $code "code"

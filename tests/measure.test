@@ -60,6 +60,29 @@ test least-tie {a tie keeps the lower code in either order} -body {
 } -result {39 39}
 test least-empty {an empty sweep fails} -body { rf::least_code {} } -returnCodes error -match glob -result {no codes*}
 
+# CODE GRIDS
+test coarse-grid {every fourth code and the top one} -body {
+    rf::coarse_codes 4
+} -result {0 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 63}
+test coarse-bad-step {a zero step fails} -body { rf::coarse_codes 0 } -returnCodes error -match glob -result {*not a positive integer}
+test near-middle {three codes either side} -body { rf::codes_near 30 3 } -result {27 28 29 30 31 32 33}
+test near-ends {clipped at both ends of the range} -body {
+    list [rf::codes_near 1 3] [rf::codes_near 62 3]
+} -result {{0 1 2 3 4} {59 60 61 62 63}}
+test near-bad-code {a fractional code fails} -body { rf::codes_near 30.5 3 } -returnCodes error -match glob -result {code '30.5'*}
+test grid-finds-least {the coarse grid and its neighbourhood find the least code of any parabola} -body {
+    set misses {}
+    foreach null {0.2 3.6 17.5 29.9 31.1 45.4 62.7 63.0} {
+        set powers [dict create]
+        foreach code [rf::coarse_codes 4] { dict set powers $code [expr {($code - $null) ** 2 + 1.0}] }
+        foreach code [rf::codes_near [rf::least_code $powers] 3] { dict set powers $code [expr {($code - $null) ** 2 + 1.0}] }
+        set full [dict create]
+        for {set code 0} {$code < 64} {incr code} { dict set full $code [expr {($code - $null) ** 2 + 1.0}] }
+        if {[rf::least_code $powers] != [rf::least_code $full]} { lappend misses $null }
+    }
+    set misses
+} -result {}
+
 # FRACTIONAL CODES
 test fractional-vertex {the parabola through 3, 1 and 2 puts the least at 10.1667} -body {
     near [rf::fractional_least {9 3.0 10 1.0 11 2.0}] 10.16667 1e-4
