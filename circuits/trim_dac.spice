@@ -33,19 +33,22 @@ xmbase vbcs gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=40 ad=11.6 as=
 * bit 0
 xmu1 unit0 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ one unit, 4 um by 4 um against mismatch
 xmon0 vbcs codeb0 unit0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steers to the replica, one finger for each unit of the bit
-xmoff0 vss code0 unit0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steers to ground, so the unit stays saturated
+xmoff0 dump0 code0 unit0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steers to ground during calibration, so the unit stays saturated
+xmdump0 dump0 dump_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ open after calibration, so the units that are off draw nothing
 * bit 1
 xmu2 unit1 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmu3 unit1 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmon1 vbcs codeb1 unit1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xmoff1 vss code1 unit1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xmoff1 dump1 code1 unit1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xmdump1 dump1 dump_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * bit 2
 xmu4 unit2 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmu5 unit2 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmu6 unit2 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmu7 unit2 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmon2 vbcs codeb2 unit2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xmoff2 vss code2 unit2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xmoff2 dump2 code2 unit2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xmdump2 dump2 dump_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 * bit 3
 xmu8 unit3 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmu9 unit3 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -56,7 +59,8 @@ xmu13 unit3 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.
 xmu14 unit3 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmu15 unit3 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmon3 vbcs codeb3 unit3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
-xmoff3 vss code3 unit3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xmoff3 dump3 code3 unit3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xmdump3 dump3 dump_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 * bit 4
 xmu16 unit4 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmu17 unit4 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -75,7 +79,8 @@ xmu29 unit4 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.
 xmu30 unit4 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmu31 unit4 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmon4 vbcs codeb4 unit4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
-xmoff4 vss code4 unit4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xmoff4 dump4 code4 unit4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xmdump4 dump4 dump_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
 * bit 5
 xmu32 unit5 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmu33 unit5 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -110,12 +115,19 @@ xmu61 unit5 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.
 xmu62 unit5 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmu63 unit5 gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmon5 vbcs codeb5 unit5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
-xmoff5 vss code5 unit5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
+xmoff5 dump5 code5 unit5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
+xmdump5 dump5 dump_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
 
 * HALF UNIT
 xmhalf unithalf gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, on after calibration so the SAR result rounds
 xmhon vbcs cal unithalf vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmhoff vss calb unithalf vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* DUMP ENABLE
+* The dump switches open about 100 ns after cal falls, once done has risen and the CS gate is on its
+* hold element, so the kick on gatep as the off units drop out stays out of the final settling cycle.
+xrdump cal dump_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm
+xcdump dump_gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF, tau near 100 ns with the switch gates
 
 * CONTROL INVERTERS
 xmin0 codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -140,4 +152,5 @@ xmrep vbcs vbcs vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4
 cwvbcs vbcs vss 20f
 cwgatep gatep vss 30f
 cwref ref_gate vss 5f
+cwdump dump_gate vss 5f
 .ends trim_dac
