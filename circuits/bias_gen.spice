@@ -45,15 +45,20 @@ xc_vbcg1 vbcg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 10 pF to vss in two pla
 xc_vbcg2 vbcg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * CASCODE BIAS
-* The drop below the replica is a wide low-threshold diode in weak inversion, not a poly resistor. The
-* resistor drop followed the reference current, which is near PTAT over R, so M2 got 0.67 V at ff_hot and
-* M3 only 0.54 V, and M3's output conductance set the supply rejection there. The diode's drop falls with
-* temperature, so M2 keeps 0.41 to 0.47 V over the corners.
-* The replica runs sixteen fingers at about 6 uA each, because a single short finger's flicker noise on
-* vbcas reached the detector in the 1 to 3 MHz band, below the vbcas filter's corner.
-xmp_cascode cascode mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=176 l=1 nf=88 ad=26.68 as=26.68 pd=210.68 ps=210.68 $ 4.4 x reference, about 100 uA
-xmn_cascode cascode cascode cascode_source vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28 $ cascode replica below M3's current density
-xmn_drop cascode_source cascode_source vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=80 ad=58 as=59.45 pd=103 ps=108 $ sets M2's drain
+* The resistor drop follows the reference current, which rises where M2's overdrive does, so M2 keeps
+* at least 0.2 V above its saturation voltage.
+* The replica runs eight fingers at 25 uA each, because a single short finger's flicker noise on vbcas
+* reached the detector in the 1 to 3 MHz band, below the vbcas filter's corner.
+xmp_cascode cascode mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=352 l=1 nf=176 ad=53.36 as=53.36 pd=421.36 ps=421.36 $ 8.8 x reference, about 200 uA
+xmn_cascode cascode cascode cascode_source vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ cascode replica at about its current density
+xr_cascode1 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50 $ eight 16 kohm in parallel, sets M2's drain
+xr_cascode2 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr_cascode3 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr_cascode4 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr_cascode5 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr_cascode6 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr_cascode7 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr_cascode8 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
 * The filter's corner near 1.7 MHz keeps the bias noise out of the detector's band. A kick from the cascode at a
 * new trial code is four times smaller than with the earlier 5 pF and settles within the decision (about 5 time constants).
 xr_vbcas cascode vbcas vss sky130_fd_pr__res_high_po w=1 l=12 $ 4.6 kohm
