@@ -229,4 +229,38 @@ understood yet. The row stays open.
 ## Supply power over the limit after the tracking DAC
 
 The tracking DAC's reference and its larger CS replica add about 0.5 mW, and the tt supply after
-calibration reads 20.1 mW against 20 mW. The core's own current is unchanged.
+calibration read 20.22 mW at code 29 against 20 mW (`system`, tt). The core's own current is unchanged.
+
+Most of the waste was in the DAC's steering. Every unit that is off is steered to ground so that it stays
+saturated during the trials, which at code 29 is 34 units of 5 uA, about 0.31 mW at tt. Each bit's off
+device now drains through an NMOS switch whose gate follows cal through about 100 ns of RC, so the units
+that are off draw nothing after calibration. The delay keeps the kick on the unit gates, as those units
+drop out of saturation, after done, where the CS gate is already on its hold element. The tt supply now
+reads 19.89 mW at the same code, with the gate offset at done 0.13 code as before (`system`, tt).
+
+## Supply rejection at ff_hot set by the CS output
+
+At the calibrated code the supply reaches the differential output almost entirely through the core's own
+loads (`psrr` deck with a separate supply on each block, ff_hot sample 6, code 24):
+
+| Supply on | Transfer to outp - outn |
+|---|---|
+| core (Rcg and Rcs) | -28.0 dB |
+| bias_gen | -50.0 dB |
+| detector | -67.5 dB |
+| injector | -70.5 dB |
+| trim_dac | -106.6 dB |
+
+Through Rcg, the supply moves the pad, and the pad reaches outn through Cc and M2, as M1's channel noise
+does, so those two parts cancel near the noise null. What is left is the loss of the cascoded CS output
+(outn follows the supply by 0.966 through Rcs alone). M3 at L = 0.15 um has a gain of only about 8, the
+cascode node moves by 0.11 of the supply, and that reaches M2's current both through gds2 and through
+Cgd2 onto the gate, which Cc holds only to about 800 ohm at 20 MHz.
+
+Lowering vbcas at a fixed code gives several dB, but it is misleading. A cascode bias from a diode
+below a 100 uA replica (M2 at 0.41 to 0.47 V instead of 0.31 to 0.67 V) read 32.9 dB at code 24, yet
+M2's lower drain voltage cost it current against the diode-connected replica in the DAC, the calibrated
+codes at ff_hot moved from 19 to 26 up to 30 to 34, and the eight samples read 27.2 to 27.9 dB. At the
+null the CS loss hardly changes, because gds2 rises as gds3 falls. The cure needs a higher output
+resistance of the cascoded CS device itself (a longer M3) or a matched loss on the CG output, and the
+row stays open.
