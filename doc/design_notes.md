@@ -284,6 +284,21 @@ Lowering vbcas at a fixed code gives several dB, but it is misleading. A cascode
 below a 100 uA replica (M2 at 0.41 to 0.47 V instead of 0.31 to 0.67 V) read 32.9 dB at code 24, yet
 M2's lower drain voltage cost it current against the diode-connected replica in the DAC, the calibrated
 codes at ff_hot moved from 19 to 26 up to 30 to 34, and the eight samples read 27.2 to 27.9 dB. At the
-null the CS loss hardly changes, because gds2 rises as gds3 falls. The cure needs a higher output
-resistance of the cascoded CS device itself (a longer M3) or a matched loss on the CG output, and the
-row stays open.
+null the CS loss hardly changes, because gds2 rises as gds3 falls.
+
+The cure is a matched loss on the CG output. The whole-circuit scratch bench (calibrated, ff_hot and tt,
+nominal) read outp following the supply by 0.812 and outn by 0.776 at ff_hot, and 0.855 against 0.836 at tt.
+A resistor from outp through a blocking capacitor to vss takes the difference out:
+
+| Balance network | psrr, ff_hot | psrr, tt | NF at 800 MHz, ff_hot |
+|---|---|---|---|
+| none | 28.61 dB | 34.05 dB | 4.18 dB |
+| 10 kohm, 3 pF | 32.73 dB | 39.10 dB | 4.21 dB |
+| 7.5 kohm, 3 pF | 33.43 dB | 36.09 dB | 4.22 dB |
+| 5 kohm, 3 pF | 32.69 dB | not run | 4.24 dB |
+| 7.5 kohm, 2 pF | 32.14 dB | 35.11 dB | 4.22 dB |
+
+Below about 7.5 kohm the capacitor's phase at 20 MHz adds a quadrature part that the magnitude gain no
+longer pays for, and a smaller capacitor makes that worse. The core now carries about 8 kohm of the
+0.35 um poly (which tracks Rcg) and 4 pF of MIM in the free column between Cc and the right ground spine.
+
