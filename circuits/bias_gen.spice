@@ -23,11 +23,11 @@ xmn_start_sense start ref_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 a
 xmn_start_kick ref_drain start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIRROR GATE FILTER
+* The CG replica and the current outputs follow the reference within the supply ramp. Their gate noise cancels
+* at the null (vbcg and the floating test and pre-bias currents) or does not reach the LNA (detector bias), so
+* the cascode bias, whose noise does reach the detector, has its own slow filter below.
 xr_gate ref_drain mirror_gate vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
-xc_gate1 mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7.2 pF to vdd in four plates, tau near 0.7 us with the mirror gates
-xc_gate2 mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc_gate3 mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc_gate4 mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc_gate1 mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to vdd, tau near 0.3 us with the mirror gates
 
 * CG REPLICA
 * One eighteenth of M1 on eighteen times Rin, so vbcg carries M1's body effect and M1 runs at 18 times this current.
@@ -47,9 +47,27 @@ xc_vbcg2 vbcg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * CASCODE BIAS
 * The resistor drop follows the reference current, which rises where M2's overdrive does, so M2 keeps
 * at least 0.2 V above its saturation voltage.
+* The cascode PMOS takes its gate from a copy of the reference's second branch through a slow filter. The copy
+* charges the filter, so the reference and the mirror gate are not pulled while it settles (about 40 us after
+* the ramp, far inside the reset wait). Its NMOS is degenerated as xmn_ref_b is, so xmn_ref_a's flicker noise
+* reaches it as weakly as it reaches ref_drain, and its drain sits where ref_drain does, so the copy is exact.
+xmn_cas_copy cas_diode ref_gate cas_copy_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 $ as xmn_ref_b
+xr_cas_copy1 cas_copy_source cas_copy1 vss sky130_fd_pr__res_high_po w=4 l=8.6 $ as xr_ref1 to xr_ref7
+xr_cas_copy2 cas_copy1 cas_copy2 vss sky130_fd_pr__res_high_po w=4 l=8.6
+xr_cas_copy3 cas_copy2 cas_copy3 vss sky130_fd_pr__res_high_po w=4 l=8.6
+xr_cas_copy4 cas_copy3 cas_copy4 vss sky130_fd_pr__res_high_po w=4 l=8.6
+xr_cas_copy5 cas_copy4 cas_copy5 vss sky130_fd_pr__res_high_po w=4 l=8.6
+xr_cas_copy6 cas_copy5 cas_copy6 vss sky130_fd_pr__res_high_po w=4 l=8.6
+xr_cas_copy7 cas_copy6 vss vss sky130_fd_pr__res_high_po w=4 l=8.6
+xmp_cas_diode cas_diode cas_diode vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=6.09 as=6.09 pd=48.09 ps=48.09 $ as xmp_ref_b, about 23 uA
+xr_cas_gate cas_diode cas_gate vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kohm
+xc_cas_gate1 cas_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7.2 pF to vdd in four plates, corner near 40 kHz with the cascode PMOS gate
+xc_cas_gate2 cas_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc_cas_gate3 cas_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc_cas_gate4 cas_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * The replica runs eight fingers at 25 uA each, because a single short finger's flicker noise on vbcas
 * reached the detector in the 1 to 3 MHz band, below the vbcas filter's corner.
-xmp_cascode cascode mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=352 l=1 nf=176 ad=53.36 as=53.36 pd=421.36 ps=421.36 $ 8.8 x reference, about 200 uA
+xmp_cascode cascode cas_gate vdd vdd sky130_fd_pr__pfet_01v8 w=352 l=1 nf=176 ad=53.36 as=53.36 pd=421.36 ps=421.36 $ 8.8 x reference, about 200 uA
 xmn_cascode cascode cascode cascode_source vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ cascode replica at about its current density
 xr_cascode1 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50 $ eight 16 kohm in parallel, sets M2's drain
 xr_cascode2 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
@@ -73,6 +91,8 @@ xmp_det ib_det mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=9 ad=2.9 
 
 * WIRE LOADS
 cw_mirror_gate mirror_gate vss 8f
+cw_cas_gate cas_gate vss 8f
+cw_cas_diode cas_diode vss 3f
 cw_ref_drain ref_drain vss 3f
 cw_replica replica vss 3f
 cw_vbcg vbcg vss 10f

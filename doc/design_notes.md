@@ -302,3 +302,33 @@ Below about 7.5 kohm the capacitor's phase at 20 MHz adds a quadrature part that
 longer pays for, and a smaller capacitor makes that worse. The core now carries about 8 kohm of the
 0.35 um poly (which tracks Rcg) and 4 pF of MIM in the free column between Cc and the right ground spine.
 
+
+## Bias settling against the detector's noise
+
+The mirror-gate filter had grown to 7.2 pF (tau near 0.7 us) to quiet vbcas, and the `startup` bench then read
+3.55 us at tt and 5.92 us at ss_cold against 2 us. The filter charges only once the reference starts, late in
+the ramp, and the replica current needs the gate within about 0.7 mV (2 % in weak inversion) of a swing near
+1 V, so about seven time constants. A per-device split of the `detector_noise` estimate (at tt, 20-unit DAC base)
+showed where the mirror gate's noise goes: with 1.8 pF the estimate rose from 0.36 to 0.42 code, and almost
+all of the rise came back when only the cascode PMOS kept a slow gate filter. vbcg and the injector's
+floating currents cancel at the null, the detector's own bias does not reach the LNA, but the cascode
+replica turns a gate voltage into vbcas with a gain near 15 (gm/I of the PMOS times the 0.4 V resistor drop
+and 1/gm of the replica), and vbcas reaches the output.
+
+- The mirror gate keeps 1.8 pF, and the replica and DAC currents settle before the ramp ends at every corner.
+- The cascode PMOS takes its gate from its own copy of the reference's second branch (an NMOS with the same
+  degeneration as xmn_ref_b, into a PMOS diode as xmp_ref_b) through 400 kohm and 7.2 pF to vdd. A first
+  try with the slow filter hung on the mirror gate pulled the reference while the filter charged, and the
+  replica then settled in 8.6 us at tt. An undegenerated copy from ref_gate carried xmn_ref_a's flicker
+  noise 2.4 times as strongly (1.72 against 0.72 of its noise current) and, with its drain 0.18 V below
+  xmn_ref_a's, left the cascode current 2 to 4 % low; the degenerated copy matches vbcas within 1 mV at
+  every corner. vbcas now settles about 40 us after the ramp, inside the 1 ms reset wait.
+- Stage 3's bandwidth capacitor went from 16.5 to 20.2 um square (tau near 50 ns) and the latch storage
+  release from 87 to 107 ns after store falls at tt, so stage 3 still settles from the stage-2 release
+  and the white noise of the last release and of the comparison is band-limited further. Larger
+  capacitors or a later release gained under 0.01 code and bring the last release within 20 ns of the test step.
+
+What was left out: stage 1 at twice the current gave 0.303 instead of 0.311 code at tt for twice the
+detector's current and a tenth less gain; 30 or 40 pF on vbcas gave 0.305 or 0.301 but slows the kick
+from a trial code; a 16-times-larger reference NMOS pair quiets its flicker but moves the reference current
+by -6 to +2 % over the corners.
