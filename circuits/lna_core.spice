@@ -36,9 +36,9 @@ xrcs14 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
 
 * SUPPLY BALANCE
 * outn follows the supply about 3 % less than outp, through M2's drain, so outp is given a matching
-* loss at 20 MHz. The capacitor blocks DC, and the poly tracks Rcg.
-xrbal outp balance vss sky130_fd_pr__res_high_po_0p35 l=8.5 $ near 8 kohm
-xcbal balance vss sky130_fd_pr__cap_mim_m3_1 w=13 l=146 $ near 4 pF
+* loss. A blocking capacitor would leave the test step, which settles past its corner, without the
+* load that the band sees, so the resistor goes straight to vss; the poly tracks Rcg.
+xrbal outp vss vss sky130_fd_pr__res_high_po_0p35 l=8.5 $ near 8 kohm, about 160 uA
 
 * HOLD ELEMENT AND BYPASS
 xrh1 vbcs hold1 vss sky130_fd_pr__res_high_po_0p35 l=600  $ ten in series, 6 Mohm against 10 pF, tau near 60 us

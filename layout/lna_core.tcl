@@ -25,8 +25,6 @@ set hold_length 75
 set hold_pitch 0.83
 set coupling_side 35        ;# each of the four Cc units
 set balance_length 8.5      ;# 0.35 um poly near 8 kohm, outp's supply balance
-set balance_cap_width 13
-set balance_cap_length 146
 
 # FLOORPLAN
 set resistor_y 0.0
@@ -43,8 +41,6 @@ set top_edge 9.0            ;# pins on the top edge
 set bias_pin_x -12.0        ;# vbcas leaves over the resistor array here
 set balance_x 60.8
 set balance_y -17.0
-set balance_cap_x 47.3
-set balance_cap_y -110.0
 set switch_x -48.0
 set bias_track -53.0        ;# third-metal tracks beside the switch
 set hold_track -51.0
@@ -346,29 +342,20 @@ foreach x {-3 3} {
 }
 
 # SUPPLY BALANCE
-# Resistor beside the output ends, capacitor in the free column between Cc and the right spine
+# Resistor beside the output ends, from the outp bus to the right ground spine
 place res_high_po_0p35 balance_resistor $balance_x $balance_y l $balance_length viagb 100
 set balance_top [expr {$balance_y + $balance_length / 2.0 + 1.0}]
 set balance_bottom [expr {$balance_y - $balance_length / 2.0 - 1.0}]
 via 1 $balance_x $balance_top
 wire m2 0.4 $balance_x $balance_top $balance_x $outp_bus
 via 1 $balance_x $balance_bottom
-stack $balance_x $balance_bottom
+via 2 $balance_x $balance_bottom
+wire m3 0.6 $balance_x $balance_bottom $spine_x $balance_bottom
 set balance_ring [expr {$balance_y - $balance_length / 2.0 - 2.645}]
 rect m1 [expr {$spine_x - 0.6}] [expr {$balance_ring - 0.115}] $balance_x [expr {$balance_ring + 0.115}]
 via 1 [expr {$spine_x - 0.6}] $balance_ring
 wire m2 0.36 [expr {$spine_x - 0.6}] $balance_ring $spine_x $balance_ring
 via 2 $spine_x $balance_ring
-
-place cap_mim_m3_1 balance_capacitor $balance_cap_x $balance_cap_y w $balance_cap_width l $balance_cap_length \
-    wmax $balance_cap_width lmax $balance_cap_length
-set cap_top_edge [expr {$balance_cap_y + $balance_cap_length / 2.0}]
-wire m4 0.6 $balance_x $balance_bottom $balance_x [expr {$cap_top_edge + 2.0}]
-wire m4 0.6 $balance_x [expr {$cap_top_edge + 2.0}] $balance_cap_x [expr {$cap_top_edge + 2.0}]
-wire m4 0.6 $balance_cap_x [expr {$cap_top_edge + 2.3}] $balance_cap_x [expr {$cap_top_edge - 2.0}]
-foreach y [list [expr {$balance_cap_y - 40.0}] $balance_cap_y [expr {$balance_cap_y + 40.0}]] {
-    rect m3 [expr {$balance_cap_x + $balance_cap_width / 2.0 - 1.0}] [expr {$y - 1.0}] $spine_x [expr {$y + 1.0}]
-}
 
 # HOLD ELEMENT
 place res_high_po_0p35 hold_chain 0 $hold_y l $hold_length nx $hold_segments viagb 100

@@ -299,8 +299,14 @@ A resistor from outp through a blocking capacitor to vss takes the difference ou
 | 7.5 kohm, 2 pF | 32.14 dB | 35.11 dB | 4.22 dB |
 
 Below about 7.5 kohm the capacitor's phase at 20 MHz adds a quadrature part that the magnitude gain no
-longer pays for, and a smaller capacitor makes that worse. The core now carries about 8 kohm of the
-0.35 um poly (which tracks Rcg) and 4 pF of MIM in the free column between Cc and the right ground spine.
+longer pays for, and a smaller capacitor makes that worse.
+
+The first drawn version, about 8 kohm of the 0.35 um poly through 4 pF of MIM, read 33.3 to 35.1 dB in the
+eight ff_hot samples, but it moved the calibration. Its corner is near 5 MHz, so the band sees outp loaded
+by 8 kohm while the test step, which is read about 100 ns after it starts, finds the capacitor nearly
+charged. At tt the least-noise code fell to 27.2 while the decision null stayed at 29.8, a null offset of
+2.1 codes (`system`, tt, nominal). The resistor now goes straight to vss. It costs about 160 uA and keeps
+the same loss at every frequency, and the poly tracks Rcg.
 
 
 ## Bias settling against the detector's noise

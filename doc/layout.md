@@ -47,7 +47,8 @@ percent of degeneration on each M2 finger.
 Both outputs leave the array on second-metal buses of equal width and length that end side by side at
 the right edge, where the ports are labelled. The first layout hung a 6 x 6 um padding capacitor off the
 end of the outp bus. It was taken out after a `.noise` sweep on the extraction showed the CG output
-already too slow without it (see the design notes).
+already too slow without it (see the design notes). The supply balance on outp (about 8 kohm of 0.35 um
+poly from outp to vss) sits beside the output ends, next to the right ground spine.
 
 Every guard ring is a p-tap on vss, except the driver PMOS's n-tap on vdd, so the substrate has one
 ground. Two third-metal spines at the left and right edges carry vss, and a third one on the left
@@ -78,7 +79,7 @@ M1, M2 and M3 fed from ideal currents, and reads the gain from the pad to the di
 
 | Check | Result |
 |---|---|
-| Area | 25,714 um2 (127.9 x 201.0 um) |
+| Area | 24,723 um2 (`lna_core.area_um2` of `signoff run signoff/lna_core.toml`) |
 | DRC, KLayout deck and Magic full rules | no errors |
 | LVS, Netgen | match |
 | Core gain at 400 MHz, at least 12 dB | 17.06 dB (tt), 18.84 dB (ss_cold), 15.35 dB (ff_hot) |
