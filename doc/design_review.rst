@@ -173,3 +173,25 @@ which later work brings it, and the item stands in ``signoff/pending``.
      - misleads later work
      - Both notes are corrected.
      - ``doc/design_notes.md``, the lna_core comments
+   * - 23
+     - PSRR at ff_hot is 27.7 to 28.7 dB in the eight samples after the core was
+       resized and drawn, because outn follows the supply about 3 % less than
+       outp through M2's drain.
+     - blocks psrr
+     - An 8 kohm poly resistor from outp to vss in the drawn core gives outp the
+       same loss. A blocking capacitor in series was tried first and moved the
+       calibration by two codes.
+     - ``psrr`` with 8 samples at every corner; ``system.null_offset_codes``
+   * - 24
+     - The bias settles 3.7 us (tt) and 5.9 us (ss_cold) after the ramp, because
+       the mirror gate carries 7.2 pF for the detector's noise.
+     - blocks startup
+     - The mirror gate is back to 1.8 pF, and only the cascode PMOS keeps a slow
+       filter, fed from its own copy of the reference branch.
+     - ``startup`` at every corner; ``detector_noise`` at every corner
+   * - 25
+     - Supply power at tt is 20.1 to 20.2 mW, because the DAC steers every unit
+       that is off to ground after calibration too.
+     - blocks power_tt
+     - The dump path of the off units opens after det_en falls.
+     - ``system.supply_mw`` at tt (power_tt)
