@@ -94,6 +94,8 @@ configuration points `extracted` at that file. Every wiring capacitance is kept.
 
 The `rf` bench calibrates the whole circuit and reads gain, noise figure and S11 from 100 to 800 MHz
 with the 0.4 pF pad. Each row below is one `signoff sim signoff/lna.toml rf --corner CORNER` run.
+These runs, and the `system` runs further down, were made on the first drawn version, with the padding
+capacitor and without the supply balance. The README gives the figures of the last whole run.
 
 | Corner | Code | Gain, least (dB) | NF, greatest (dB) | S11, greatest (dB) |
 |---|---|---|---|---|
