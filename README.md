@@ -24,45 +24,45 @@ the differential output. It runs from 1.7 to 1.9 V over -40 to 85 C with a 20 MH
 
 ## Results
 
-Every figure below is from one whole run of `bash .ci/run` in a clean clone on the final design, whose
-`signoff run signoff/lna.toml` simulates the three corners with 8 fixed-seed mismatch samples where the row asks
-for them. The drawn core is simulated from its extraction (capacitance only, marked extracted); the other
-blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot
-(ff, 1.9 V, 85 C, low R and C). That run ended in SIGNOFF FAIL because psrr, startup and rail_margin were not
-yet in `signoff/pending`; they are listed now, and no design file changed after the run.
+Every figure below is from one whole run of `bash .ci/run` in a clean clone of the design as committed,
+whose `signoff run signoff/lna.toml` simulates the three corners with 8 fixed-seed mismatch samples where the
+row asks for them. The drawn core is simulated from its extraction (capacitance only, marked extracted); the
+other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and
+ff_hot (ff, 1.9 V, 85 C, low R and C).
 
 | Row | Limit | Worst figure | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain, pad to differential output, 100 to 800 MHz | at least 12 dB | 19.1 dB | ff_hot | extracted | rf | met |
-| Noise figure, 0.4 pF pad, 100 to 800 MHz | at most 4.5 dB | 4.19 dB (3.59 at tt) | ff_hot | extracted | rf | met |
-| S11, 0.4 pF pad, 100 to 800 MHz | at most -8 dB | -10.3 dB | ff_hot | extracted | rf | met |
-| Supply rejection at 20 MHz, 8 samples | at least 30 dB | 27.9 dB (32.8 at tt) | ff_hot sample 6 | extracted | psrr | missed, pending |
+| Gain, pad to differential output, 100 to 800 MHz | at least 12 dB | 18.9 dB | ff_hot | extracted | rf | met |
+| Noise figure, 0.4 pF pad, 100 to 800 MHz | at most 4.5 dB | 4.24 dB (3.63 at tt) | ff_hot | extracted | rf | met |
+| S11, 0.4 pF pad, 100 to 800 MHz | at most -8 dB | -10.5 dB | ff_hot | extracted | rf | met |
+| Supply rejection at 20 MHz, 8 samples | at least 30 dB | 35.8 dB (37.0 at ff_hot) | ss_cold sample 2 | extracted | psrr | met |
 | Calibration cycles | at most 64 | 60 | every corner | extracted | system | met |
-| Calibrated code from the .noise optimum, 8 samples | at most 1 code | up to 4 codes; 5 samples give no figure | ss_cold | extracted | system | missed, pending |
-| Supply power after calibration | at most 20 mW | 20.11 mW | tt | extracted | system | missed, pending |
-| Detector offset over one code's step, 8 samples | at most 0.5 | 0.25 | ff_hot sample 2 | extracted | detector | met |
-| Tone gain at 400 MHz after calibration | at least 12 dB | 19.9 dB at tt, 19.0 dB over all | ff_hot | extracted | system | met |
-| Bias settling after a 10 us ramp | at most 2 us | 5.94 us (3.72 at tt) | ss_cold | extracted | startup | missed, pending |
+| Calibrated code from the .noise optimum, 8 samples | at most 1 code | 2 codes in one sample, 0 or 1 in the other 23 | ss_cold sample 1 | extracted | system | missed, pending |
+| Supply power after calibration | at most 20 mW | 19.42 mW | tt | extracted | system | met |
+| Detector offset over one code's step, 8 samples | at most 0.5 | 0.16 | ss_cold sample 4 | extracted | detector | met |
+| Tone gain at 400 MHz after calibration | at least 12 dB | 19.7 dB at tt, 18.8 dB over all | ff_hot | extracted | system | met |
+| Bias settling after a 10 us ramp | at most 2 us | 0 us | every corner | extracted | startup | met |
 | Test current after store falls (own row) | at least 45 ns | 150 ns | every corner | extracted | system | met |
-| CS gate against the DAC replica at done (own row) | at most 0.5 code | 0.37 code | ss_cold | extracted | system | met |
-| Least-noise code from either rail, 8 samples (own row) | at least 4 codes | 3 codes | ff_hot sample 4, ss_cold sample 2 | extracted | system | missed, pending |
-| Decision null against the fractional least-noise code (own row) | at most 0.3 code | 3.50 codes (2.07 at tt) | ss_cold | extracted | system | missed, pending |
+| CS gate against the DAC replica at done (own row) | at most 0.5 code | 0.25 code | ss_cold | extracted | system | met |
+| Least-noise code from either rail, 8 samples (own row) | at least 4 codes | 17 codes | ff_hot sample 1 | extracted | system | met |
+| Decision null against the fractional least-noise code (own row) | at most 0.3 code | 0.34 code (0.08 at tt, 0.07 at ss_cold) | ff_hot | extracted | system | missed, pending |
 | Code shift from a start at the 1 ms reset wait (own row) | 0 codes | 0 | tt, ss_cold | extracted | system_wait | met |
-| Code error with seeded per-decision errors, 4 seeds (own row) | at most 1 code | 2 codes (1 at tt) | ff_hot | extracted | system_seeded | missed, pending |
-| Detector noise per decision over the 62-to-63 step, estimate from .noise (own row) | at most 0.35 code | 0.86 code (0.45 at tt) | ff_hot | extracted | detector_noise | missed, pending |
-| Pre-bias share of the test step (own row) | 0.4 to 0.6 | 0.57 (0.47 at ff_hot) | ss_cold | extracted | injector | met |
-| DAC DNL over 64 codes (own row) | at least -0.5 LSB | -0.04 LSB | ff_hot | extracted | dac | met |
+| Code error with seeded per-decision errors, 4 seeds (own row) | at most 1 code | 1 code (0 at tt) | ff_hot | extracted | system_seeded | met |
+| Detector noise per decision over the 62-to-63 step, estimate from .noise (own row) | at most 0.35 code | 0.30 code (0.09 at ff_hot) | tt | extracted | detector_noise | met |
+| Pre-bias share of the test step (own row) | 0.4 to 0.6 | 0.46 to 0.56 over the corners | ss_cold | extracted | injector | met |
+| DAC DNL over 64 codes (own row) | at least -0.5 LSB | -0.15 LSB | ff_hot | extracted | dac | met |
 | Core gain at 400 MHz, core alone (`signoff/lna_core.toml`) | at least 12 dB | 15.4 dB | ff_hot | extracted | core | met |
 | IIP3 at 400 MHz (stretch) | at least -10 dBm | not measured | | | | pending |
 | Model gain against transistors | at most 0.5 dB | not measured | | | | pending |
 | Logic bench, reset test, flow | zero failures, unknowns, violations; no negative slack | not measured | | | | pending |
 
-`signoff/lna_core.toml` ends in SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in Netgen,
-and its planted layout fault caught by LVS. The planted circuit fault (the pre-bias sink at the full test
-current) is caught by the pre_share row. The whole `bash .ci/run` took 43 minutes on 8 cores,
-above the 30-minute aim. The noise figure is from `.noise` on the transistors, and the detector's noise is
-an estimate from `.noise`, because devices are silent in a transient. The crossings have not been run on this
-design (`make crossings`).
+`signoff/lna.toml` ended in SIGNOFF OPEN, with only the rows of `signoff/pending` open, and
+`signoff/lna_core.toml` in SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in Netgen, and its
+planted layout fault caught by LVS. The planted circuit fault (the pre-bias sink at the full test current) is
+caught by the pre_share row. The whole `bash .ci/run` took 38 min 26 s of wall time (273 CPU-minutes) on 8 cores,
+above the 30-minute aim. The noise figure is from `.noise` on the transistors, and the detector's noise is an estimate
+from `.noise`, because devices are silent in a transient. The crossings have not been run on this design
+(`make crossings`).
 
 ## Getting started
 
@@ -83,7 +83,7 @@ make test      # tests of the calibration logic and of the measurement scripts
 writes `doc/crossings.md`, and `make picture` redraws `doc/lna_core.png`.
 
 `bash .ci/run` installs the Debian packages it uses, builds the logic, runs `make test` and then
-`signoff run` on every configuration in `signoff/`. A whole run took 43 minutes of wall time (294 CPU-minutes) on 8 cores.
+`signoff run` on every configuration in `signoff/`. A whole run took 38 minutes of wall time (273 CPU-minutes) on 8 cores.
 
 ## Ports
 
