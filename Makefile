@@ -45,7 +45,8 @@ signoff:
 crossings:
 	mkdir -p $(BUILD)
 	signoff run crossings/lna.toml 2>&1 | tee $(BUILD)/crossings.log
-	tclsh scripts/crossings_doc.tcl $(BUILD)/crossings.log $(BUILD)/signoff/lna-crossings/spec/table.md doc/crossings.md
+	tclsh scripts/crossings_doc.tcl $(BUILD)/crossings.log $(BUILD)/signoff/lna-crossings/spec/table.md \
+		$(BUILD)/signoff/lna-crossings/spec/values.csv doc/crossings.md
 
 clean:
 	rm -rf $(BUILD)

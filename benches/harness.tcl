@@ -20,7 +20,7 @@ namespace eval harness {
         latch {8 9}
     }
     # Rising clock edge, counted from the first that sees rst_n high, after which the first decision starts.
-    variable first_decision_edge 5
+    variable first_decision_edge 9
 }
 
 # DECISION SCHEDULE

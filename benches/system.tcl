@@ -16,7 +16,7 @@ set dir [file normalize [spice::workdir]]
 set period $harness::period
 set first_edge 25e-9
 set release 200e-9
-set tone_start 3.5e-6
+set tone_start 3.7e-6
 set tone_frequency 400e6
 set settle_periods 20
 set measure_periods 20

@@ -37,7 +37,7 @@ xmgoff gatesrc injb in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * PRE-BIAS SINK
 * The sink is not cancelled at the null, so its gate is filtered to keep the bias generator's noise out of the decision.
 xrpre ib pre_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm
-xcpre pre_gate vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, corner near 250 kHz
+xcpre pre_gate vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pF, corner near 230 kHz
 xmpre pre_source pre_gate vss vss sky130_fd_pr__nfet_01v8 w=42 l=2 nf=21 ad=6.09 as=6.09 pd=48.09 ps=48.09 $ 21 times ib, sets the pre-bias share of the step near 0.5 at every corner
 xmprec pre_drain biascas pre_source vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58
 xmpsw in pre pre_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ connects the sink while pre is high
@@ -47,7 +47,7 @@ xmpsw in pre pre_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.
 * resistance takes part of it back from the pad, so the step was lopsided about the quiescent pad
 * level by a share of 0.56 to 0.82 over the corners.
 xrpfs gatep pfs_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm, keeps the mirror's noise out of outp
-xcpfs vdd pfs_gate sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF to vdd
+xcpfs vdd pfs_gate sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pF to vdd
 xmpfs pfs_source pfs_gate vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=0.5 nf=42 ad=24.36 as=24.36 pd=180 ps=180 $ 21 times ib, as the sink
 xmpfsw outp preb pfs_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ on with pre, small so outp gains little junction
 xmcb biascas biascas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode bias from the replica current

@@ -4,7 +4,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases cal_logic]
-set done_edge 60
+set done_edge 64
 
 # CASE FILES
 # Every non-blank line holds the same count of numbers: nulls.txt has the

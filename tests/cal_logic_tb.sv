@@ -3,7 +3,8 @@
 module cal_logic_tb;
 
     localparam real PERIOD        = 50.0;
-    localparam int  DONE_EDGE     = 60;
+    localparam int  FIRST_EDGE    = 9;
+    localparam int  DONE_EDGE     = 64;
     localparam int  CYCLES        = 9;
     localparam int  QUIET_CYCLES  = 100;
     localparam int  TIMEOUT_EDGES = 200;
@@ -88,15 +89,15 @@ module cal_logic_tb;
         expected = reset_state();
         if (edge_number < 3) return;
 
-        if (edge_number < 5) begin
+        if (edge_number < FIRST_EDGE) begin
             expected.det_en = 1'b1;
             expected.store  = 1'b1;
             return;
         end
 
         // The previous decision's bit is kept on the edge that starts the next one.
-        if (edge_number < 5 + 6 * CYCLES) begin
-            offset   = edge_number - 5;
+        if (edge_number < FIRST_EDGE + 6 * CYCLES) begin
+            offset   = edge_number - FIRST_EDGE;
             decision = offset / CYCLES;
             phase    = offset % CYCLES;
             if (phase == 0 && decision > 0) begin
@@ -114,7 +115,7 @@ module cal_logic_tb;
             return;
         end
 
-        if (edge_number == 5 + 6 * CYCLES) begin
+        if (edge_number == FIRST_EDGE + 6 * CYCLES) begin
             trial = decided | 6'd1;
             if (applied_level(trial) < level) decided = trial;
         end

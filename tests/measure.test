@@ -119,12 +119,12 @@ set harness::sequence {hold {1 8} store {0 3} pre {2 7} inj {4 7} latch {6 7}}
 test schedule-cycles {an eight-cycle decision lasts as long as its latest control} -body {
     harness::decision_cycles
 } -result 8
-test schedule-first-inj {reset released at 200 ns with edges at 25 + 50n ns turns inj on at 625 ns} -body {
-    near [harness::first_inj_time 25e-9 200e-9] 625e-9 1e-12
+test schedule-first-inj {reset released at 200 ns with edges at 25 + 50n ns turns inj on at 825 ns} -body {
+    near [harness::first_inj_time 25e-9 200e-9] 825e-9 1e-12
 } -result 1
 set harness::sequence {hold {1 9} store {0 3} pre {2 9} inj {6 9} latch {8 9}}
 test schedule-nine {a nine-cycle decision with inj from cycle 6 turns inj on two cycles later} -body {
-    list [harness::decision_cycles] [near [harness::first_inj_time 25e-9 200e-9] 725e-9 1e-12]
+    list [harness::decision_cycles] [near [harness::first_inj_time 25e-9 200e-9] 925e-9 1e-12]
 } -result {9 1}
 set harness::sequence {hold {1 8} store {0 3} pre {2 7} inj {4 7} latch {6 7}}
 test schedule-check {times within a quarter period pass} -body {

@@ -160,7 +160,7 @@ On the first cut with the new core it gave 102 uV at tt against a step of 83 uV 
   stage 1's) frozen at the stage-2 release reached the latch almost whole (73 uV). The latch storage is now
   released about 60 ns after stage 2's, two time constants of stage 3, and a ninth cycle keeps the test step
   150 ns after store falls. The bit of one decision is kept on the edge that starts the next one, which
-  brings done to edge 60.
+  brought done to edge 60 (64 since the longer start-up below).
 - The cascode bias replica was a single 1 um by 0.15 um finger. Its flicker noise on vbcas reached the
   output between 1 and 3 MHz, below the old filter's 14 MHz corner. The replica now has eight fingers at the
   same density, and the filter's corner is near 1.7 MHz (4.6 kohm, 20 pF), which still lets a kick from a
@@ -248,6 +248,36 @@ transistor's noise null at single frequencies, the null of a small-signal floati
   code of that is the half unit itself, so we removed it. The search's last code is applied as it is, which
   puts the code on average half a code below the trial null. The `system` bench then reads -0.17 (tt), +0.23
   (ff_hot) and -0.01 (ss_cold) code against 0.3, nominal runs with `--samples 0`.
+
+A later scratch bench on the drawn core split the transient null once more. It ran the decision with the
+test current held off, and with the pre-bias on from the operating point instead of from cycle 2. With inj
+off the outputs still drift differentially between inj and latch, by 0.28 mV at tt, 0.55 mV at ff_hot and
+0.14 mV at ss_cold, the same at every code and gone when pre is on from the start. Each pre-bias switch
+steps its source's drain when it closes, the step reaches the source's filtered gate through Cgd, and the
+gate recovers with the 200 kohm filter's time constant near 0.64 us. The source into outp lifts outn - outp
+and the sink from the pad lowers it, about 0.9 and -0.35 mV at ff_hot, so the tail is what lifts the
+transient null above the small-signal one. It is 0.83 code at tt, 1.17 at ff_hot and 0.65 at ss_cold.
+
+Without the tail the transient null lies 0.1 to 0.4 code below the band optimum, and the search's half
+code would then put every corner below it. The tail takes the place of the half unit that was removed,
+and it grows as the inverse square of the filter capacitance. Both filter capacitors went from 40 to 42 um
+square (3.2 to 3.5 pF), which took 0.15, 0.11 and 0.09 code off the null at ff_hot, tt and ss_cold. The
+`system` bench then read +0.19 (ff_hot), -0.19 (tt) and -0.02 (ss_cold) code, nominal runs with
+`--samples 0`. A 44 um square left only 0.02 code of margin at tt. The tail's size rests on the filter
+resistor and the switch's Cgd, so it spreads over the corners more than a dedicated offset would.
+
+## First decision read low
+
+In the last whole run, ss_cold mismatch sample 1 calibrated to code 31 against a least-noise code of 33,
+although its decision null lay at 34.4. A copy of the `system` bench that printed every decision's trial
+code and its step showed that only the first decision was wrong. At trial 32 it read -0.18 mV, where the
+later decisions put it near +0.3 mV, and in sample 2 it read 0.6 mV below their trend too. The first
+decision began two cycles after det_en rose, while the trim DAC's dump switches were still closing
+(their gate follows det_en through about 100 ns of RC) and the off units were coming back into saturation.
+The logic now keeps det_en and store high for six cycles before the first decision instead of two. The
+first step of sample 1 then read +0.24 mV and the sample calibrated to 33, and done rises on the 64th edge,
+the last that the specification allows (`system` copy, ss_cold, samples 1 and 2). The `system` bench's
+tone and supply window moved 200 ns later to stay clear of the dump switches opening after done.
 
 ## Supply power over the limit after the tracking DAC
 
