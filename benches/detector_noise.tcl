@@ -30,7 +30,7 @@ if {$lna_text eq $bench_text} { error "no noiseless source resistor found in the
 set session [spice::open_session lna_noise [spice::deck "lna output noise" "$lna_text\nitest outp in dc 0 ac 0\n"]]
 harness::trial $session $vdd
 
-lassign [harness::smallest_step $session $vdd] code_step
+lassign [harness::smallest_step $session $vdd] code_step common_step
 
 # The null is found bit by bit from the sign of the small-signal test-current transfer,
 # with hold high as in a trial.
@@ -46,6 +46,8 @@ for {set bit 5} {$bit >= 0} {incr bit -1} {
 }
 spice::send $session "alter itest acmag=0"
 spice::send $session "alter vsrc acmag=1"
+# The step at the null too, where this corner's decisions are close, for the record beside the smallest.
+set null_step [harness::code_step $session $vdd $common_step [expr {min($null, 62)}]]
 harness::set_code $session $null $vdd
 
 # Comparison state: hold, pre and inj high, detector storing.
@@ -250,3 +252,5 @@ dict for {group power} $powers {
 }
 spice::print noise_estimate_v $noise
 spice::print noise_estimate_codes [decision_noise::codes $noise $code_step]
+spice::print null_step_v $null_step
+spice::print noise_at_null_codes [decision_noise::codes $noise $null_step]

@@ -324,15 +324,16 @@ proc harness::smallest_step {session vdd} {
     return [list [harness::code_step $session $vdd $common] $common]
 }
 
-# The smallest change of the differential step for one code, between codes 62 and 63. The
-# difference of two transients is lost in their tolerance, so it is taken from a small-signal
-# floating test current (itest, outp to in) and scaled by the transient's common-mode step.
-proc harness::code_step {session vdd common} {
+# The change of the differential step for one code, from code low to the next, by default between
+# codes 62 and 63 where it is smallest. The difference of two transients is lost in their tolerance,
+# so it is taken from a small-signal floating test current (itest, outp to in) and scaled by the
+# transient's common-mode step.
+proc harness::code_step {session vdd common {low 62}} {
     spice::send $session "alter vsrc acmag=0"
     spice::send $session "alter itest acmag=1"
     harness::set_levels $session [dict create hold $vdd]
     set transfers {}
-    foreach code {62 63} {
+    foreach code [list $low [expr {$low + 1}]] {
         harness::set_code $session $code $vdd
         spice::send $session "ac lin 1 1meg 1meg"
         lappend transfers [harness::probe $session "real(v(outn) - v(outp))"] \

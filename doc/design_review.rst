@@ -195,3 +195,30 @@ which later work brings it, and the item stands in ``signoff/pending``.
      - blocks power_tt
      - The dump path of the off units opens after det_en falls.
      - ``system.supply_mw`` at tt (power_tt)
+   * - 26
+     - The decision null at ff_hot lies 0.34 code above the least-noise code, half
+       code included. With inj held off the outputs still drift between inj and
+       latch, because each pre-bias switch kicks its source's filtered gate
+       through Cgd and the gate recovers with a 0.64 us time constant.
+     - blocks null_offset
+     - Both pre-bias filter capacitors are 3.5 pF instead of 3.2 pF, which takes
+       0.09 to 0.15 code off the null at the three corners.
+     - ``system.null_offset_codes`` (own row null_offset); the split in
+       ``doc/design_notes.md``
+   * - 27
+     - ss_cold sample 1 calibrates two codes below its least-noise code, because
+       the first decision reads 0.5 to 0.6 mV low while the DAC's dump switches
+       close after det_en rises.
+     - blocks cal_code
+     - The logic keeps det_en and store high for six cycles before the first
+       decision, and done rises on the 64th edge.
+     - ``system.code_error`` in 8 samples at every corner (cal_code);
+       ``tests/cal_logic.test``
+   * - 28
+     - At the crossings the decision null lies about a code above the least-noise
+       code at ss_hot, and the step between codes 62 and 63 is near 50 uV at
+       ff_high_passives, where M2 nears the edge of saturation.
+     - costs cal_code outside the three corners
+     - Open, listed under crossings in the pending list with the figures of the
+       last crossings run.
+     - ``make crossings`` and ``doc/crossings.md``

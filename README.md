@@ -98,12 +98,15 @@ writes `doc/crossings.md`, and `make picture` redraws `doc/lna_core.png`.
 
 ## Calibration
 
-Each decision takes 9 clock cycles, MSB first. The search ends on the largest code short of the test
-step's null, and that code is applied as it is. No half unit is added to round it, because the least-noise
-code over the band lies about half a code below the low-frequency null that the test step finds.
+After reset is released, the logic enables the detector and keeps it storing for six cycles, so that the
+trim DAC's dump switches have closed before the first trial. Each decision then takes 9 clock cycles, MSB
+first. The search ends on the largest code short of the test step's null, and that code is applied as it
+is. No half unit is added to round it. The pre-bias is still settling between inj and latch, and its tail
+lifts the decision null by 0.6 to 1.0 code (a scratch bench on the extraction, see the design notes). That makes up for the half code that the search loses and for
+the test step's own null lying up to 0.4 code below the band's least-noise code.
 The bit of one decision is kept on the edge that starts
 the next trial, and the last bit on the edge that applies the final code. The logic then holds the CS gate
-bypass closed for one cycle, raises hold and done. done rises on the 60th clock edge after reset is
+bypass closed for one cycle, raises hold and done. done rises on the 64th clock edge after reset is
 released.
 
 | Cycle | Action |
