@@ -279,6 +279,30 @@ first step of sample 1 then read +0.24 mV and the sample calibrated to 33, and d
 the last that the specification allows (`system` copy, ss_cold, samples 1 and 2). The `system` bench's
 tone and supply window moved 200 ns later to stay clear of the dump switches opening after done.
 
+## Null against frequency at the crossings
+
+`make crossings` on the drawn core missed `null_offset` at ss_hot (0.86 code) and `detector_noise`
+at ff_high_passives (0.86 code). A scratch bench found the CG transistor's noise null at single frequencies
+from `.noise` at four codes about the null, nominal runs:
+
+| Corner | 2 MHz | 100 MHz | 400 MHz | 800 MHz | Band optimum | Decision null |
+|---|---|---|---|---|---|---|
+| tt | 27.38 | 27.32 | 27.29 | 27.29 | 27.22 | 27.53 |
+| ss_cold | 37.20 | 37.11 | 36.90 | 36.50 | 36.85 | 37.33 |
+| ff_hot | 19.30 | 19.24 | 19.10 | 18.70 | 18.96 | 19.65 |
+| ss_hot | 33.55 | 33.41 | 32.45 | 30.28 | 32.19 | 33.56 |
+| ff_high_passives | 31.69 | 31.58 | 30.73 | 28.56 | 30.52 | 31.14 |
+
+At both hot corners with high passives the null falls by 2 to 3 codes towards 800 MHz, so the band's optimum
+lies 1.2 to 1.4 codes below the low-frequency null. The same run at ss_hot with 1.9 V still fell by 2.3 codes,
+so it is not the cascode's headroom. At ff_high_passives the decision null happens to lie 0.55 code below
+the low-frequency null and the row is met, at ss_hot it does not. We have not yet found which output pole
+moves at those corners.
+
+At ff_high_passives the detector's noise per decision is 45 uV, as at the other corners, but the step between
+codes 62 and 63 falls to 52 uV, because M2's gain compresses as outn nears 0.75 V at the top codes. Over the
+step at that corner's null code (31) the same noise is 0.14 code (`detector_noise`, which now prints both).
+
 ## Supply power over the limit after the tracking DAC
 
 The tracking DAC's reference and its larger CS replica add about 0.5 mW, and the tt supply after
