@@ -297,7 +297,11 @@ At both hot corners with high passives the null falls by 2 to 3 codes towards 80
 lies 1.2 to 1.4 codes below the low-frequency null. The same run at ss_hot with 1.9 V still fell by 2.3 codes,
 so it is not the cascode's headroom. At ff_high_passives the decision null happens to lie 0.55 code below
 the low-frequency null and the row is met, at ss_hot it does not. We have not yet found which output pole
-moves at those corners.
+moves at those corners. Part of it is the detector's load. With the detector taken out of the scratch netlist
+the 800 MHz null at ss_hot came up from 30.25 to 31.64, while taking the injector out changed nothing. With
+det_en low the detector's input gates (behind the 1.2 pF input capacitors) are held by nothing but leakage,
+and the operating point puts them at 0.89 V at tt, 0.85 V at ss_cold, 0.61 V at ss_hot and 0.04 V at
+ff_high_passives, so the load that the detector hangs on each output changes from corner to corner.
 
 At ff_high_passives the detector's noise per decision is 45 uV, as at the other corners, but the step between
 codes 62 and 63 falls to 52 uV, because M2's gain compresses as outn nears 0.75 V at the top codes. Over the
