@@ -302,6 +302,9 @@ the 800 MHz null at ss_hot came up from 30.25 to 31.64, while taking the injecto
 det_en low the detector's input gates (behind the 1.2 pF input capacitors) are held by nothing but leakage,
 and the operating point puts them at 0.89 V at tt, 0.85 V at ss_cold, 0.61 V at ss_hot and 0.04 V at
 ff_high_passives, so the load that the detector hangs on each output changes from corner to corner.
+The detector's share is not the spread, though. Without it the 800 MHz null lies 0.87 code above the 2 MHz
+null at tt, 1.69 below at ff_high_passives and 1.91 below at ss_hot, so most of the spread over the corners
+comes from the core and its bias, and its fix belongs to the core's sizing.
 
 At ff_high_passives the detector's noise per decision is 45 uV, as at the other corners, but the step between
 codes 62 and 63 falls to 52 uV, because M2's gain compresses as outn nears 0.75 V at the top codes. Over the
