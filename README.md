@@ -33,11 +33,11 @@ ff_hot (ff, 1.9 V, 85 C, low R and C).
 | Row | Limit | Worst figure | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|
 | Gain, pad to differential output, 100 to 800 MHz | at least 12 dB | 18.9 dB | ff_hot | extracted | rf | met |
-| Noise figure, 0.4 pF pad, 100 to 800 MHz | at most 4.5 dB | 4.24 dB (3.63 at tt) | ff_hot | extracted | rf | met |
+| Noise figure, 0.4 pF pad, 100 to 800 MHz | at most 4.5 dB | 4.25 dB (3.63 at tt) | ff_hot | extracted | rf | met |
 | S11, 0.4 pF pad, 100 to 800 MHz | at most -8 dB | -10.5 dB | ff_hot | extracted | rf | met |
-| Supply rejection at 20 MHz, 8 samples | at least 30 dB | 35.8 dB (37.0 at ff_hot) | ss_cold sample 2 | extracted | psrr | met |
-| Calibration cycles | at most 64 | 60 | every corner | extracted | system | met |
-| Calibrated code from the .noise optimum, 8 samples | at most 1 code | 2 codes in one sample, 0 or 1 in the other 23 | ss_cold sample 1 | extracted | system | missed, pending |
+| Supply rejection at 20 MHz, 8 samples | at least 30 dB | 35.7 dB (38.4 at ff_hot) | ss_cold sample 7 | extracted | psrr | met |
+| Calibration cycles | at most 64 | 64 | every corner | extracted | system | met |
+| Calibrated code from the .noise optimum, 8 samples | at most 1 code | 1 code (in 11 of 24 samples, 0 in the rest) | tt sample 2 | extracted | system | met |
 | Supply power after calibration | at most 20 mW | 19.42 mW | tt | extracted | system | met |
 | Detector offset over one code's step, 8 samples | at most 0.5 | 0.16 | ss_cold sample 4 | extracted | detector | met |
 | Tone gain at 400 MHz after calibration | at least 12 dB | 19.7 dB at tt, 18.8 dB over all | ff_hot | extracted | system | met |
@@ -45,7 +45,7 @@ ff_hot (ff, 1.9 V, 85 C, low R and C).
 | Test current after store falls (own row) | at least 45 ns | 150 ns | every corner | extracted | system | met |
 | CS gate against the DAC replica at done (own row) | at most 0.5 code | 0.25 code | ss_cold | extracted | system | met |
 | Least-noise code from either rail, 8 samples (own row) | at least 4 codes | 17 codes | ff_hot sample 1 | extracted | system | met |
-| Decision null against the fractional least-noise code (own row) | at most 0.3 code | 0.34 code (0.08 at tt, 0.07 at ss_cold) | ff_hot | extracted | system | missed, pending |
+| Decision null against the fractional least-noise code (own row) | at most 0.3 code | 0.19 code (-0.19 at tt, -0.02 at ss_cold) | ff_hot | extracted | system | met |
 | Code shift from a start at the 1 ms reset wait (own row) | 0 codes | 0 | tt, ss_cold | extracted | system_wait | met |
 | Code error with seeded per-decision errors, 4 seeds (own row) | at most 1 code | 1 code (0 at tt) | ff_hot | extracted | system_seeded | met |
 | Detector noise per decision over the 62-to-63 step, estimate from .noise (own row) | at most 0.35 code | 0.30 code (0.09 at ff_hot) | tt | extracted | detector_noise | met |
@@ -59,10 +59,11 @@ ff_hot (ff, 1.9 V, 85 C, low R and C).
 `signoff/lna.toml` ended in SIGNOFF OPEN, with only the rows of `signoff/pending` open, and
 `signoff/lna_core.toml` in SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in Netgen, and its
 planted layout fault caught by LVS. The planted circuit fault (the pre-bias sink at the full test current) is
-caught by the pre_share row. The whole `bash .ci/run` took 38 min 26 s of wall time (273 CPU-minutes) on 8 cores,
-above the 30-minute aim. The noise figure is from `.noise` on the transistors, and the detector's noise is an estimate
-from `.noise`, because devices are silent in a transient. The crossings have not been run on this design
-(`make crossings`).
+caught by the pre_share row. The whole `bash .ci/run` took 16 min 45 s of wall time on 8 cores.
+The noise figure is from `.noise` on the transistors, and the detector's noise is an estimate
+from `.noise`, because devices are silent in a transient. `make crossings` judges every row at the four
+crossings too. Its last run is recorded in `doc/crossings.md`: it missed `null_offset` at ss_hot and
+`detector_noise` at ff_high_passives, which stay in `signoff/pending` under crossings.
 
 ## Getting started
 
