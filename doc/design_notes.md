@@ -254,9 +254,10 @@ test current held off, and with the pre-bias on from the operating point instead
 off the outputs still drift differentially between inj and latch, by 0.28 mV at tt, 0.55 mV at ff_hot and
 0.14 mV at ss_cold, the same at every code and gone when pre is on from the start. Each pre-bias switch
 steps its source's drain when it closes, the step reaches the source's filtered gate through Cgd, and the
-gate recovers with the 200 kohm filter's time constant near 0.64 us. The source into outp lifts outn - outp
-and the sink from the pad lowers it, about 0.9 and -0.35 mV at ff_hot, so the tail is what lifts the
-transient null above the small-signal one. It is 0.83 code at tt, 1.17 at ff_hot and 0.65 at ss_cold.
+gate recovers with the 200 kohm filter's time constant near 0.64 us. A scratch run with one filter
+capacitor four times larger at a time put the share of the source into outp near +0.9 mV of outn - outp
+at ff_hot and that of the sink from the pad near -0.35 mV. The tail is what lifts the transient null above
+the small-signal one. It is 0.83 code at tt, 1.17 at ff_hot and 0.65 at ss_cold.
 
 Without the tail the transient null lies 0.1 to 0.4 code below the band optimum, and the search's half
 code would then put every corner below it. The tail takes the place of the half unit that was removed,
