@@ -310,6 +310,11 @@ comes from the core and its bias, and its fix belongs to the core's sizing.
 At ff_high_passives the detector's noise per decision is 45 uV, as at the other corners, but the step between
 codes 62 and 63 falls to 52 uV, because M2's gain compresses as outn nears 0.75 V at the top codes. Over the
 step at that corner's null code (31) the same noise is 0.14 code (`detector_noise`, which now prints both).
+The cascode's bias does not help there. A scratch run at ff_high_passives moved M2's drain with one of the
+eight 16 kohm resistors of the cascode replica added or taken away (about 40 to 60 mV each way), and the
+small-signal step between codes 62 and 63 fell from 0.20 to 0.14 (one more) and to 0.08 (one fewer) of its
+value in ohms, against 1.55 between codes 20 and 21. With outn near 0.75 V at code 63, M2 and M3 share too
+little headroom whichever way it is split, so a cure lies in Rcs's drop or in the DAC's top codes.
 
 ## Supply power over the limit after the tracking DAC
 
