@@ -24,7 +24,7 @@ the differential output. It runs from 1.7 to 1.9 V over -40 to 85 C with a 20 MH
 
 ## Results
 
-Every figure below is from one whole run of `bash .ci/run` in a clean clone of the design as committed,
+Every figure below is from one whole run of `bash .ci/run` in a clean clone of commit 94673b9 (2026-12-23),
 whose `signoff run signoff/lna.toml` simulates the three corners with 8 fixed-seed mismatch samples where the
 row asks for them. The drawn core is simulated from its extraction (capacitance only, marked extracted); the
 other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and
