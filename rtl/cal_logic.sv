@@ -16,14 +16,15 @@ module cal_logic (
 );
 
     // SEQUENCE STEPS
-    // Step 0 is the reset state, then six start-up steps, 54 decision steps of
+    // Step 0 is the reset state, then four start-up steps, 54 decision steps of
     // nine cycles each, one final settling step and the terminal done step.
-    // The start-up steps keep the detector enabled and storing for 300 ns, because the
-    // first decision read up to 3 codes low when it began 100 ns after det_en rose.
-    localparam logic [5:0] DECISION_FIRST = 6'd7;
-    localparam logic [5:0] DECISION_LAST  = 6'd60;
-    localparam logic [5:0] FINAL          = 6'd61;
-    localparam logic [5:0] FINISHED       = 6'd62;
+    // The start-up steps keep the detector enabled and storing for 200 ns before the
+    // first decision. The trim DAC's dump switches and the pre-bias follow done, not
+    // det_en, so they have settled during reset.
+    localparam logic [5:0] DECISION_FIRST = 6'd5;
+    localparam logic [5:0] DECISION_LAST  = 6'd58;
+    localparam logic [5:0] FINAL          = 6'd59;
+    localparam logic [5:0] FINISHED       = 6'd60;
     localparam logic [5:0] CYCLES         = 6'd9;
 
     localparam logic [5:0] CODE_RESET = 6'd32;

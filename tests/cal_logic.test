@@ -4,7 +4,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases cal_logic]
-set done_edge 64
+set done_edge 62
 
 # CASE FILES
 # Every non-blank line holds the same count of numbers: nulls.txt has the
@@ -59,7 +59,8 @@ if {[catch {
     set build_error "iverilog failed: $message"
 }
 
-# Returns the final code and the done edge, or the failure lines of the testbench.
+# Returns the final code, the done edge and the edges from the release to done, or the
+# failure lines of the testbench.
 proc run_bench {arguments} {
     global bench build_error
     if {$build_error ne ""} { error $build_error }
@@ -68,10 +69,10 @@ proc run_bench {arguments} {
     if {[llength $failures] || ![regexp -line {^PASS$} $output]} {
         error "testbench failed:\n[join $failures \n]"
     }
-    if {![regexp {RESULT null=\S+ code=(\d+) expected=\d+ done_edge=(\d+)} $output -> code edge]} {
+    if {![regexp {RESULT null=\S+ code=(\d+) expected=\d+ done_edge=(\d+) release_edges=(\d+)} $output -> code edge edges]} {
         error "no RESULT line in:\n$output"
     }
-    return [list code $code done_edge $edge]
+    return [list code $code done_edge $edge release_edges $edges]
 }
 
 # CASE FILE CHECKS
@@ -105,9 +106,28 @@ if {![catch {read_cases [file join $cases nulls.txt] 1} rows]} {
         set null [lindex $row 0]
         test calibrate-$null "null at $null trim units" -body {
             run_bench [list +null=$null]
-        } -result [list code [expected_code $null] done_edge $done_edge]
+        } -result [list code [expected_code $null] done_edge $done_edge release_edges $done_edge]
     }
 }
+
+# RELEASE AGAINST THE CLOCK
+# rst_n rises a given share of a period before an edge. A release at the edge itself races with
+# it, as a release inside the synchroniser's recovery window does on silicon, so either edge may
+# take it; done must still rise within 64 edges of the release.
+foreach fraction {0.1 0.5 0.9} {
+    test release-$fraction "rst_n released $fraction of a period before an edge" -body {
+        run_bench [list +null=32.6 +release=$fraction]
+    } -result [list code 32 done_edge $done_edge release_edges $done_edge]
+}
+
+test release-0 "rst_n released on an edge" -body {
+    set result [run_bench [list +null=32.6 +release=0]]
+    list [dict get $result code] [expr {[dict get $result release_edges] in [list $done_edge [expr {$done_edge + 1}]]}]
+} -result {32 1}
+
+test release-out-of-range "a release share outside one period is refused" -body {
+    run_bench [list +null=32.6 +release=1.5]
+} -returnCodes error -match glob -result {*release must lie in*}
 
 # RESTART IN THE MIDDLE
 if {![catch {read_cases [file join $cases restarts.txt] 3} rows]} {
@@ -115,7 +135,7 @@ if {![catch {read_cases [file join $cases restarts.txt] 3} rows]} {
         lassign $row null first abort
         test restart-$abort "rst_n pulse after edge $abort, then null at $null" -body {
             run_bench [list +null=$null +first=$first +abort=[expr {int($abort)}]]
-        } -result [list code [expected_code $null] done_edge $done_edge]
+        } -result [list code [expected_code $null] done_edge $done_edge release_edges $done_edge]
     }
 }
 

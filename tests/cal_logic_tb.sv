@@ -3,11 +3,12 @@
 module cal_logic_tb;
 
     localparam real PERIOD        = 50.0;
-    localparam int  FIRST_EDGE    = 9;
-    localparam int  DONE_EDGE     = 64;
+    localparam int  FIRST_EDGE    = 7;
+    localparam int  DONE_EDGE     = 62;
     localparam int  CYCLES        = 9;
     localparam int  QUIET_CYCLES  = 100;
     localparam int  TIMEOUT_EDGES = 200;
+    localparam int  CYCLE_LIMIT   = 64;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -20,6 +21,9 @@ module cal_logic_tb;
     real comparator_null;
     int  abort_edge;
     int  restart;
+    real release_fraction = 0.66;
+    real release_time;
+    real done_time;
     int  seed = 12345;
     int  failures = 0;
     logic noise = 1'b0;
@@ -119,14 +123,25 @@ module cal_logic_tb;
             trial = decided | 6'd1;
             if (applied_level(trial) < level) decided = trial;
         end
-        expected.code = decided;
-        expected.hold = (edge_number >= DONE_EDGE);
-        expected.done = (edge_number >= DONE_EDGE);
+        expected.code   = decided;
+        expected.hold   = (edge_number >= DONE_EDGE);
+        expected.done   = (edge_number >= DONE_EDGE);
     endtask
 
-    // Releases rst_n between edges and checks every cycle up to edge last;
-    // returns the edge at which done was first seen high, or 0.
-    task automatic calibrate(input real level, input int last, output int done_edge, output logic [5:0] decided);
+    always @(posedge done) done_time = $realtime;
+
+    // Rising clock edges from the release of rst_n up to and including the one that raised done.
+    // An edge at the very time of the release counts, as the synchroniser may miss it.
+    function automatic int edges_to_done();
+        return $rtoi($floor((done_time - PERIOD / 2.0) / PERIOD))
+             - $rtoi($ceil((release_time - PERIOD / 2.0) / PERIOD)) + 1;
+    endfunction
+
+    // Releases rst_n release_fraction of a period before an edge and, when check is set, checks
+    // every cycle up to edge last against the reference; returns the edge at which done was
+    // first seen high, or 0. A release at an edge races with it, so it is not checked per cycle.
+    task automatic calibrate(input real level, input int last, input bit check,
+                             output int done_edge, output logic [5:0] decided);
         outputs_t expected;
 
         decided   = 6'd0;
@@ -134,13 +149,16 @@ module cal_logic_tb;
         comparator_null = level;
 
         @(posedge clk);
-        #17 rst_n = 1'b1;
+        #((1.0 - release_fraction) * PERIOD) rst_n = 1'b1;
+        release_time = $realtime;
 
         for (int edge_number = 1; edge_number <= last; edge_number++) begin
             @(posedge clk);
             #1;
-            expected_after(edge_number, decided, level, expected);
-            compare(expected, $sformatf("edge %0d", edge_number));
+            if (check) begin
+                expected_after(edge_number, decided, level, expected);
+                compare(expected, $sformatf("edge %0d", edge_number));
+            end
             if (done === 1'b1 && done_edge == 0) done_edge = edge_number;
         end
     endtask
@@ -156,6 +174,8 @@ module cal_logic_tb;
     // SCENARIO
     initial begin
         int         done_edge;
+        int         release_edges;
+        bit         check;
         int         expected_code;
         logic [5:0] decided;
         outputs_t   final_state;
@@ -166,6 +186,12 @@ module cal_logic_tb;
             $display("FAIL: no +null=<level> given");
             $finish;
         end
+        if ($value$plusargs("release=%f", release_fraction)
+            && (release_fraction < 0.0 || release_fraction >= 1.0)) begin
+            $display("FAIL: +release must lie in [0, 1) of a period");
+            $finish;
+        end
+        check = (release_fraction > 0.0);
         restart = $value$plusargs("first=%f", first_level);
         if (restart && !$value$plusargs("abort=%d", abort_edge)) begin
             $display("FAIL: +first needs +abort=<edge>");
@@ -184,17 +210,23 @@ module cal_logic_tb;
         // Interrupted calibration
         // The rst_n pulse is shorter than one clock period and falls between edges.
         if (restart) begin
-            calibrate(first_level, abort_edge, done_edge, decided);
+            calibrate(first_level, abort_edge, check, done_edge, decided);
             #9;
             apply_reset(0.4 * PERIOD);
         end
 
         // Full calibration
-        calibrate(null_level, DONE_EDGE, done_edge, decided);
+        calibrate(null_level, DONE_EDGE + 1, check, done_edge, decided);
+        release_edges = edges_to_done();
         if (code !== expected_code[5:0])
             fail($sformatf("final code %0d, expected %0d", code, expected_code));
-        if (done_edge != DONE_EDGE)
+        if (check && done_edge != DONE_EDGE)
             fail($sformatf("done rose at edge %0d, expected %0d", done_edge, DONE_EDGE));
+        if (check && release_edges != DONE_EDGE)
+            fail($sformatf("done rose %0d edges after the release, expected %0d", release_edges, DONE_EDGE));
+        if (release_edges < DONE_EDGE || release_edges > CYCLE_LIMIT)
+            fail($sformatf("done rose %0d edges after the release, outside %0d to %0d",
+                           release_edges, DONE_EDGE, CYCLE_LIMIT));
 
         // Quiet after done
         final_state = observed();
@@ -213,8 +245,8 @@ module cal_logic_tb;
         compare(final_state, "after quiet window");
         if (dut.step !== final_step) fail("step counter moved after done");
 
-        $display("RESULT null=%0.4f code=%0d expected=%0d done_edge=%0d failures=%0d",
-                 null_level, code, expected_code, done_edge, failures);
+        $display("RESULT null=%0.4f code=%0d expected=%0d done_edge=%0d release_edges=%0d failures=%0d",
+                 null_level, code, expected_code, done_edge, release_edges, failures);
         if (failures == 0) $display("PASS");
         else $display("FAIL: %0d failures", failures);
         $finish;
