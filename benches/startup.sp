@@ -23,9 +23,10 @@ rhold hold vdd 10k
 rstore store 0 10k
 rlatch latch 0 10k
 rdet_en det_en 0 10k
+rdone done 0 10k
 
 * DEVICE UNDER TEST
-xtop in outp outn code0 code1 code2 code3 code4 code5 inj pre hold store latch det_en dec vdd 0 lna_top
+xtop in outp outn code0 code1 code2 code3 code4 code5 inj pre hold store latch det_en done dec vdd 0 lna_top
 coutp outp 0 200f
 coutn outn 0 200f
 cdec dec 0 10f

@@ -1,5 +1,5 @@
 * injector
-.subckt injector outp in inj pre ib vdd vss
+.subckt injector outp in inj pre done ib vdd vss
 
 * REFERENCE
 xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the 10 uA from bias_gen
@@ -36,20 +36,26 @@ xmgoff gatesrc injb in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * PRE-BIAS SINK
 * The sink is not cancelled at the null, so its gate is filtered to keep the bias generator's noise out of the decision.
+* Through calibration the sink always conducts: from in while pre is high, and from outp, where the matched source
+* feeds it, while pre is low. Neither current is switched off between decisions, so no edge of pre collapses a
+* drain and kicks a filtered gate through Cgd, which left a 0.6 us tail in every decision and lifted the decision
+* null by 0.6 to 1.2 codes.
 xrpre ib pre_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm
 xcpre pre_gate vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pF, corner near 230 kHz
-xmpre pre_source pre_gate vss vss sky130_fd_pr__nfet_01v8 w=42 l=2 nf=21 ad=6.09 as=6.09 pd=48.09 ps=48.09 $ 21 times ib, sets the pre-bias share of the step near 0.5 at every corner
-xmprec pre_drain biascas pre_source vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xmpsw in pre pre_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ connects the sink while pre is high
+xmpre pre_source pre_gate vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 nf=19 ad=5.51 as=5.51 pd=43.51 ps=43.51 $ 19 times ib, sets the pre-bias share of the step near 0.5 at every corner
+xmprec pre_drain biascas pre_source vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ holds the sink's drain while its own drain moves between in and outp
+xmpsw in pre pre_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ connects the sink to the pad while pre is high
+xmpsd outp idle pre_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ and to outp while pre is low
 * PRE-BIAS SOURCE INTO OUTP
 * A source of the sink's current into outp makes the pre-bias a floating current like the test current.
 * A sink alone leaves outp where it is, while the test current pulls outp down and M1's output
 * resistance takes part of it back from the pad, so the step was lopsided about the quiescent pad
-* level by a share of 0.56 to 0.82 over the corners.
+* level by a share of 0.56 to 0.82 over the corners. The source feeds outp from reset until done,
+* and only the sink is steered, so nothing in this path switches between decisions.
 xrpfs gatep pfs_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm, keeps the mirror's noise out of outp
 xcpfs vdd pfs_gate sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pF to vdd
-xmpfs pfs_source pfs_gate vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=0.5 nf=42 ad=24.36 as=24.36 pd=180 ps=180 $ 21 times ib, as the sink
-xmpfsw outp preb pfs_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ on with pre, small so outp gains little junction
+xmpfs pfs_source pfs_gate vdd vdd sky130_fd_pr__pfet_01v8 w=124 l=0.5 nf=31 ad=17.98 as=17.98 pd=133.16 ps=133.16 $ near the sink's current, so the loop through outp leaves outp where it is
+xmpfsw outp done pfs_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ on until done, small so outp gains little junction
 xmcb biascas biascas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode bias from the replica current
 xmcbs biascas gatep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
@@ -58,6 +64,11 @@ xmin0 injb inj vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xmip0 injb inj vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmin1 preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmip1 preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* idle is high while pre and done are both low
+xmidn1 idle pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmidn2 idle done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmidp1 idle_mid pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmidp2 idle done idle_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * WIRE LOADS
 cwsource source_drain vss 5f

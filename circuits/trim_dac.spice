@@ -1,5 +1,5 @@
 * trim_dac
-.subckt trim_dac code0 code1 code2 code3 code4 code5 det_en vbcs vdd vss
+.subckt trim_dac code0 code1 code2 code3 code4 code5 det_en done vbcs vdd vss
 
 * CONSTANT-GM REFERENCE
 * xmna is a two-finger slice of M2, and the loop sets its gm against five poly units, so the unit
@@ -118,13 +118,25 @@ xmon5 vbcs codeb5 unit5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.64 as
 xmoff5 dump5 code5 unit5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
 xmdump5 dump5 dump_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
 
+* HALF UNIT
+* Off through the trials and on once det_en falls for the final settling cycle, so the applied current
+* lies within half a unit of the decision null and the search rounds to the nearest code.
+xmuh unith gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of a unit
+xmonh vbcs det_en unith vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffh dumph det_en_b unith vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdumph dumph dump_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * DUMP ENABLE
-* The dump switches open about 100 ns after det_en falls, once done has risen and the CS gate is on its
-* hold element, so the kick on gatep as the off units drop out stays out of the final settling cycle.
-xrdump det_en dump_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm
+* The dump switches close while done is low, in reset too, so no unit moves gatep when a calibration
+* starts. They open about 100 ns after done rises, once the CS gate is on its hold element.
+xrdump done_b dump_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm
 xcdump dump_gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF, tau near 100 ns with the switch gates
 
 * CONTROL INVERTERS
+xmind det_en_b det_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmipd det_en_b det_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmindn done_b done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmipdn done_b done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmin0 codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmip0 codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmin1 codeb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
