@@ -32,7 +32,8 @@ doc/lna_core.png: $(BUILD)/layout/lna_core.gds layout/lna_core_png.py
 	klayout -zz -r layout/lna_core_png.py -rd gds=$< -rd png=$@ \
 		-rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-system:
+# The whole-circuit benches simulate the drawn core's extraction, so it is made first.
+system: extracted
 	signoff sim $(CONFIG) system --corner tt --samples 0
 
 test:

@@ -9,7 +9,7 @@ namespace eval harness {
     variable top [file normalize [file join [file dirname [info script]] .. circuits lna_top.spice]]
     variable period 50e-9
     variable edge 0.2e-9
-    variable controls {code0 code1 code2 code3 code4 code5 inj pre hold store latch det_en}
+    variable controls {code0 code1 code2 code3 code4 code5 inj pre hold store latch det_en done}
     # One decision of the calibration, as high intervals in clock cycles of the decision.
     # The logic keeps the bit on the edge that ends the last cycle.
     variable sequence {
@@ -20,7 +20,7 @@ namespace eval harness {
         latch {8 9}
     }
     # Rising clock edge, counted from the first that sees rst_n high, after which the first decision starts.
-    variable first_decision_edge 9
+    variable first_decision_edge 7
 }
 
 # DECISION SCHEDULE
@@ -92,14 +92,14 @@ proc harness::pwl {intervals high} {
 # NETLIST
 # Controls come through 100 ohm from sources whose dc value serves the small-signal runs
 # and whose pwl plays one decision in a transient.
-proc harness::netlist {vdd} {
+proc harness::netlist {vdd {rsource 50}} {
     variable controls
     variable sequence
     variable top
     set text ".include \"$top\"\n\n* SUPPLY\nvdd vdd 0 dc $vdd ac 0\n\n"
     append text "* SOURCE AND PAD\n"
     append text "vsrc emf 0 dc 0 ac 1\n"
-    append text "rsrc emf port 50 noisy=0\n"
+    append text "rsrc emf port $rsource noisy=0\n"
     append text "cblock port in 1u\n"
     append text "cpad in 0 0.4p\n\n"
     append text "* DEVICE UNDER TEST\n"
@@ -133,44 +133,19 @@ proc harness::set_levels {session levels} {
 }
 
 # Controls for a trial (detector on and storing), and for normal operation after done
-# (detector and injector off, CS gate on its hold element).
+# (detector and injector off, half DAC unit on, CS gate on its hold element).
 proc harness::trial {session vdd} {
-    harness::set_levels $session [dict create det_en $vdd store $vdd]
+    harness::set_levels $session [dict create det_en $vdd store $vdd done 0]
 }
 
 proc harness::operate {session vdd} {
-    harness::set_levels $session [dict create det_en 0 hold $vdd store 0 pre 0 inj 0 latch 0]
+    harness::set_levels $session [dict create det_en 0 hold $vdd store 0 pre 0 inj 0 latch 0 done $vdd]
 }
 
 # The value of a vector expression at the last operating point or single-point analysis.
 proc harness::probe {session expression} {
     spice::send $session "let probed = $expression"
     return [spice::value [spice::values [spice::send $session "print probed"]] probed]
-}
-
-# One decision: dc code applied, the sequence played, dec read just before the clock edge
-# that would sample it.
-proc harness::decide {session vdd code} {
-    variable period
-    set cycles [harness::decision_cycles]
-    harness::set_code $session $code $vdd
-    spice::send $session "tran 0.1n [expr {$cycles * $period}]"
-    set output [spice::send $session "meas tran dec_level find v(dec) at=[expr {$cycles * $period - 1e-9}]"]
-    set level [spice::value [spice::values $output] dec_level]
-    if {[catch {offset_search::level_decision $level $vdd} decision]} {
-        error "at the decision of code $code: $decision"
-    }
-    return $decision
-}
-
-# Trim search with the calibration sequence, then the detector off.
-proc harness::calibrate {session vdd} {
-    harness::trial $session $vdd
-    set found [trim::search [list harness::decide $session $vdd]]
-    set code [dict get $found code]
-    harness::set_code $session $code $vdd
-    harness::operate $session $vdd
-    return $found
 }
 
 # CG NOISE AGAINST CODE
@@ -276,33 +251,6 @@ proc harness::step_at {session vdd code} {
     dict with values {
         return [list [expr {$after_difference - $before_difference}] [expr {$after_common - $before_common}]]
     }
-}
-
-# The trial code at which the test step's residual crosses zero, with the controls of a trial
-# already set. The pair of codes starts at the given code and moves a code at a time towards the
-# crossing, at most four codes, because a sample may calibrate a few codes off its null.
-proc harness::decision_null {session vdd code} {
-    set low [expr {min($code, 62)}]
-    set residual [lindex [harness::step_at $session $vdd $low] 0]
-    set next [lindex [harness::step_at $session $vdd [expr {$low + 1}]] 0]
-    for {set moves 0} {$moves < 4} {incr moves} {
-        rf::number $residual "residual at code $low"
-        rf::number $next "residual at code [expr {$low + 1}]"
-        if {$residual == $next} { break }
-        set crossing [expr {$low + double($residual) / ($residual - $next)}]
-        if {$crossing > $low + 1 && $low < 62} {
-            incr low
-            set residual $next
-            set next [lindex [harness::step_at $session $vdd [expr {$low + 1}]] 0]
-        } elseif {$crossing < $low && $low > 0} {
-            incr low -1
-            set next $residual
-            set residual [lindex [harness::step_at $session $vdd $low] 0]
-        } else {
-            break
-        }
-    }
-    return [rf::null_crossing $low $residual $next]
 }
 
 proc harness::detector_levels {session vdd} {

@@ -1,11 +1,14 @@
-source [file join [file dirname [info script]] harness.tcl]
+source [file join [file dirname [info script]] calibration.tcl]
 
 set vdd [spice::env vdd]
 set dir [spice::workdir]
-set session [spice::open_session psrr [spice::deck "psrr bench" [harness::netlist $vdd]]]
 
 # CALIBRATION
-set found [harness::calibrate $session $vdd]
+# The whole circuit calibrates itself, and the small-signal runs take the code that it reached.
+set code [calibration::code $vdd [calibration::build $dir]]
+set session [spice::open_session psrr [spice::deck "psrr bench" [harness::netlist $vdd]]]
+harness::set_code $session $code $vdd
+harness::operate $session $vdd
 
 # SUPPLY TO DIFFERENTIAL OUTPUT
 spice::send $session "alter vsrc acmag=0"
@@ -21,6 +24,6 @@ if {[llength $rows] != 1} { error "expected one frequency at 20 MHz, got [llengt
 lassign [lindex $rows 0] frequency transfer - common
 
 # FIGURES
-spice::print code [dict get $found code]
+spice::print code $code
 spice::print psrr_min_db [expr {-[rf::gain_db $transfer 1.0]}]
 spice::print supply_to_common_db [rf::gain_db $common 1.0]

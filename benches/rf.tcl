@@ -1,12 +1,14 @@
-source [file join [file dirname [info script]] harness.tcl]
+source [file join [file dirname [info script]] calibration.tcl]
 
 set vdd [spice::env vdd]
 set dir [spice::workdir]
-set session [spice::open_session rf [spice::deck "rf bench" [harness::netlist $vdd]]]
 
 # CALIBRATION
-set found [harness::calibrate $session $vdd]
-set code [dict get $found code]
+# The whole circuit calibrates itself, and the small-signal runs take the code that it reached.
+set code [calibration::code $vdd [calibration::build $dir]]
+set session [spice::open_session rf [spice::deck "rf bench" [harness::netlist $vdd]]]
+harness::set_code $session $code $vdd
+harness::operate $session $vdd
 
 # GAIN AND REFLECTION
 spice::send $session "ac lin 8 100meg 800meg"

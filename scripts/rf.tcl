@@ -128,6 +128,24 @@ proc rf::null_crossing {code residual next_residual} {
     return $crossing
 }
 
+# The trial code at which the test step's residual crosses zero in a chained calibration, from
+# the trials as pairs of code and residual. A search that ends on code has tried both code and
+# code + 1, wherever they fell in the chain, so their residuals bracket the null.
+proc rf::chained_null {trials code} {
+    if {[llength $trials] % 2} { error "trials must come as pairs of code and residual" }
+    if {![string is integer -strict $code]} { error "final code '$code' is not a whole number" }
+    set found [dict create]
+    foreach {trial residual} $trials {
+        if {![string is integer -strict $trial]} { error "trial code '$trial' is not a whole number" }
+        rf::number $residual "residual at trial $trial"
+        dict set found $trial $residual
+    }
+    foreach needed [list $code [expr {$code + 1}]] {
+        if {![dict exists $found $needed]} { error "no trial at code $needed, so the null is not bracketed" }
+    }
+    return [rf::null_crossing $code [dict get $found $code] [dict get $found [expr {$code + 1}]]]
+}
+
 # SHARE OF A STEP
 # The part of a step from start to end that lies below the quiescent level.
 proc rf::step_share {quiet start end} {

@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts rf.tcl]
 source [file join $root scripts trim.tcl]
-source [file join $root benches harness.tcl]
+source [file join $root benches calibration.tcl]
 set cases [file join $root tests cases spice]
 
 proc near {value expected tolerance} {
@@ -115,16 +115,18 @@ test crossing-garbled {a garbled residual fails} -body {
 
 # DECISION SCHEDULE AND SEEDED ERRORS
 set kept_sequence $harness::sequence
+set kept_edge $harness::first_decision_edge
+set harness::first_decision_edge 7
 set harness::sequence {hold {1 8} store {0 3} pre {2 7} inj {4 7} latch {6 7}}
 test schedule-cycles {an eight-cycle decision lasts as long as its latest control} -body {
     harness::decision_cycles
 } -result 8
-test schedule-first-inj {reset released at 200 ns with edges at 25 + 50n ns turns inj on at 825 ns} -body {
-    near [harness::first_inj_time 25e-9 200e-9] 825e-9 1e-12
+test schedule-first-inj {reset released at 200 ns with edges at 25 + 50n ns turns inj on at 725 ns} -body {
+    near [harness::first_inj_time 25e-9 200e-9] 725e-9 1e-12
 } -result 1
 set harness::sequence {hold {1 9} store {0 3} pre {2 9} inj {6 9} latch {8 9}}
 test schedule-nine {a nine-cycle decision with inj from cycle 6 turns inj on two cycles later} -body {
-    list [harness::decision_cycles] [near [harness::first_inj_time 25e-9 200e-9] 925e-9 1e-12]
+    list [harness::decision_cycles] [near [harness::first_inj_time 25e-9 200e-9] 825e-9 1e-12]
 } -result {9 1}
 set harness::sequence {hold {1 8} store {0 3} pre {2 7} inj {4 7} latch {6 7}}
 test schedule-check {times within a quarter period pass} -body {
@@ -139,6 +141,7 @@ test schedule-missing {a missing rise fails} -body {
     harness::check_inj_times [dict create inj_rise_1 625e-9] 625e-9 2
 } -returnCodes error -match glob -result {*no value for inj_rise_2*}
 set harness::sequence $kept_sequence
+set harness::first_decision_edge $kept_edge
 test gaussian-repeat {a seed gives the same values every time} -body {
     expr {[harness::gaussian_errors 3 6 1e-4] eq [harness::gaussian_errors 3 6 1e-4]}
 } -result 1
@@ -177,25 +180,42 @@ test share-falling {a falling step is measured the same way} -body {
 test share-empty {an empty step fails} -body { rf::step_share 0.5 0.49 0.49 } -returnCodes error -match glob -result {*empty*}
 test share-garbled {a garbled level fails} -body { rf::step_share x 0.49 0.5 } -returnCodes error -match glob -result {*not a number*}
 
-# TRIM SEARCH
-proc comparator {null code} { expr {$code < $null ? 1 : 0} }
-test trim-nulls {the search lands on floor of the null} -body {
-    set codes {}
-    foreach null {0.3 17.0001 32.2 32.6 47.9 62.7 63.4} {
-        lappend codes [dict get [trim::search [list comparator $null]] code]
-    }
-    set codes
-} -result {0 17 32 32 47 62 63}
-test trim-sign {a comparator of the wrong sense clears every bit} -body {
-    proc backwards {null code} { expr {$code < $null ? 0 : 1} }
-    dict get [trim::search [list backwards 32.2]] code
-} -result 0
-test trim-order {trials run MSB first} -body {
-    dict get [trim::search [list comparator 32.2]] trials
-} -result {32 1 48 0 40 0 36 0 34 0 33 0}
-test trim-garbled {a decision neither 0 nor 1 fails} -body {
-    trim::search [list apply {{code} { return maybe }}]
-} -returnCodes error -match glob -result {*neither 0 nor 1*}
+# CHAINED NULL
+set chain {32 -300e-6 16 500e-6 24 200e-6 28 -100e-6 26 100e-6 27 20e-6}
+test chained-known {20 uV at 27 and -100 uV at 28 cross a sixth of a code above 27} -body {
+    near [rf::chained_null $chain 27] 27.16667 1e-4
+} -result 1
+test chained-order {the pair is found wherever it stands in the chain} -body {
+    near [rf::chained_null {27 20e-6 16 500e-6 28 -100e-6 32 -300e-6} 27] 27.16667 1e-4
+} -result 1
+test chained-unequal {-100 uV at 27 and 20 uV at 28 cross five sixths above 27} -body {
+    near [rf::chained_null {28 20e-6 27 -100e-6} 27] 27.83333 1e-4
+} -result 1
+test chained-unbracketed {a final code whose next code was never tried fails} -body {
+    rf::chained_null $chain 29
+} -returnCodes error -match glob -result {*no trial at code 29*}
+test chained-odd {a trial without its residual fails} -body {
+    rf::chained_null {27 20e-6 28} 27
+} -returnCodes error -match glob -result {*pairs*}
+test chained-garbled {a garbled residual fails} -body {
+    rf::chained_null {27 20e-6 28 nan} 27
+} -returnCodes error -match glob -result {*not a number*}
+
+# CODE FROM LOGIC LEVELS
+test code-levels {levels of bits 0, 2 and 5 read as 37} -body {
+    calibration::code_from_levels {1.79 0.01 1.8 0.0 0.02 1.75} 1.8
+} -result 37
+test code-levels-order {the same levels reversed read as 41} -body {
+    calibration::code_from_levels {1.75 0.02 0.0 1.8 0.01 1.79} 1.8
+} -result 41
+test code-levels-middle {a bit at half the supply fails} -body {
+    calibration::code_from_levels {1.8 0.9 0 0 0 0} 1.8
+} -returnCodes error -match glob -result {*bit 1 sits at 0.9*}
+test code-levels-count {five levels fail} -body {
+    calibration::code_from_levels {1.8 0 0 0 0} 1.8
+} -returnCodes error -match glob -result {*needs 6*}
+
+# TRIM LEVELS
 test levels-bits {code 37 sets bits 0, 2 and 5} -body { trim::levels 37 1.8 } -result {1.8 0.0 1.8 0.0 0.0 1.8}
 test levels-range {code 64 fails} -body { trim::levels 64 1.8 } -returnCodes error -match glob -result {*outside*}
 
