@@ -38,8 +38,11 @@ set body [string map [list @cells $cells @edge $edge @common $common \
 .include "@cells"
 
 * SUPPLY AND BIAS
+* The bias comes from the bias generator, whose current moves with the corner, and the
+* injector's mirror input loads its other output.
 vsupply vdd 0 {vdd}
-iib vdd ib 10u
+xbias vbcg vbcas ib_inj ib vdd 0 bias_gen
+xinjector_load ib_inj ib_inj 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LNA OUTPUTS
 * The test step (vtest) and the DC difference (vdc) are altered by the search loop.

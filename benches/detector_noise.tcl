@@ -78,7 +78,9 @@ proc detector_deck {mode} {
     set common [expr {($outp_level + $outn_level) / 2.0}]
     set difference [expr {$outn_level - $outp_level}]
     set text "[dict get $probe text]\n"
-    append text "* SUPPLY AND BIAS\nvsupply vdd 0 $vdd\niib vdd ib 10u\n\n"
+    append text "* SUPPLY AND BIAS\nvsupply vdd 0 $vdd\n"
+    append text "xbias vbcg vbcas ib_inj ib vdd 0 bias_gen\n"
+    append text "xinjector_load ib_inj ib_inj 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58\n\n"
     append text "* LNA OUTPUTS\n"
     append text "vcommon common 0 $common\n"
     append text "vdifference difference 0 dc $difference ac 1 pwl(0 $difference 1 $difference)\n"
