@@ -89,6 +89,16 @@ xsw0_pp g1p s0_b vbg vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 xsw0_nn g1n s0 vbg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tracks the LNA's DC steps within store, its charge is stored away by stage 2
 xsw0_np g1n s0_b vbg vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; carries the bias near 1.35 V, where the NMOS is weak
 
+* REST LEVEL
+* While disabled, vbg is pulled to vss and each input gate to vbg, so both outputs see the same fixed load
+* instead of gates left to leakage. The 200 kohm keeps the input cap off the output in the band, and the switch
+* sits at the gate with the resistor returned to vbg, so it holds almost no drain voltage while g1p is sampled.
+xrest_vbg vbg en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off against the 80 uA source
+xrest_p_switch g1p en_b rest_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum junction on the gate
+xrest_n_switch g1n en_b rest_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum junction on the gate
+xrest_p_res rest_p vbg vss sky130_fd_pr__res_high_po_0p35 l=200 ; 200 kohm
+xrest_n_res rest_n vbg vss sky130_fd_pr__res_high_po_0p35 l=200 ; 200 kohm
+
 * STAGE 1
 xt1_tail t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=80 ad=46.4 as=46.4 pd=366.4 ps=366.4 ; 400 uA, the detector is off after calibration
 xt1_cascode c1 vcasc t1 vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=80 ad=46.4 as=46.4 pd=366.4 ps=366.4 ; cm rejection
