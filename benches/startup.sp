@@ -1,4 +1,4 @@
-* startup: bias settling and pad charging after a 10 us supply ramp
+* startup: bias settling and pad charging after a 10 us supply ramp, from the calibration logic's reset state
 .include ../circuits/lna_top.spice
 
 * SUPPLY RAMP
@@ -10,7 +10,8 @@ cblock in pad_source 1u
 rsource pad_source 0 50
 
 * CONTROLS
-* Every control is held through 10 kohm: code 32, hold high, injector and detector off.
+* Every control is held through 10 kohm at its level while rst_n is low: code 32, and hold, store, pre,
+* inj, latch and det_en low, so the CS gate follows the DAC through the bypass and the detector is off.
 rcode0 code0 0 10k
 rcode1 code1 0 10k
 rcode2 code2 0 10k
@@ -19,7 +20,7 @@ rcode4 code4 0 10k
 rcode5 code5 vdd 10k
 rinj inj 0 10k
 rpre pre 0 10k
-rhold hold vdd 10k
+rhold hold 0 10k
 rstore store 0 10k
 rlatch latch 0 10k
 rdet_en det_en 0 10k
@@ -31,16 +32,19 @@ coutn outn 0 200f
 cdec dec 0 10f
 
 .save v(xtop.xbias.ref_source) v(xtop.xbias.replica_source) v(xtop.xdac.ref_source) v(in)
+.save v(xtop.vbcg) v(xtop.vbcas) v(xtop.vbcs)
+.save @m.xtop.xbias.xmp_inj.msky130_fd_pr__pfet_01v8[id] @m.xtop.xbias.xmp_det.msky130_fd_pr__pfet_01v8[id]
 .tran 0.1u 1m 0 0.1u
 
 .control
+set num_threads=1
 run
 
 * BIAS CURRENTS
 * The voltages on the reference and replica resistors stand for the currents. The replica current sets
 * M1's and follows the mirror gate filter, and the trim DAC's own reference sets M2's, so those two are
-* timed and the later one counts. The last exit from the 2 % band is taken, and a current that never
-* settles leaves the measure empty and voids the run.
+* timed for settle_us and the later one counts. The last exit from the 2 % band is taken, and a current
+* that never settles leaves the measure empty and voids the run.
 meas tran ref_final find v(xtop.xbias.ref_source) at=1m
 let ref_error = abs(v(xtop.xbias.ref_source) / ref_final - 1)
 meas tran ref_last when ref_error=0.02 cross=last
@@ -64,6 +68,52 @@ if settle_us < 0
   let settle_us = 0
 end
 
+* The injector's and detector's 10 uA feeds, from the mirror outputs' drain currents.
+let inj_bias = @m.xtop.xbias.xmp_inj.msky130_fd_pr__pfet_01v8[id]
+meas tran inj_bias_final find inj_bias at=1m
+let inj_bias_error = abs(inj_bias / inj_bias_final - 1)
+meas tran inj_bias_last when inj_bias_error=0.02 cross=last
+let inj_bias_settle_us = (inj_bias_last - 10u) * 1e6
+
+let det_bias = @m.xtop.xbias.xmp_det.msky130_fd_pr__pfet_01v8[id]
+meas tran det_bias_final find det_bias at=1m
+let det_bias_error = abs(det_bias / det_bias_final - 1)
+meas tran det_bias_last when det_bias_error=0.02 cross=last
+let det_bias_settle_us = (det_bias_last - 10u) * 1e6
+
+* BIAS VOLTAGES
+* A gate bias counts as settled within 2 mV of its final value. With I/gm near 0.1 V for M1 and M2,
+* that is about 2 % of their currents, and it bounds M2's drain through the cascode just as tightly.
+meas tran vbcg_final find v(xtop.vbcg) at=1m
+let vbcg_error = abs(v(xtop.vbcg) - vbcg_final) - 2m
+meas tran vbcg_last when vbcg_error=0 cross=last
+let vbcg_settle_us = (vbcg_last - 10u) * 1e6
+
+meas tran vbcas_final find v(xtop.vbcas) at=1m
+let vbcas_error = abs(v(xtop.vbcas) - vbcas_final) - 2m
+meas tran vbcas_last when vbcas_error=0 cross=last
+let vbcas_settle_us = (vbcas_last - 10u) * 1e6
+
+meas tran vbcs_final find v(xtop.vbcs) at=1m
+let vbcs_error = abs(v(xtop.vbcs) - vbcs_final) - 2m
+meas tran vbcs_last when vbcs_error=0 cross=last
+let vbcs_settle_us = (vbcs_last - 10u) * 1e6
+
+* SLOWEST BIAS
+let bias_times = vector(8)
+let bias_times[0] = ref_settle_us
+let bias_times[1] = replica_settle_us
+let bias_times[2] = dac_settle_us
+let bias_times[3] = inj_bias_settle_us
+let bias_times[4] = det_bias_settle_us
+let bias_times[5] = vbcg_settle_us
+let bias_times[6] = vbcas_settle_us
+let bias_times[7] = vbcs_settle_us
+let bias_settle_us = vecmax(bias_times)
+if bias_settle_us < 0
+  let bias_settle_us = 0
+end
+
 * PAD
 * The band is 1 % of the final pad voltage, or 5 mV when that is wider.
 meas tran pad_final find v(in) at=1m
@@ -76,6 +126,7 @@ meas tran pad_last when pad_error=0 cross=last
 let pad_settle_us = (pad_last - 10u) * 1e6
 
 print settle_us ref_settle_us replica_settle_us dac_settle_us pad_settle_us
+print inj_bias_settle_us det_bias_settle_us vbcg_settle_us vbcas_settle_us vbcs_settle_us bias_settle_us
 .endc
 
 .end
