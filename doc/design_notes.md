@@ -142,6 +142,9 @@ calibrated codes at the three corners did not change, so it was removed.
   divides in floating point. The test of a gain below unity caught it.
 - Tcl's `string is double` accepts `nan`, so a garbled value passed the number check. The check now
   refuses NaN and infinity, and a test covers it.
+- A vector made by `let` in ngspice belongs to the plot that was current when it was made. The first
+  `detector_load` deck printed a figure from one `ac` run after the next and failed on a missing vector,
+  so each figure is now printed right after its own analysis.
 
 ## Detector noise per decision
 
@@ -405,3 +408,76 @@ What was left out: stage 1 at twice the current gave 0.303 instead of 0.311 code
 detector's current and a tenth less gain; 30 or 40 pF on vbcas gave 0.305 or 0.301 but slows the kick
 from a trial code; a 16-times-larger reference NMOS pair quiets its flicker but moves the reference current
 by -6 to +2 % over the corners.
+
+## Detector inputs left floating after calibration
+
+Once calibration ends, det_en and store are low, so the input switches, stage 1's tail and vbg's source are
+all off. The input gates (g1p, g1n) then hung behind their 1.2 pF caps on outn and outp, and their level
+was set by gmin in simulation and would be set by leakage on silicon. The operating point put them near
+0.89 V at tt, 0.85 V at ss_cold and 0.04 V at ff_hot, and each input's load at 800 MHz followed the level of
+its own gate. Two gates left at different levels load the outputs unequally, which moves the noise null.
+
+While det_en is low, an NMOS driven by en_b now pulls vbg to vss, and each input gate is returned to vbg
+through a minimum NMOS switch and 200 kohm of poly. The resistor keeps the input cap off the output in the
+band (200 kohm seen through the cap division adds about 4 uS at each output). The switch sits at the gate
+and the resistor returns to vbg, which the input switches have just sampled onto the gate, so the open
+switch holds almost no drain voltage during a decision. The decisions do not change: the `detector` bench read an offset ratio of
+0.017 to 0.127 over its 8 samples at tt and 0.001 to 0.165 at ff_hot, and `detector_noise` at tt read 0.303
+code. In the `system` bench at tt the decision null stayed at 27.53 and the code at 27, while the
+fractional least-noise code, found by `.noise` with the detector idle, moved from 27.22 to 27.06, so the
+null offset fell from 0.19 to 0.03 code.
+
+The `detector_load` bench drives the pad and reads the current in a sense source in each detector input at
+800 MHz, with code 32, hold high and det_en low. It also drives a second copy of the detector on one input at
+a time, which gives each input's own capacitance and the coupling between the two inputs. The figures are in
+fF of capacitance (load on outn, load on outp, own per input, coupling) and uS of conductance.
+
+| Corner | Gates before | Gates after | outn before | outn after | outp before | outp after | Own per input, after | Coupling, after | Conductance outn/outp, after |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.89 V | 0 V | 69.2 | 85.4 | 71.3 | 86.9 | 84.4 | 1.5 | 21.7 / 19.5 |
+| ss_cold | 0.85 V | 0 V | 69.0 | 86.6 | 70.6 | 87.7 | 85.9 | 1.2 | 20.1 / 18.0 |
+| ff_hot | 0.04 V | 0 V | 83.5 | 87.8 | 86.1 | 90.3 | 86.3 | 2.4 | 16.6 / 14.9 |
+
+Each input's own load is now 84.4 to 86.3 fF over the three corners, against 67.8 to 82.0 fF before, and
+it no longer depends on leakage. The 1 to 2.5 fF between the two outputs in the circuit comes from the
+coupling between the inputs, because outn swings about 1.6 times as far as outp. The figures were made with
+
+```
+signoff sim signoff/lna.toml detector_load --corner tt     # and ss_cold, ff_hot
+```
+
+The RF rows hardly move (`rf`, calibrated code unchanged):
+
+| Corner | Gain, before / after | NF, before / after | S11, before / after |
+|---|---|---|---|
+| tt | 19.545 / 19.515 dB | 3.626 / 3.630 dB | -10.750 / -10.727 dB |
+| ff_hot | 18.855 / 18.846 dB | 4.250 / 4.251 dB | -10.491 / -10.484 dB |
+
+## Start-up from the reset state
+
+The `startup` bench held hold high, which the logic never drives while rst_n is low, and it did not time
+vbcas. It now holds every control at the reset state of the calibration logic (code 32, and hold, store,
+pre, inj, latch and det_en low), so the CS gate follows the DAC through the bypass and the detector is off.
+It times every bias that the core and the detector use after the 10 us ramp. Currents count as settled
+within 2 % of their final value, and gate biases within 2 mV, which is about 2 % of M1's or M2's current
+(I/gm near 0.1 V). A negative time means that the bias settled before the ramp ended. `settle_us` keeps its
+meaning (the later of the replica and DAC reference currents, at least zero).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ref_settle_us, bias_gen reference current | -0.61 us | -0.55 us | -0.62 us |
+| replica_settle_us, CG replica current | -0.29 us | -0.12 us | -0.24 us |
+| dac_settle_us, trim DAC reference current | -2.55 us | -2.29 us | -2.54 us |
+| inj_bias_settle_us, injector feed (ib_inj) | -0.43 us | -0.32 us | -0.54 us |
+| det_bias_settle_us, detector feed (ib_det) | -0.43 us | -0.31 us | -0.54 us |
+| vbcg_settle_us | 0.80 us | 1.21 us | 0.61 us |
+| vbcas_settle_us | 26.1 us | 31.9 us | 20.3 us |
+| vbcs_settle_us | -2.19 us | -1.32 us | -1.87 us |
+| settle_us, locked row `startup` (at most 2 us) | 0 | 0 | 0 |
+| bias_settle_us, own row `bias_settle` (at most 250 us) | 26.1 us | 31.9 us | 20.3 us |
+| pad_settle_us, pad within 1 % | 376.6 us | 351.1 us | 384.3 us |
+
+vbcas is the slowest bias at every corner, because its PMOS gate charges 7.2 pF through 400 kohm. The own
+row `bias_settle` bounds the slowest bias at a quarter of the 1 ms reset wait, so a bias nearly eight times
+slower than simulated at ss_cold still settles well before calibration starts. The figures were made with
+`signoff sim signoff/lna.toml startup --corner tt` (and ss_cold, ff_hot).
