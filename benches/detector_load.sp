@@ -10,7 +10,7 @@ cblock port in 1u
 cpad in 0 0.4p
 
 * CONTROLS
-* Normal operation at code 32: hold high, injector and detector off.
+* Normal operation at code 32: hold and done high, injector and detector off.
 vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
@@ -23,13 +23,14 @@ vhold hold 0 {vdd}
 vstore store 0 0
 vlatch latch 0 0
 vdet_en det_en 0 0
+vdone done 0 {vdd}
 
 * DEVICE UNDER TEST
 * lna_top's wiring, with a sense source in each detector input.
 xcore in outp outn vbcg vbcs vbcas hold vdd 0 lna_core
 xbias vbcg vbcas ib_inj ib_det vdd 0 bias_gen
-xdac code0 code1 code2 code3 code4 code5 det_en vbcs vdd 0 trim_dac
-xinj outp in inj pre ib_inj vdd 0 injector
+xdac code0 code1 code2 code3 code4 code5 det_en done vbcs vdd 0 trim_dac
+xinj outp in inj pre done ib_inj vdd 0 injector
 vsense_n outn det_inp 0
 vsense_p outp det_inn 0
 xdet det_inp det_inn store latch det_en ib_det dec vdd 0 detector
