@@ -37,8 +37,16 @@ set spine_x 56.5            ;# ground spines on both sides
 set supply_x 59.0           ;# supply spine on the left
 set output_end 63.5         ;# both output buses end here, past the right spine
 set left_edge -59.5         ;# pins on the left edge
-set top_edge 9.0            ;# pins on the top edge
-set bias_pin_x -12.0        ;# vbcas leaves over the resistor array here
+set top_edge 13.5           ;# pins on the top edge
+set bias_pin_x -13.44       ;# vbcas leaves over the resistor array here, between two units
+set ground_strap_y 10.5     ;# third-metal ground over the resistor array
+set pin_change_y 8.8        ;# top pins go from third to fourth metal here
+set outn_strap_y -9.6       ;# fourth-metal outn strap between the array and the upper row
+set source_band 1.2         ;# M2's source bus, taller than the others for two rows of vias
+set ground_rail_low -29.4   ;# third- and fourth-metal ground under M2's sources
+set ground_rail_high -26.15
+set ground_plate_low -30.6  ;# fifth-metal ground over M2
+set ground_plate_high -20.0
 set balance_x 60.8
 set balance_y -17.0
 set switch_x -48.0
@@ -56,12 +64,33 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc via {level x y {width 0} {height 0}} {
-    set least [dict get {1 0.26 2 0.28 3 0.32} $level]
+    set least [dict get {1 0.26 2 0.28 3 0.32 4 1.18} $level]
     if {$width < $least} { set width $least }
     if {$height < $least} { set height $least }
     box [format %.3fum [expr {$x - $width / 2.0}]] [format %.3fum [expr {$y - $height / 2.0}]] \
         [format %.3fum [expr {$x + $width / 2.0}]] [format %.3fum [expr {$y + $height / 2.0}]]
-    sky130::via${level}_draw
+    if {$level == 4} {
+        # The kit has no generator for via4, and Magic wants 0.12 um more fifth metal around it.
+        paint via4
+        box grow c 0.12um
+        paint m5
+    } else {
+        sky130::via${level}_draw
+    }
+}
+
+# Via array over a rectangle
+proc vias {level x1 y1 x2 y2} {
+    via $level [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {abs($x2 - $x1)}] [expr {abs($y2 - $y1)}]
+}
+
+# A row of separate via arrays, one every pitch from x1 to x2. Magic's resistance extraction
+# joins one contact area at a single point, so a long via row would hide the bus under it.
+proc via_row {level x1 x2 y width height pitch} {
+    set count [expr {int(round(($x2 - $x1) / $pitch))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        via $level [expr {$x1 + $index * $pitch}] $y $width $height
+    }
 }
 
 # A vertical or horizontal wire of the given width between two points
@@ -94,14 +123,21 @@ proc pin {name layer x y} {
     port make
 }
 
+# A supply pin over the whole width of its strap, at a left edge
+proc edge_pin {name layer x y1 y2} {
+    box [format %.3fum $x] [format %.3fum $y1] [format %.3fum [expr {$x + 0.5}]] [format %.3fum $y2]
+    label $name c $layer
+    port make
+}
+
 # TRANSISTOR WITH ITS STRAPS
 # Draws a device from the kit generator with its ring tied on the top side, then adds a poly
 # ladder so that every gate is contacted at both ends, first-metal gate bars at both ends joined
 # by second-metal links just outside the ring, and two second-metal buses across the fingers:
 # bus a on the even (source) strips at the lower end, bus b on the odd (drain) strips at the
 # upper end. links names the sides that get a link; with none, the top bar ends in a via stack
-# on the left.
-proc transistor {device name x y width length fingers {links {-1 1}}} {
+# on the left. A source band, where given, sets the height of bus a.
+proc transistor {device name x y width length fingers {links {-1 1}} {source_band 0}} {
     # Strip pitch of the generator: short gates are held apart by their interleaved poly heads
     if {$fingers == 1} {
         set pitch [expr {$length + 0.29}]
@@ -113,7 +149,9 @@ proc transistor {device name x y width length fingers {links {-1 1}}} {
     if {$width >= 1.5} {
         # First metal on the source strips covers the lower part only and on the drain strips the
         # upper part only, so that neighbouring strips of the two nets do not run side by side.
-        place $device $name $x $y w $width l $length nf $fingers viagt 100 viasrc -40 viadrn +40
+        # The generator's drain parameter sets the even strips, which are the sources here.
+        set source_vias [if {$source_band > 0} {list +85} else {list +40}]
+        place $device $name $x $y w $width l $length nf $fingers viagt 100 viasrc -40 viadrn $source_vias
     } else {
         place $device $name $x $y w $width l $length nf $fingers viagt 100
     }
@@ -154,7 +192,7 @@ proc transistor {device name x y width length fingers {links {-1 1}}} {
     if {$width >= 1.5} {
         set band [expr {min(0.6, $top - 0.25)}]
         set low_a [expr {$y - $top + 0.1}]
-        set high_a [expr {$low_a + $band}]
+        set high_a [expr {$low_a + ($source_band > 0 ? $source_band : $band)}]
         set high_b [expr {$y + $top - 0.1}]
         set low_b [expr {$high_b - $band}]
     } else {
@@ -185,8 +223,10 @@ proc transistor {device name x y width length fingers {links {-1 1}}} {
         via 1 [expr {$x - $span + 0.2 + $index * (2 * $span - 0.4) / $count}] $ring
     }
 
-    return [dict create x $x y $y top $top half $half link $link ring $ring \
+    return [dict create x $x y $y top $top half $half link $link ring $ring pitch $pitch \
         bus_a [expr {($low_a + $high_a) / 2.0}] bus_b [expr {($low_b + $high_b) / 2.0}] \
+        bus_a_low [expr {$low_a - 0.05}] bus_a_high [expr {$high_a + 0.05}] \
+        bus_b_low [expr {$low_b - 0.05}] bus_b_high [expr {$high_b + 0.05}] \
         strip_a [expr {$x - $half}] strip_b [expr {$x - $half + $pitch}]]
 }
 
@@ -204,6 +244,22 @@ proc jumper {x y1 y2} {
     via 2 $x $y2
 }
 
+# A wide jumper for milliamperes, with a row of via2 cuts at each end
+proc strap {x y1 y2 width {height 0.5}} {
+    wire m3 $width $x $y1 $x $y2
+    foreach y [list $y1 $y2] {
+        via 2 $x $y [expr {$width - 0.2}] $height
+    }
+}
+
+# Stack from second metal up to fifth, with an array at every level
+proc supply_stack {x y width height} {
+    via 2 $x $y $width $height
+    via 3 $x $y $width $height
+    rect m4 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
+    via 4 $x $y 1.18 1.18
+}
+
 load lna_core -silent
 snap internal
 
@@ -217,19 +273,38 @@ set ground_bus [expr {$resistor_y + 6.0}]
 set outp_bus [expr {$resistor_y - 7.25}]
 set outn_bus [expr {$resistor_y - 6.6}]
 set input_bus [expr {$resistor_y - 5.9}]
+set outp_wide [expr {$resistor_y - 7.6}]     ;# middle of the outp bus where it is widened
+set input_wide [expr {$resistor_y - 5.6}]    ;# middle of the widened input bus
 set first_unit [expr {-($unit_pitch * ([llength $unit_order] - 1)) / 2.0}]
 proc unit_x {index} {
     global first_unit unit_pitch
     return [expr {$first_unit + $index * $unit_pitch}]
 }
 
+# Every Rcg and Rcs unit has its own stack up to the fifth-metal supply strap, and every Rcs unit a
+# riser down to the fourth-metal outn strap. Each Rin unit rises to the third-metal ground strap.
 set index 0
 foreach kind $unit_order {
     set x [unit_x $index]
+    if {$kind in {G S}} {
+        via 1 $x $supply_bus 3.2 0.6
+        rect m2 [expr {$x - 1.6}] [expr {$supply_bus - 0.35}] [expr {$x + 1.6}] [expr {$supply_bus + 0.65}]
+        supply_stack $x [expr {$supply_bus + 0.15}] 1.4 0.8
+    }
     switch $kind {
-        G { via 1 $x $supply_bus 3.2 0.6 ; via 1 $x $outp_bus 3.2 0.4 }
-        S { via 1 $x $supply_bus 3.2 0.6 ; via 1 $x $outn_bus 3.2 0.4 }
-        I { via 1 $x $ground_bus 3.2 0.6 ; via 1 $x $input_bus 3.2 0.5 }
+        G { via 1 $x $outp_bus 3.2 0.4 }
+        S {
+            via 1 $x $outn_bus 3.2 0.4
+            wire m3 1.2 $x $outn_bus $x $outn_strap_y
+            via 2 $x $outn_bus 1.0 0.4
+            via 3 $x $outn_strap_y 1.0 1.6
+        }
+        I {
+            via 1 $x $ground_bus 3.2 0.6
+            via 1 $x $input_bus 3.2 0.5
+            rect m2 [expr {$x - 1.0}] [expr {$ground_bus - 0.35}] [expr {$x + 1.0}] [expr {$ground_strap_y + 1.0}]
+            via 2 $x $ground_strap_y 1.8 1.8
+        }
         D {
             # Both ends of a dummy go to ground, so LVS drops it as shorted.
             via 1 $x $ground_bus 3.2 0.6
@@ -238,12 +313,17 @@ foreach kind $unit_order {
     }
     incr index
 }
-wire m2 0.7 [unit_x 1] $supply_bus -$supply_x $supply_bus
-wire m2 0.7 [unit_x 22] $supply_bus [unit_x 1] $supply_bus
 wire m2 0.7 -$spine_x $ground_bus $spine_x $ground_bus
-wire m2 0.6 [unit_x 6] $input_bus [unit_x 17] $input_bus
+rect m2 [unit_x 6] [expr {$input_bus - 0.3}] [unit_x 17] [expr {$input_wide + 0.6}]
 wire m2 0.5 [unit_x 1] $outn_bus $output_end $outn_bus
 wire m2 0.5 [unit_x 3] $outp_bus $output_end $outp_bus
+rect m2 [unit_x 3] [expr {$outp_wide - 0.6}] [unit_x 20] [expr {$outp_bus + 0.25}]
+
+# Straps over and under the array
+set strap_end [expr {[unit_x 22] + 1.6}]
+rect m5 $left_edge [expr {$supply_bus - 1.1}] $strap_end $top_edge
+rect m3 [expr {-$spine_x - 0.8}] [expr {$ground_strap_y - 1.0}] [expr {$spine_x + 0.8}] [expr {$ground_strap_y + 1.0}]
+rect m4 -$strap_end [expr {$outn_strap_y - 1.0}] $strap_end [expr {$outn_strap_y + 1.0}]
 
 # Array ring to the ground spines
 set array_ring [expr {$resistor_y + 8.195}]
@@ -256,20 +336,25 @@ foreach side {-1 1} {
 
 # GROUND AND SUPPLY SPINES
 foreach side {-1 1} {
-    wire m3 1.0 [expr {$side * $spine_x}] [expr {$array_ring + 0.3}] [expr {$side * $spine_x}] -192.0
+    wire m3 1.6 [expr {$side * $spine_x}] [expr {$ground_strap_y + 1.0}] [expr {$side * $spine_x}] -192.0
     via 2 [expr {$side * $spine_x}] $array_ring
     via 2 [expr {$side * $spine_x}] $ground_bus
 }
-wire m3 1.0 -$supply_x [expr {$supply_bus + 0.3}] -$supply_x -75.0
-via 2 -$supply_x $supply_bus
+
+# The supply spine feeds only the driver, so a stack at its top end meets the strap.
+set supply_top [expr {$supply_bus + 0.15}]
+wire m3 1.0 -$supply_x [expr {$supply_top + 0.7}] -$supply_x -75.0
+via 3 -$supply_x $supply_top 0.8 1.2
+rect m4 [expr {-$supply_x - 0.45}] [expr {$supply_top - 0.7}] [expr {-$supply_x + 0.95}] [expr {$supply_top + 0.7}]
+via 4 [expr {-$supply_x + 0.25}] $supply_top 1.18 1.18
 
 # COMMON GATE
 set cg [transistor nfet_01v8 cg 0 $upper_row_y $cg_width $cg_length $cg_fingers]
-foreach x {-4 0 4} {
-    jumper $x [dict get $cg bus_a] $input_bus
+foreach x {-3.2 0 3.2} {
+    strap $x [dict get $cg bus_a] $input_wide 0.8
 }
-foreach x {-6 -2 2 6} {
-    jumper $x [dict get $cg bus_b] $outp_bus
+foreach x {-4.8 -1.6 1.6 4.8} {
+    strap $x [dict get $cg bus_b] $outp_wide 0.8
 }
 
 # CASCODE HALVES
@@ -278,8 +363,11 @@ foreach side {-1 1} name {cascode_left cascode_right} {
     set x [expr {$side * $half_x}]
     set device [transistor nfet_01v8 $name $x $upper_row_y $cascode_width $cascode_length $cascode_half_fingers]
     lappend cascodes $device
-    foreach offset {-6 -2 2 6} {
-        jumper [expr {$x + $offset}] [dict get $device bus_b] $outn_bus
+    foreach offset {-8 -4.8 -1.6 1.6 4.8 8} {
+        set riser [expr {$x + $offset}]
+        wire m3 1.2 $riser [dict get $device bus_b] $riser $outn_strap_y
+        via 2 $riser [dict get $device bus_b] 1.0 0.5
+        via 3 $riser $outn_strap_y 1.0 1.6
     }
     wire m2 0.36 [expr {$x + $side * ([dict get $device half] + 0.4)}] [dict get $device ring] \
         [expr {$side * $spine_x}] [dict get $device ring]
@@ -306,13 +394,29 @@ wire m4 0.6 [expr {-($half_x - [dict get [lindex $cascodes 0] link])}] $bias_y \
 # same wiring to the coupling capacitor.
 foreach side {-1 1} name {common_source_left common_source_right} cascode $cascodes {
     set x [expr {$side * $half_x}]
-    set device [transistor nfet_01v8_lvt $name $x $lower_row_y $cs_width $cs_length $cs_half_fingers]
-    foreach offset {-8 -4 0 4 8} {
-        jumper [expr {$x + $offset}] [dict get $cascode bus_a] [dict get $device bus_b]
+    set device [transistor nfet_01v8_lvt $name $x $lower_row_y $cs_width $cs_length $cs_half_fingers \
+        {-1 1} $source_band]
+    set half [dict get $device half]
+    set pitch [dict get $device pitch]
+
+    # Drain bus under a third-metal strap, joined to the cascode's source bus
+    via_row 2 [expr {$x - $half + $pitch}] [expr {$x + $half - $pitch}] [dict get $device bus_b] \
+        0.28 0.6 [expr {2 * $pitch}]
+    rect m3 [expr {$x - $half + $pitch - 0.19}] [expr {[dict get $device bus_b] - 0.325}] \
+        [expr {$x + $half - $pitch + 0.19}] [expr {[dict get $device bus_b] + 0.325}]
+    foreach offset {-8 -4.8 -1.6 1.6 4.8 8} {
+        strap [expr {$x + $offset}] [dict get $cascode bus_a] [dict get $device bus_b] 1.2
     }
-    foreach offset {-17 -12 12} {
-        jumper [expr {$x + $side * $offset}] [dict get $device bus_a] [dict get $device ring]
-    }
+
+    # Source bus up through third and fourth metal to the fifth-metal ground plate
+    set rail_y [expr {($ground_rail_low + $ground_rail_high) / 2.0}]
+    via_row 2 [expr {$x - $half}] [expr {$x + $half}] [dict get $device bus_a] \
+        0.28 [expr {[dict get $device bus_a_high] - [dict get $device bus_a_low] - 0.1}] [expr {2 * $pitch}]
+    rect m3 [expr {$x - $half - 0.13}] $ground_rail_low [expr {$x + $half + 0.13}] $ground_rail_high
+    via_row 3 [expr {$x - $half}] [expr {$x + $half}] $rail_y 0.6 [expr {$ground_rail_high - $ground_rail_low - 0.2}] \
+        [expr {2 * $pitch}]
+    via_row 4 [expr {$x - $half + 0.6}] [expr {$x + $half - 0.6}] $rail_y 1.18 [expr {$ground_rail_high - $ground_rail_low - 0.3}] \
+        [expr {4 * $pitch}]
     jumper [expr {$side * 8.0}] [dict get $cg ring] [dict get $device ring]
     wire m2 0.36 [expr {$x + $side * ([dict get $device half] + 0.4)}] [dict get $device ring] \
         [expr {$side * $spine_x}] [dict get $device ring]
@@ -321,6 +425,14 @@ foreach side {-1 1} name {common_source_left common_source_right} cascode $casco
 }
 set gate_x [expr {$half_x - $cs_link}]
 wire m2 0.4 -$gate_x $lower_row_y $gate_x $lower_row_y
+
+# Ground rail and plate across the core, down to both spines
+rect m4 $left_edge $ground_rail_low [expr {$spine_x + 0.8}] $ground_rail_high
+rect m5 $left_edge $ground_plate_low [expr {$spine_x + 0.8}] $ground_plate_high
+foreach side {-1 1} {
+    via 3 [expr {$side * $spine_x}] [expr {($ground_rail_low + $ground_rail_high) / 2.0}] 1.2 2.85
+    via 4 [expr {$side * $spine_x}] [expr {($ground_rail_low + $ground_rail_high) / 2.0}] 1.4 2.75
+}
 
 # COUPLING CAPACITOR
 place cap_mim_m3_1 coupling 0 $coupling_y w $coupling_side l $coupling_side nx 2 ny 2 \
@@ -437,13 +549,21 @@ via 2 -$supply_x [dict get $driver_p bus_a]
 # PORTS
 # Inputs and biases leave over the resistor array to the top edge, and supplies, vbcs and hold to
 # the left edge. Third-metal lines there cross only second-metal buses.
-wire m3 0.4 0 $input_bus 0 $top_edge
+# The top lines change to fourth metal below the ground strap and run under the supply strap.
+proc to_top {x y} {
+    global pin_change_y top_edge
+    wire m3 0.4 $x $y $x $pin_change_y
+    via 3 $x $pin_change_y
+    rect m3 [expr {$x - 0.28}] [expr {$pin_change_y - 0.28}] [expr {$x + 0.28}] [expr {$pin_change_y + 0.28}]
+    wire m4 0.4 $x $pin_change_y $x $top_edge
+}
+to_top 0 $input_bus
 set gate_link [dict get $cg link]
 via 2 $gate_link $upper_row_y
-wire m3 0.4 $gate_link $upper_row_y $gate_link $top_edge
-wire m4 0.6 $bias_pin_x $bias_y $bias_pin_x $top_edge
-wire m2 0.7 $left_edge $supply_bus -$supply_x $supply_bus
-wire m2 0.7 $left_edge $ground_bus -$spine_x $ground_bus
+to_top $gate_link $upper_row_y
+via 3 $bias_pin_x $bias_y
+rect m3 [expr {$bias_pin_x - 0.28}] [expr {$bias_y - 0.28}] [expr {$bias_pin_x + 0.28}] [expr {$bias_y + 0.28}]
+to_top $bias_pin_x $bias_y
 wire m2 0.6 $left_edge $hold_top $bias_track $hold_top
 set hold_pin_y -64.0
 via 3 $hold_track $hold_pin_y
@@ -451,13 +571,13 @@ rect m3 [expr {$hold_track - 0.28}] [expr {$hold_pin_y - 0.28}] [expr {$hold_tra
 wire m4 0.6 $left_edge $hold_pin_y $hold_track $hold_pin_y
 
 set pin_inset 0.3
-pin in metal3 0 [expr {$top_edge - $pin_inset}]
-pin vbcg metal3 $gate_link [expr {$top_edge - $pin_inset}]
+pin in metal4 0 [expr {$top_edge - $pin_inset}]
+pin vbcg metal4 $gate_link [expr {$top_edge - $pin_inset}]
 pin vbcas metal4 $bias_pin_x [expr {$top_edge - $pin_inset}]
 pin outp metal2 [expr {$output_end - $pin_inset}] $outp_bus
 pin outn metal2 [expr {$output_end - $pin_inset}] $outn_bus
-pin vdd metal2 [expr {$left_edge + $pin_inset}] $supply_bus
-pin vss metal2 [expr {$left_edge + $pin_inset}] $ground_bus
+edge_pin vdd metal5 $left_edge [expr {$supply_bus - 1.1}] $top_edge
+edge_pin vss metal5 $left_edge $ground_plate_low $ground_plate_high
 pin vbcs metal2 [expr {$left_edge + $pin_inset}] $hold_top
 pin hold metal4 [expr {$left_edge + $pin_inset}] $hold_pin_y
 
