@@ -18,11 +18,12 @@ layout: $(BUILD)/layout/lna_core.gds
 $(BUILD)/layout/lna_core.gds: layout/lna_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
-# The core's extraction with the fingers of each transistor merged, for the whole-circuit benches.
+# The core's capacitance-only extraction with the fingers of each transistor merged, for the whole-circuit
+# benches. signoff/lna_core.toml extracts resistance too, so a configuration of its own keeps this one.
 extracted: $(BUILD)/extracted/lna_core_merged.spice
 
-$(BUILD)/extracted/lna_core_merged.spice: $(BUILD)/layout/lna_core.gds layout/merge_fingers.tcl
-	signoff extract signoff/lna_core.toml lna_core
+$(BUILD)/extracted/lna_core_merged.spice: $(BUILD)/layout/lna_core.gds layout/merge_fingers.tcl layout/lna_core_c.toml
+	signoff extract layout/lna_core_c.toml lna_core
 	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/lna_core.spice $@
 
 # Picture of the drawn core for doc/layout.md, from KLayout's LayoutView.
