@@ -7,7 +7,8 @@ generators and wires them with straight metal. `make layout` runs it in batch an
 ![lna_core](lna_core.png)
 
 The picture is made by `make picture`, which runs `layout/lna_core_png.py` in KLayout (`klayout -zz`,
-`pya.LayoutView`) on the GDS. Only the layers up to the fourth metal and the MIM plate are shown.
+`pya.LayoutView`) on the GDS. Only the layers up to the fourth metal and the MIM plate are shown, so the fifth-metal supply strap
+and ground plate are left out.
 
 ## Floorplan
 
@@ -17,7 +18,7 @@ From top to bottom:
   dummy at each end. Rcg (4 units), Rin (4 units) and Rcs (14 units) are interleaved symmetrically about
   the centre, so a gradient along the row moves all three alike. The order is
   `D S S G S S I S S G S I I S G S S I S S G S S D` (G for Rcg, S for Rcs, I for Rin, D for a dummy).
-  Supply and ground run on second metal over the top ends, and the outp, outn and input buses over the
+  Supply and ground are taken from the top ends, and the outp, outn and input buses run over the
   bottom ends.
 - M1 sits in the middle of the next row, right under the input bus, with the two cascode halves (M3,
   40 fingers each) on either side.
@@ -36,13 +37,12 @@ Every gate of M1, M2 and M3 is contacted at both ends. The generator's interleav
 by a poly bar along each end of the fingers, a first-metal bar runs over the heads, and second-metal
 links just outside the guard ring join the two bars.
 
-Sources and drains are strapped in first metal over 40 % of the finger only, sources at the lower end
-and drains at the upper end, and a narrow second-metal bus runs across each end. Strips of the two
-nets therefore never run side by side in metal. With full-length straps and buses over the whole
-finger, the cascode node carried 156 fF to ground and 84 fF to outn, and M1 had 21 fF from drain to
-source. The price is local-interconnect resistance along the unstrapped part of each strip, which the
-capacitance-only extraction does not see. It is about 75 ohm/um of strip, which we estimate at a few
-percent of degeneration on each M2 finger.
+Drains are strapped in first metal over the upper 40 % of the finger and sources over the lower 40 %,
+and a narrow second-metal bus runs across each end. Strips of the two nets therefore run side by side
+in metal only on M2. With full-length straps and buses over the whole finger, the cascode node carried
+156 fF to ground and 84 fF to outn, and M1 had 21 fF from drain to source. M2's sources are the
+exception. Their first metal covers 85 % of the finger, because local interconnect along an unstrapped
+strip (about 75 ohm/um) degenerates each finger by a few millivolts at 55 uA.
 
 Both outputs leave the array on second-metal buses of equal width and length that end side by side at
 the right edge, where the ports are labelled. The first layout hung a 6 x 6 um padding capacitor off the
@@ -54,37 +54,103 @@ Every guard ring is a p-tap on vss, except the driver PMOS's n-tap on vdd, so th
 ground. Two third-metal spines at the left and right edges carry vss, and a third one on the left
 carries vdd down to the driver.
 
+## Supply, ground and output wiring
+
+The core draws about 10 mA from vdd, of which M2 takes 8 mA through Rcs and the cascode and M1 2 mA
+through Rcg and Rin. Each milliampere path is sized against the published estimates for the kit's
+layers (0.65 mA/um on metals 1 and 2, 1.5 mA/um on metals 3 and 4, 2.3 mA/um on metal 5), and a via
+array is placed wherever such a current changes layer.
+
+- vdd enters on a 7.5 um fifth-metal strap over the top ends of the resistor array. Each Rcg and Rcs
+  unit has its own stack from its contact up to that strap, with via arrays at every level.
+- M2's source bus in each half is 1.3 um tall and has one via2 array on every source strip, into a
+  third-metal strap of 3.25 um. Via3 arrays every second strip join it to a fourth-metal ground rail
+  that runs across the core, and via4 arrays join that rail to a 10.6 um fifth-metal ground plate over
+  M2. The plate is the vss pin at the left edge, and it also takes the ground spines.
+- Each Rin unit rises on a 2 um second-metal riser to a third-metal ground strap over the array, which
+  ends on both spines (1.6 um wide).
+- Each Rcs unit and each cascode half reach a 2 um fourth-metal outn strap between the array and the
+  upper row, on 1.2 um third-metal risers (six per cascode half).
+- M2's drain bus lies under a third-metal strap, and six 1.2 um jumpers per half join it to the cascode
+  source bus.
+- M1 reaches the widened outp and input buses (1.2 um of second metal each) on 0.8 um jumpers.
+
+| Path | Current | Narrowest wire | Density (mA/um) |
+|---|---|---|---|
+| vdd strap at the pin | 10.2 mA | metal5, 7.5 um | 1.4 |
+| ground plate at the pin | 10.5 mA | metal5, 10.6 um, over a 3.25 um metal4 rail | 1.0 |
+| ground spine | up to 2 mA | metal3, 1.6 um | 1.25 |
+| outn strap, largest run | 1.2 mA | metal4, 2 um | 0.6 |
+| outn riser, cascode jumper | 0.7 mA | metal3, 1.2 um | 0.6 |
+| M1 jumpers | 0.67 mA | metal3, 0.8 um | 0.84 |
+| outp and input buses, largest run | 0.5 mA | metal2, 1.2 um | 0.42 |
+
+The first drawn core had a single via2 cut at each end of three third-metal jumpers per CS half, a
+0.36 um second-metal ring and link, one cut into the spine and a 0.7 um second-metal ground bus to the
+pin. That put about 9 ohm between M2's sources and the vss pin. The capacitance-only extraction shorts
+every wire and hid it. On the resistance extraction the core's gain fell from 17.1 to 11.1 dB at tt,
+outn rose from 1.23 to 1.48 V and M2 carried about 4.4 mA instead of 7.9 mA. The wiring above replaced
+it, and `signoff/lna_core.toml` now judges the core on its resistance extraction.
+
+Magic's resistance extraction keeps one node for each contact area, so a long via row reads as one
+via at its middle and hides the bus under it. Long via rows are therefore drawn as separate arrays,
+one per strip or per pair of strips.
+
 ## Ports
 
-Every port is a label on metal in the top cell, at the cell's edge.
+Every port is a label on metal in the top cell, at the cell's edge. The lines to the top edge change
+from third to fourth metal below the ground strap over the array.
 
 | Port | Layer | Edge | Reached from |
 |---|---|---|---|
-| in | metal3 | top | input bus, by a line over the resistor array |
-| vbcg | metal3 | top | M1's right gate link, over the array |
+| in | metal4 | top | input bus, by a line over the resistor array |
+| vbcg | metal4 | top | M1's right gate link, over the array |
 | vbcas | metal4 | top | bar joining the cascode gates over M1, over the array |
 | outp | metal2 | right | end of the outp bus |
 | outn | metal2 | right | end of the outn bus |
-| vdd | metal2 | left | supply bus over the array |
-| vss | metal2 | left | ground bus over the array |
+| vdd | metal5 | left | supply strap over the array, labelled over its whole 7.5 um |
+| vss | metal5 | left | ground plate over M2, labelled over its whole 10.6 um |
 | vbcs | metal2 | left | wire from the hold element's bias end to the switch |
 | hold | metal4 | left | track beside the switch |
 
 ## Results
 
-`signoff run signoff/lna_core.toml` checks the drawn core alone and ends in SIGNOFF PASS in about
-40 s on one core. The core bench (`benches/core_gain.sp`) biases the core with one-finger replicas of
-M1, M2 and M3 fed from ideal currents, and reads the gain from the pad to the differential output at
-400 MHz into 200 fF loads.
+`signoff run signoff/lna_core.toml` checks the drawn core alone on its resistance extraction
+(`parasitics = "rc"`, about 32,000 resistors) in about 3 min. The core bench (`benches/core.tcl`)
+biases the core with one-finger replicas of M1, M2 and M3 fed from ideal currents, and reads the gain
+from the pad to the differential output at 400 MHz into 200 fF loads. It then runs the same deck on
+the schematic core, and takes M2's current in each as the core's supply current with the CS replica
+on, less the same with vbcs at 0 V. The `m2_current` row holds the two within 2 %.
 
-| Check | Result |
-|---|---|
-| Area | 24,723 um2 (`lna_core.area_um2` of `signoff run signoff/lna_core.toml`) |
-| DRC, KLayout deck and Magic full rules | no errors |
-| LVS, Netgen | match |
-| Core gain at 400 MHz, at least 12 dB | 17.06 dB (tt), 18.84 dB (ss_cold), 15.35 dB (ff_hot) |
+| Check | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Core gain, rc extraction (dB), at least 12 | 16.17 | 17.92 | 14.45 |
+| Core gain, capacitance-only extraction (dB) | 17.15 | 18.94 | 15.44 |
+| M2 current, rc extraction (mA) | 7.59 | 7.54 | 7.64 |
+| M2 current, schematic (mA) | 7.96 | 8.13 | 7.82 |
+| M2 current error, rc extraction (%), at most 2 | 4.59 | 7.28 | 2.38 |
+| M2 current error, capacitance-only extraction (%) | 0.02 | 2.35 | 1.86 |
 
-The extracted core replaces the schematic in `signoff/lna.toml` (`[[cell]]` with `parasitics = "c"`).
+The area is 25,276 um2, DRC is clean in the KLayout deck and in Magic's full rules, and Netgen
+reports a match. The capacitance-only figures come from the same bench on a copy of the configuration
+with `parasitics = "c"`.
+
+The `m2_current` row is not met and stands in `signoff/pending`, so the run ends in SIGNOFF OPEN.
+Two causes remain:
+
+- Magic ties each finger's source to its diffusion at the upper end of the strip, so every finger's
+  55 uA crosses the diffusion contacts and the local interconnect of its strip. That is about 2.6 mV at
+  tt, the same with the first metal over 40 % or 85 % of the strip.
+- The 144 single-finger devices of the extraction do not simulate exactly as the schematic's one
+  device with nf=144. With no wire resistance at all they read 2.35 % low at ss_cold and 1.86 % high at
+  ff_hot.
+
+The metal from the strips to the pin adds only about 0.5 mV, so the wiring itself is no longer the
+limit.
+
+The capacitance-only extraction replaces the schematic in `signoff/lna.toml` (`[[cell]]` with
+`parasitics = "c"`). `make extracted` takes it from `layout/lna_core_c.toml`, since the core's own
+configuration extracts resistance.
 Magic writes each finger as its own device, 267 transistors where the schematic has seven, and the
 whole-circuit benches ran about three times slower on it. The `rf` bench took 4 min against 1.5 min at
 ff_hot, and the `system` bench had not finished after its 10 min time-out at tt. `make extracted`
@@ -103,7 +169,9 @@ capacitor and without the supply balance. The README gives the figures of the la
 | ss_cold | 50 | 20.12 | 2.81 | -10.57 |
 | ff_hot | 16 | 19.07 | 4.18 | -10.37 |
 
-The limits are at least 12 dB, at most 4.5 dB and at most -8 dB. The same run on Magic's per-finger
+The limits are at least 12 dB, at most 4.5 dB and at most -8 dB. On the present wiring, one run at ff_hot
+(`signoff sim signoff/lna.toml rf --corner ff_hot`, after `make extracted`) gave code 20, 18.82 dB,
+4.26 dB and -10.37 dB. The same run on Magic's per-finger
 netlist at ff_hot gave code 16, 19.12 dB, 4.09 dB and -10.35 dB, so the merged netlist reads the
 noise figure 0.09 dB higher. On the schematic, at the commit
 before the layout, the same bench gave code 29, 19.87 dB, 3.52 dB and -11.50 dB at tt. S11 is about
@@ -148,3 +216,7 @@ about 4 % to Cc in every simulation of the extracted core.
 
 `tests/faults/rcs_unit_dropped.patch` draws one of the fourteen Rcs units as a grounded dummy. LVS
 catches it, because Rcs is then 52 um wide against 56 um in the schematic.
+
+`tests/faults/ground_vias_cut.patch` cuts the via3 array between each CS half's source strap and the
+ground rail to a single via, and is meant for the `m2_current` row. It stands in `signoff/pending`
+until that row passes on the clean layout.
