@@ -42,7 +42,7 @@ set bias_pin_x -13.44       ;# vbcas leaves over the resistor array here, betwee
 set ground_strap_y 10.5     ;# third-metal ground over the resistor array
 set pin_change_y 8.8        ;# top pins go from third to fourth metal here
 set outn_strap_y -9.6       ;# fourth-metal outn strap between the array and the upper row
-set source_band 1.2         ;# M2's source bus, taller than the others for two rows of vias
+set source_band 1.2         ;# M2 alone: a taller source bus and source straps over 85 % of the finger
 set ground_rail_low -29.4   ;# third- and fourth-metal ground under M2's sources
 set ground_rail_high -26.15
 set ground_plate_low -30.6  ;# fifth-metal ground over M2
