@@ -33,7 +33,7 @@ coutn outn 0 200f
 cdec dec 0 10f
 
 .save v(xtop.xbias.ref_source) v(xtop.xbias.replica_source) v(xtop.xdac.ref_source) v(in)
-.save v(xtop.vbcg) v(xtop.vbcas) v(xtop.vbcs)
+.save v(xtop.vbcg) v(xtop.vbcas) v(xtop.vbcs) v(xtop.xinj.pre_gate) v(xtop.xinj.pfs_gate)
 .save @m.xtop.xbias.xmp_inj.msky130_fd_pr__pfet_01v8[id] @m.xtop.xbias.xmp_det.msky130_fd_pr__pfet_01v8[id]
 .tran 0.1u 1m 0 0.1u
 
@@ -100,8 +100,20 @@ let vbcs_error = abs(v(xtop.vbcs) - vbcs_final) - 2m
 meas tran vbcs_last when vbcs_error=0 cross=last
 let vbcs_settle_us = (vbcs_last - 10u) * 1e6
 
+* The pre-bias sink and source run from reset on, so their filtered gates must also have settled before
+* the first decision.
+meas tran pre_gate_final find v(xtop.xinj.pre_gate) at=1m
+let pre_gate_error = abs(v(xtop.xinj.pre_gate) - pre_gate_final) - 2m
+meas tran pre_gate_last when pre_gate_error=0 cross=last
+let pre_gate_settle_us = (pre_gate_last - 10u) * 1e6
+
+meas tran pfs_gate_final find v(xtop.xinj.pfs_gate) at=1m
+let pfs_gate_error = abs(v(xtop.xinj.pfs_gate) - pfs_gate_final) - 2m
+meas tran pfs_gate_last when pfs_gate_error=0 cross=last
+let pfs_gate_settle_us = (pfs_gate_last - 10u) * 1e6
+
 * SLOWEST BIAS
-let bias_times = vector(8)
+let bias_times = vector(10)
 let bias_times[0] = ref_settle_us
 let bias_times[1] = replica_settle_us
 let bias_times[2] = dac_settle_us
@@ -110,6 +122,8 @@ let bias_times[4] = det_bias_settle_us
 let bias_times[5] = vbcg_settle_us
 let bias_times[6] = vbcas_settle_us
 let bias_times[7] = vbcs_settle_us
+let bias_times[8] = pre_gate_settle_us
+let bias_times[9] = pfs_gate_settle_us
 let bias_settle_us = vecmax(bias_times)
 if bias_settle_us < 0
   let bias_settle_us = 0
@@ -128,6 +142,7 @@ let pad_settle_us = (pad_last - 10u) * 1e6
 
 print settle_us ref_settle_us replica_settle_us dac_settle_us pad_settle_us
 print inj_bias_settle_us det_bias_settle_us vbcg_settle_us vbcas_settle_us vbcs_settle_us bias_settle_us
+print pre_gate_settle_us pfs_gate_settle_us
 .endc
 
 .end
