@@ -21,6 +21,7 @@ set period $harness::period
 set store_end [lindex [dict get $harness::sequence store] 1]
 set store_fall 10e-9
 set step_time [expr {$store_fall + ([lindex [dict get $harness::sequence inj] 0] - $store_end) * $period}]
+set latch_store_fall [expr {$store_fall + ([lindex [dict get $harness::sequence store_latch] 1] - $store_end) * $period}]
 set latch_rise [expr {$store_fall + ([lindex [dict get $harness::sequence latch] 0] - $store_end) * $period}]
 set read_time [expr {$latch_rise + 40e-9}]
 set stop_time [expr {$read_time + 5e-9}]
@@ -33,6 +34,7 @@ set common [dict get $lna_levels common_step_v]
 
 set body [string map [list @cells $cells @edge $edge @common $common \
     @store_fall $store_fall @store_end [expr {$store_fall + $edge}] \
+    @latch_store_fall $latch_store_fall @latch_store_end [expr {$latch_store_fall + $edge}] \
     @step_time $step_time @step_end [expr {$step_time + 1e-9}] \
     @latch_rise $latch_rise @latch_end [expr {$latch_rise + $edge}]] {
 .include "@cells"
@@ -58,14 +60,16 @@ cload_n inn 0 200f
 
 * CONTROLS
 vstore_drive store_drive 0 pwl(0 {vdd} @store_fall {vdd} @store_end 0)
+vstore_latch_drive store_latch_drive 0 pwl(0 {vdd} @latch_store_fall {vdd} @latch_store_end 0)
 vlatch_drive latch_drive 0 pwl(0 0 @latch_rise 0 @latch_end {vdd})
 venable_drive enable_drive 0 {vdd}
 xstore_buffer store_drive 0 0 vdd vdd store sky130_fd_sc_hd__buf_2
+xstore_latch_buffer store_latch_drive 0 0 vdd vdd store_latch sky130_fd_sc_hd__buf_2
 xlatch_buffer latch_drive 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
 xenable_buffer enable_drive 0 0 vdd vdd det_en sky130_fd_sc_hd__buf_2
 cdec dec 0 5f
 
-xdut inp inn store latch det_en ib dec vdd 0 detector
+xdut inp inn store store_latch latch det_en ib dec vdd 0 detector
 
 .control
 set noaskquit

@@ -21,6 +21,7 @@ vinj inj 0 0
 vpre pre 0 0
 vhold hold 0 {vdd}
 vstore store 0 0
+vstore_latch store_latch 0 0
 vlatch latch 0 0
 vdet_en det_en 0 0
 vdone done 0 {vdd}
@@ -33,7 +34,7 @@ xdac code0 code1 code2 code3 code4 code5 det_en done vbcs vdd 0 trim_dac
 xinj outp in inj pre done ib_inj vdd 0 injector
 vsense_n outn det_inp 0
 vsense_p outp det_inn 0
-xdet det_inp det_inn store latch det_en ib_det dec vdd 0 detector
+xdet det_inp det_inn store store_latch latch det_en ib_det dec vdd 0 detector
 cloadp outp 0 200f
 cloadn outn 0 200f
 cdec dec 0 5f
@@ -44,7 +45,7 @@ cdec dec 0 5f
 vprobe_inp probe_inp 0 dc 1.2 ac 0
 vprobe_inn probe_inn 0 dc 1.3 ac 0
 iprobe vdd probe_ib 10u
-xprobe probe_inp probe_inn store latch det_en probe_ib probe_dec vdd 0 detector
+xprobe probe_inp probe_inn store store_latch latch det_en probe_ib probe_dec vdd 0 detector
 cprobe_dec probe_dec 0 5f
 
 .control

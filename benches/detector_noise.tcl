@@ -17,6 +17,7 @@ set cycles_to_inj [expr {[lindex [dict get $sequence inj] 0] - [lindex [dict get
 set cycles_to_latch [expr {[lindex [dict get $sequence latch] 0] - [lindex [dict get $sequence store] 1]}]
 set inj_time [expr {$store_fall + $cycles_to_inj * $period}]
 set latch_time [expr {$store_fall + $cycles_to_latch * $period}]
+set latch_store_fall [expr {$store_fall + ([lindex [dict get $sequence store_latch] 1] - [lindex [dict get $sequence store] 1]) * $period}]
 
 # SWEEP
 set sweep "dec 40 10k 10g 1"
@@ -74,7 +75,7 @@ set probe_nodes [dict get $probe nodes]
 # The detector's inputs see the LNA's levels at the null through 100 ohm, whose noise is
 # counted in the LNA's own run.
 proc detector_deck {mode} {
-    global vdd probe probe_ports probe_nodes outp_level outn_level store_fall latch_time
+    global vdd probe probe_ports probe_nodes outp_level outn_level store_fall latch_store_fall latch_time
     set common [expr {($outp_level + $outn_level) / 2.0}]
     set difference [expr {$outn_level - $outp_level}]
     set text "[dict get $probe text]\n"
@@ -103,13 +104,14 @@ proc detector_deck {mode} {
     append text "\n* CONTROLS\n"
     set ports $probe_ports
     if {$mode eq "noise"} {
-        append text "vstore store 0 0\nvlatch latch 0 0\nvenable det_en 0 $vdd\n"
+        append text "vstore store 0 0\nvstore_latch store_latch 0 0\nvlatch latch 0 0\nvenable det_en 0 $vdd\n"
         foreach release {0 1 2 3} {
             append text "vswitch$release switch_s$release 0 $vdd\n"
             append text "vswitch${release}_b switch_s${release}_b 0 0\n"
         }
     } else {
         append text "vstore store 0 pwl(0 $vdd $store_fall $vdd [expr {$store_fall + 0.2e-9}] 0)\n"
+        append text "vstore_latch store_latch 0 pwl(0 $vdd $latch_store_fall $vdd [expr {$latch_store_fall + 0.2e-9}] 0)\n"
         append text "vlatch latch 0 0\nvenable det_en 0 $vdd\n"
         set ports [string map {switch_s s} $ports]
     }

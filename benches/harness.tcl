@@ -9,12 +9,13 @@ namespace eval harness {
     variable top [file normalize [file join [file dirname [info script]] .. circuits lna_top.spice]]
     variable period 50e-9
     variable edge 0.2e-9
-    variable controls {code0 code1 code2 code3 code4 code5 inj pre hold store latch det_en done}
+    variable controls {code0 code1 code2 code3 code4 code5 inj pre hold store store_latch latch det_en done}
     # One decision of the calibration, as high intervals in clock cycles of the decision.
     # The logic keeps the bit on the edge that ends the last cycle.
     variable sequence {
         hold {1 9}
         store {0 3}
+        store_latch {0 5}
         pre {2 9}
         inj {6 9}
         latch {8 9}
@@ -135,11 +136,11 @@ proc harness::set_levels {session levels} {
 # Controls for a trial (detector on and storing), and for normal operation after done
 # (detector and injector off, half DAC unit on, CS gate on its hold element).
 proc harness::trial {session vdd} {
-    harness::set_levels $session [dict create det_en $vdd store $vdd done 0]
+    harness::set_levels $session [dict create det_en $vdd store $vdd store_latch $vdd done 0]
 }
 
 proc harness::operate {session vdd} {
-    harness::set_levels $session [dict create det_en 0 hold $vdd store 0 pre 0 inj 0 latch 0 done $vdd]
+    harness::set_levels $session [dict create det_en 0 hold $vdd store 0 store_latch 0 pre 0 inj 0 latch 0 done $vdd]
 }
 
 # The value of a vector expression at the last operating point or single-point analysis.

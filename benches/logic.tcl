@@ -1,7 +1,7 @@
 namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable outputs {code5 code4 code3 code2 code1 code0 inj pre hold store latch det_en done}
-    variable ports {clk rst_n dec code0 code1 code2 code3 code4 code5 inj pre hold store latch det_en done vdd vss}
+    variable outputs {code5 code4 code3 code2 code1 code0 inj pre hold store store_latch latch det_en done}
+    variable ports {clk rst_n dec code0 code1 code2 code3 code4 code5 inj pre hold store store_latch latch det_en done vdd vss}
 }
 
 # BUILD

@@ -22,12 +22,13 @@ rinj inj 0 10k
 rpre pre 0 10k
 rhold hold 0 10k
 rstore store 0 10k
+rstore_latch store_latch 0 10k
 rlatch latch 0 10k
 rdet_en det_en 0 10k
 rdone done 0 10k
 
 * DEVICE UNDER TEST
-xtop in outp outn code0 code1 code2 code3 code4 code5 inj pre hold store latch det_en done dec vdd 0 lna_top
+xtop in outp outn code0 code1 code2 code3 code4 code5 inj pre hold store store_latch latch det_en done dec vdd 0 lna_top
 coutp outp 0 200f
 coutn outn 0 200f
 cdec dec 0 10f

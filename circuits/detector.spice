@@ -1,6 +1,6 @@
 * detector
 
-.subckt detector inp inn store latch det_en ib dec vdd vss
+.subckt detector inp inn store store_latch latch det_en ib dec vdd vss
 
 * ENABLE
 xen_n en_b det_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic only
@@ -32,27 +32,11 @@ xcb_diode vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 cw_vcasc vcasc vss 3f
 cw_nbias nbias vss 3f
 
-* TIMING REFERENCE
-* The release delays run from a current near Vgs/R, not from the constant-gm bias, which moves from 0.6 to 1.6
-* times its typical value over the corners and left the last release 30 ns after the test step at ss_cold.
-* The threshold rises where the poly does, so this current holds within about 10 %.
-xtr_m1 tr_a tr_g vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; its Vgs sits across the resistor
-xtr_m2 tr_p tr_a tr_g vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower
-xtr_r tr_g vss vss sky130_fd_pr__res_high_po_0p35 l=250 ; 250 kohm, about 2.5 uA
-xtr_p1 tr_p tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode of the delay sources, low threshold for headroom at 1.7 V
-xtr_p2 tr_a tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feeds the threshold device
-xtr_off tr_p det_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off when disabled
-* The loop also rests at zero current. Until the reference's own current lifts tr_start, a weak mirror of
-* the detector bias holds it low and the kick device pulls the follower's gate up.
-xtr_st_pull tr_start nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 0.3 uA
-xtr_st_off tr_start det_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; kick off while disabled
-xtr_st_sense tr_start tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA once running
-xtr_kick tr_a tr_start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_tr_p tr_p vss 3f
-
 * STORE TIMING
-* Each release waits for the reference current to charge a MIM cap. The last release must come before the test
-* step 150 ns after store falls.
+* The input switches and stages 1 and 2 release in turn after store falls, each once a 2.5 uA mirror current
+* has charged a MIM cap. The latch storage has its own control, store_latch, which the logic drops 100 ns
+* after store and 50 ns before the test step. A self-timed last release moved with the bias current, from 0.6
+* to 1.6 times its typical value over the corners, and came after the test step at ss_cold.
 xst_n1 store_b store vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic
 xst_p1 store_b store vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
 xst_n2 s0 store_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives four switch gates
@@ -62,7 +46,7 @@ xst_p3 s0_b s0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 cw_s0 s0 vss 3f
 cw_s0_b s0_b vss 3f
 
-xd1_source d1_top tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA from the timing reference
+xd1_source d1_top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA from the bias mirror
 xd1_up slow1 s0 d1_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic
 xd1_down slow1 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fast reset when store rises
 xd1_cap slow1 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 ; 12 ns, the first release waits for stage 1
@@ -73,7 +57,7 @@ xd1_p2 s1_b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 cw_s1 s1 vss 3f
 cw_s1_b s1_b vss 3f
 
-xd2_source d2_top tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA from the timing reference
+xd2_source d2_top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA from the bias mirror
 xd2_up slow2 s1 d2_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic
 xd2_down slow2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fast reset when store rises
 xd2_cap slow2 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 ; 13 ns, about three time constants of stage 2
@@ -84,16 +68,15 @@ xd2_p2 s2_b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 cw_s2 s2 vss 3f
 cw_s2_b s2_b vss 3f
 
-xd3_source d3_top tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA from the timing reference
-xd3_up slow3 s2 d3_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic
-xd3_down slow3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fast reset when store rises
-* Stage 3 sets the noise bandwidth and settles slowly, so the latch storage is released only after about
-* two of its time constants. Stage 2's wideband noise frozen at the previous release is then mostly stored away.
-xd3_cap slow3 vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 ; about 80 ns after the stage-2 release at tt, 1.6 of stage 3's time constants
-xd3_n1 s3 slow3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
-xd3_p1 s3 slow3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; logic
-xd3_n2 s3_b s3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
-xd3_p2 s3_b s3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; logic
+* Stage 3 sets the noise bandwidth and settles slowly, so the latch storage is released only after one and
+* a half to two of its time constants. Stage 2's wideband noise frozen at the previous release is then mostly
+* stored away.
+xl3_n1 store_latch_b store_latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic
+xl3_p1 store_latch_b store_latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
+xl3_n2 s3 store_latch_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
+xl3_p2 s3 store_latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; logic
+xl3_n3 s3_b s3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
+xl3_p3 s3_b s3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; logic
 cw_s3 s3 vss 3f
 cw_s3_b s3_b vss 3f
 

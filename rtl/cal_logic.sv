@@ -10,6 +10,7 @@ module cal_logic (
     output logic       pre,
     output logic       hold,
     output logic       store,
+    output logic       store_latch,
     output logic       latch,
     output logic       det_en,
     output logic       done
@@ -70,6 +71,7 @@ module cal_logic (
             pre    <= 1'b0;
             hold   <= 1'b0;
             store  <= 1'b0;
+            store_latch <= 1'b0;
             latch  <= 1'b0;
             det_en <= 1'b0;
             done   <= 1'b0;
@@ -89,6 +91,9 @@ module cal_logic (
                 // LNA's output steps at inj off and at each new code instead of saturating
                 // and recovering through its storage switches.
                 store  <= (phase <= 4'd2);
+                // The latch storage is released two cycles after the stages, once stage 3 has
+                // settled, and a cycle before the test current.
+                store_latch <= (phase <= 4'd4);
                 pre    <= (phase >= 4'd2);
                 inj    <= (phase >= 4'd6);
                 latch  <= (phase == 4'd8);
@@ -97,10 +102,12 @@ module cal_logic (
             end else if (step_next < DECISION_FIRST) begin
                 det_en <= 1'b1;
                 store  <= 1'b1;
+                store_latch <= 1'b1;
             end else if (step_next == FINAL) begin
                 code[0] <= dec;
                 hold   <= 1'b0;
                 store  <= 1'b0;
+                store_latch <= 1'b0;
                 pre    <= 1'b0;
                 inj    <= 1'b0;
                 latch  <= 1'b0;

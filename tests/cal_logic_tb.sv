@@ -14,7 +14,7 @@ module cal_logic_tb;
     logic       rst_n = 1'b1;
     logic       dec;
     logic [5:0] code;
-    logic       inj, pre, hold, store, latch, det_en, done;
+    logic       inj, pre, hold, store, store_latch, latch, det_en, done;
 
     real null_level;
     real first_level;
@@ -46,15 +46,15 @@ module cal_logic_tb;
     // CHECKS
     typedef struct packed {
         logic [5:0] code;
-        logic       inj, pre, hold, store, latch, det_en, done;
+        logic       inj, pre, hold, store, store_latch, latch, det_en, done;
     } outputs_t;
 
     function automatic outputs_t observed();
-        return {code, inj, pre, hold, store, latch, det_en, done};
+        return {code, inj, pre, hold, store, store_latch, latch, det_en, done};
     endfunction
 
     function automatic outputs_t reset_state();
-        return {6'd32, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
+        return {6'd32, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
     endfunction
 
     task automatic fail(input string message);
@@ -63,9 +63,9 @@ module cal_logic_tb;
     endtask
 
     function automatic string describe(input outputs_t value);
-        return $sformatf("code=%0d inj=%b pre=%b hold=%b store=%b latch=%b det_en=%b done=%b",
+        return $sformatf("code=%0d inj=%b pre=%b hold=%b store=%b store_latch=%b latch=%b det_en=%b done=%b",
                          value.code, value.inj, value.pre, value.hold, value.store,
-                         value.latch, value.det_en, value.done);
+                         value.store_latch, value.latch, value.det_en, value.done);
     endfunction
 
     task automatic compare(input outputs_t expected, input string where);
@@ -79,7 +79,7 @@ module cal_logic_tb;
     // is used because $isunknown of a concatenation is wrong in Icarus 13.
     logic armed = 1'b0;
 
-    always @(code, inj, pre, hold, store, latch, det_en, done)
+    always @(code, inj, pre, hold, store, store_latch, latch, det_en, done)
         if (armed && (^observed()) === 1'bx) fail("output is X or Z");
 
     // REFERENCE SEQUENCE
@@ -94,8 +94,9 @@ module cal_logic_tb;
         if (edge_number < 3) return;
 
         if (edge_number < FIRST_EDGE) begin
-            expected.det_en = 1'b1;
-            expected.store  = 1'b1;
+            expected.det_en      = 1'b1;
+            expected.store       = 1'b1;
+            expected.store_latch = 1'b1;
             return;
         end
 
@@ -112,6 +113,7 @@ module cal_logic_tb;
             expected.code   = trial;
             expected.hold   = (phase != 0);
             expected.store  = (phase <= 2);
+            expected.store_latch = (phase <= 4);
             expected.pre    = (phase >= 2);
             expected.inj    = (phase >= 6);
             expected.latch  = (phase == 8);
@@ -233,7 +235,7 @@ module cal_logic_tb;
         final_step  = dut.step;
         fork
             begin : watch
-                @(code, inj, pre, hold, store, latch, det_en, done, dut.step)
+                @(code, inj, pre, hold, store, store_latch, latch, det_en, done, dut.step)
                     fail("output or step counter toggled after done");
             end
             begin

@@ -170,7 +170,7 @@ test group-garbled {a name that is not a noise vector fails} -body {
 # PROBE VARIANT
 test variant-ports {storage nodes and switch gates become ports} -body {
     set probe [decision_noise::probe_variant [read_case detector_small.spice]]
-    list [lrange [dict get $probe ports] 9 end] [dict get [dict get $probe nodes] 1 0]
+    list [lrange [dict get $probe ports] 10 end] [dict get [dict get $probe nodes] 1 0]
 } -result {{vbg s0 s0_b s1 s1_b s2 s2_b s3 s3_b inp_series g1p inn_series g1n switch_s0 switch_s0_b o1p o1p_series g2p o1n o1n_series g2n switch_s1 switch_s1_b o2p o2p_series g3p o2n o2n_series g3n switch_s2 switch_s2_b o3p o3p_series g4p o3n o3n_series g4n switch_s3 switch_s3_b} {drive o1p series o1p_series released g2p}}
 
 test variant-lines {a capacitor and a switch are rewired} -body {

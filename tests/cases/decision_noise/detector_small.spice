@@ -1,5 +1,5 @@
 * detector
-.subckt detector inp inn store latch det_en ib dec vdd vss
+.subckt detector inp inn store store_latch latch det_en ib dec vdd vss
 xcin_p inp g1p cap
 xcin_n inn g1n cap
 xsw0_pn g1p s0 vbg vss nfet
