@@ -164,9 +164,14 @@ proc harness::decide {session vdd code} {
 }
 
 # Trim search with the calibration sequence, then the detector off.
+# The trials integrate with Gear's second order. Under the trapezoidal rule the bypass dummy, whose
+# drain and source are both gate2, made Newton fail at every step near 4 ps in some draws, so one
+# trial crawled at about 1 ps a step for hours.
 proc harness::calibrate {session vdd} {
     harness::trial $session $vdd
+    spice::send $session "option method=gear"
     set found [trim::search [list harness::decide $session $vdd]]
+    spice::send $session "option method=trap"
     set code [dict get $found code]
     harness::set_code $session $code $vdd
     harness::operate $session $vdd
