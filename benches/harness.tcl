@@ -91,11 +91,14 @@ proc harness::pwl {intervals high} {
 
 # NETLIST
 # Controls come through 100 ohm from sources whose dc value serves the small-signal runs
-# and whose pwl plays one decision in a transient.
-proc harness::netlist {vdd} {
+# and whose pwl plays one decision in a transient. With the drive "supply", each source only sets a
+# level and a behavioural driver scales the supply node by it, so a high control carries the
+# supply's ripple as the logic's buffers do and a low one sits on vss.
+proc harness::netlist {vdd {drive fixed}} {
     variable controls
     variable sequence
     variable top
+    if {$drive ni {fixed supply}} { error "control drive '$drive' is neither fixed nor supply" }
     set text ".include \"$top\"\n\n* SUPPLY\nvdd vdd 0 dc $vdd ac 0\n\n"
     append text "* SOURCE AND PAD\n"
     append text "vsrc emf 0 dc 0 ac 1\n"
@@ -111,7 +114,12 @@ proc harness::netlist {vdd} {
         if {[dict exists $sequence $control]} {
             set wave " [harness::pwl [dict get $sequence $control] $vdd]"
         }
-        append text "v$control drive_$control 0 dc 0$wave\n"
+        if {$drive eq "supply"} {
+            append text "v$control level_$control 0 dc 0$wave\n"
+            append text "b$control drive_$control 0 v = v(level_$control) * v(vdd) / $vdd\n"
+        } else {
+            append text "v$control drive_$control 0 dc 0$wave\n"
+        }
         append text "r$control drive_$control $control 100\n"
     }
     return $text

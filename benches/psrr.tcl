@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] harness.tcl]
 
 set vdd [spice::env vdd]
 set dir [spice::workdir]
-set session [spice::open_session psrr [spice::deck "psrr bench" [harness::netlist $vdd]]]
+set session [spice::open_session psrr [spice::deck "psrr bench" [harness::netlist $vdd supply]]]
 
 # CALIBRATION
 set found [harness::calibrate $session $vdd]
