@@ -405,3 +405,34 @@ What was left out: stage 1 at twice the current gave 0.303 instead of 0.311 code
 detector's current and a tenth less gain; 30 or 40 pF on vbcas gave 0.305 or 0.301 but slows the kick
 from a trial code; a 16-times-larger reference NMOS pair quiets its flicker but moves the reference current
 by -6 to +2 % over the corners.
+
+## Calibration trial stalled under the trapezoidal rule
+
+`signoff sim signoff/lna.toml psrr --corner ff_hot --samples 8 --seed 2` did not finish sample 20003. Its
+first four trials took about 8 s each, and the fifth (code 22) ran on for minutes. The same trial replayed in
+batch from the operating point had reached only 2 ns of its 450 ns after 40 CPU-seconds. ngspice's
+`rusage all` after 15 s counted 718 time points, 179 of them rejected, and 19,155 Newton iterations. From the
+first point on, every second-order step near 4 ps failed to converge, so ngspice cut the step by eight, fell
+back to first order, climbed through 0.5, 1 and 2 ps and failed again. At that pace the trial would have
+taken over two hours. No node moved by more than a microvolt. The step-to-step alternation sat on the nodes
+about gate2 (the pad, the cascode node, the injector's source) and on the internal body nodes of the bypass
+dummy and of M2.
+
+The bypass dummy (xmbyd, X220 in the extraction) has its drain and source both on gate2. Each of three
+scratch runs of that trial finished in 7 to 8 s with the same decision:
+
+- the dummy removed;
+- the dummy's source moved off gate2 through 1 ohm;
+- the circuit unchanged, with Gear integration (`option method=gear`).
+
+The two earlier dummies that stalled a transient (the two-finger bypass dummy and the gate-charge dummy on
+the pad) also had drain and source tied. We kept the dummy, because it sets the gate offset at done, and
+the calibration trials of `harness::calibrate` (the `psrr` and `rf` benches) now run with Gear's second
+order. The session returns to the trapezoidal rule after the search, and no tolerance was changed.
+
+| Draw, ff_hot | Samples | Codes | psrr_min_db |
+|---|---|---|---|
+| seed 2, trapezoidal | 20001, 20002 (20003 stalled) | 22, 20 | 40.33, 37.61 |
+| seed 2, Gear | 20001 to 20008 | 22, 20, 21, 21, 18, 20, 21, 20 | 40.33, 37.61, 40.06, 40.11, 39.07, 40.98, 39.13, 37.80 |
+| CI, trapezoidal | 1 to 8 | 19, 22, 20, 23, 21, 20, 20, 20 | 39.47, 38.97, 38.39, 42.20, 38.74, 39.23, 39.01, 40.95 |
+| CI, Gear | 1 to 8 | the same | the same to 0.0001 dB |
