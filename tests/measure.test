@@ -300,6 +300,23 @@ test pwl-interval {one high interval from cycle 1 to 3 with 0.2 ns edges} -body 
     harness::pwl {1 3} 1.8
 } -result {pwl(0 0 5e-08 0 5.02e-08 1.8 1.5e-07 1.8 1.502e-07 0)}
 
+# CONTROL DRIVE
+proc drive_lines {text control} {
+    lsearch -all -inline -regexp [split $text \n] "^\[vbr\]$control "
+}
+test drive-fixed {by default a control's source drives its 100 ohm directly} -body {
+    drive_lines [harness::netlist 1.8] hold
+} -result [list "vhold drive_hold 0 dc 0 [harness::pwl {1 9} 1.8]" {rhold drive_hold hold 100}]
+test drive-default {the default netlist is the fixed one} -body {
+    expr {[harness::netlist 1.8] eq [harness::netlist 1.8 fixed]}
+} -result 1
+test drive-supply {with the supply drive, the source sets a level that scales vdd} -body {
+    drive_lines [harness::netlist 1.8 supply] det_en
+} -result {{vdet_en level_det_en 0 dc 0} {bdet_en drive_det_en 0 v = v(level_det_en) * v(vdd) / 1.8} {rdet_en drive_det_en det_en 100}}
+test drive-unknown {an unknown drive fails} -body {
+    harness::netlist 1.8 ideal
+} -returnCodes error -match glob -result {*neither fixed nor supply*}
+
 # CG NOISE VECTORS
 test cg-schematic {the schematic core gives its one CG device} -body {
     harness::cg_noise_vectors ".subckt lna_core in outp outn vbcg vbcs vbcas hold vdd vss
