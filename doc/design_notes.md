@@ -436,3 +436,29 @@ order. The session returns to the trapezoidal rule after the search, and no tole
 | seed 2, Gear | 20001 to 20008 | 22, 20, 21, 21, 18, 20, 21, 20 | 40.33, 37.61, 40.06, 40.11, 39.07, 40.98, 39.13, 37.80 |
 | CI, trapezoidal | 1 to 8 | 19, 22, 20, 23, 21, 20, 20, 20 | 39.47, 38.97, 38.39, 42.20, 38.74, 39.23, 39.01, 40.95 |
 | CI, Gear | 1 to 8 | the same | the same to 0.0001 dB |
+
+## Supply ripple through the hold line
+
+After calibration the logic's outputs sit on vdd or vss through their buffers, so hold (high) carries the
+supply's ripple into the core, and the bypass dummy's 10 um channel couples it into gate2 (13 to 17 fF).
+The `psrr` bench drove every control from an ideal source and could not see this path. It now builds its
+netlist with `harness::netlist $vdd supply`. Each control's source only sets a level, and a behavioural
+source drives the control's 100 ohm with that level scaled by the supply node, so a high control follows
+vdd's ripple and a low one sits on vss. The calibration transient sees the same levels as before, and the
+other benches keep the fixed drive with unchanged netlists.
+
+In a scratch AC run (ff_hot, seed 20003, code 21) the hold line alone took the figure from 40.06 to
+34.99 dB, and the code lines changed nothing. Worst psrr_min_db over the CI draw (8 samples, the same codes
+before and after):
+
+| Corner | Fixed controls | Controls on the supply |
+|---|---|---|
+| tt | 39.19 dB (sample 7) | 44.79 dB (sample 3) |
+| ff_hot | 38.39 dB (sample 3) | 33.94 dB (sample 3) |
+| ss_cold | 35.66 dB (sample 7) | 40.73 dB (sample 7) |
+
+The hold path adds to the supply's residual at ff_hot and partly cancels it at tt and ss_cold, so the
+worst corner is now ff_hot, with 3.9 dB of margin. If that margin is needed back, the dummy's gate can be
+driven by its own inverter from holdb, supplied through about 50 kohm with 5 pF to vss. That filter's
+corner is near 640 kHz, about 30 dB below the ripple at 20 MHz, and the dummy's gate charge drops the
+reservoir by well under 1 % when hold rises.
