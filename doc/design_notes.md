@@ -458,7 +458,7 @@ before and after):
 | ss_cold | 35.66 dB (sample 7) | 40.73 dB (sample 7) |
 
 The hold path adds to the supply's residual at ff_hot and partly cancels it at tt and ss_cold, so the
-worst corner is now ff_hot, with 3.9 dB of margin. If that margin is needed back, the dummy's gate can be
+worst corner is now ff_hot, with 3.9 dB of margin (33.41 dB at sample 20008 of the seed-2 draw). If that margin is needed back, the dummy's gate can be
 driven by its own inverter from holdb, supplied through about 50 kohm with 5 pF to vss. That filter's
 corner is near 640 kHz, about 30 dB below the ripple at 20 MHz, and the dummy's gate charge drops the
 reservoir by well under 1 % when hold rises.
