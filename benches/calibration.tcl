@@ -60,6 +60,7 @@ proc calibration::deck {vdd vvp options} {
     append body "* LOGIC\n"
     append body "[logic::cells][logic::netlist $vvp vdd][logic::clock vdd 20e6 $first_edge][logic::reset vdd $release]\n"
     append body ".param vdd=$vdd\n"
+    append body "[harness::integration]\n"
     append body ".control\n"
     append body "tran 0.1n [dict get $options stop] 0 1n\n"
     append body "meas tran release_time when v(rst_n)=$half rise=1\n"

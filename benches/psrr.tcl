@@ -6,7 +6,8 @@ set dir [spice::workdir]
 # CALIBRATION
 # The whole circuit calibrates itself, and the small-signal runs take the code that it reached.
 set code [calibration::code $vdd [calibration::build $dir]]
-set session [spice::open_session psrr [spice::deck "psrr bench" [harness::netlist $vdd]]]
+# The controls follow the supply, as the logic's buffers do after done.
+set session [spice::open_session psrr [spice::deck "psrr bench" [harness::netlist $vdd 50 supply]]]
 harness::set_code $session $code $vdd
 harness::operate $session $vdd
 

@@ -481,3 +481,61 @@ vbcas is the slowest bias at every corner, because its PMOS gate charges 7.2 pF 
 row `bias_settle` bounds the slowest bias at a quarter of the 1 ms reset wait, so a bias nearly eight times
 slower than simulated at ss_cold still settles well before calibration starts. The figures were made with
 `signoff sim signoff/lna.toml startup --corner tt` (and ss_cold, ff_hot).
+
+## Calibration trial stalled under the trapezoidal rule
+
+`signoff sim signoff/lna.toml psrr --corner ff_hot --samples 8 --seed 2` did not finish sample 20003. Its
+first four trials took about 8 s each, and the fifth (code 22) ran on for minutes. The same trial replayed in
+batch from the operating point had reached only 2 ns of its 450 ns after 40 CPU-seconds. ngspice's
+`rusage all` after 15 s counted 718 time points, 179 of them rejected, and 19,155 Newton iterations. From the
+first point on, every second-order step near 4 ps failed to converge, so ngspice cut the step by eight, fell
+back to first order, climbed through 0.5, 1 and 2 ps and failed again. At that pace the trial would have
+taken over two hours. No node moved by more than a microvolt. The step-to-step alternation sat on the nodes
+about gate2 (the pad, the cascode node, the injector's source) and on the internal body nodes of the bypass
+dummy and of M2.
+
+The bypass dummy (xmbyd, X220 in the extraction) has its drain and source both on gate2. Each of three
+scratch runs of that trial finished in 7 to 8 s with the same decision:
+
+- the dummy removed;
+- the dummy's source moved off gate2 through 1 ohm;
+- the circuit unchanged, with Gear integration (`option method=gear`).
+
+The two earlier dummies that stalled a transient (the two-finger bypass dummy and the gate-charge dummy on
+the pad) also had drain and source tied. We kept the dummy, because it sets the gate offset at done. Every
+transient of the benches now runs with Gear's second order (`harness::integration`, used by the bench
+netlist and by the whole-circuit calibration deck that later replaced the benches' own trim search), and no
+tolerance was changed. The table below is from the trim search that `psrr` and `rf` ran at the time.
+
+| Draw, ff_hot | Samples | Codes | psrr_min_db |
+|---|---|---|---|
+| seed 2, trapezoidal | 20001, 20002 (20003 stalled) | 22, 20 | 40.33, 37.61 |
+| seed 2, Gear | 20001 to 20008 | 22, 20, 21, 21, 18, 20, 21, 20 | 40.33, 37.61, 40.06, 40.11, 39.07, 40.98, 39.13, 37.80 |
+| CI, trapezoidal | 1 to 8 | 19, 22, 20, 23, 21, 20, 20, 20 | 39.47, 38.97, 38.39, 42.20, 38.74, 39.23, 39.01, 40.95 |
+| CI, Gear | 1 to 8 | the same | the same to 0.0001 dB |
+
+## Supply ripple through the hold line
+
+After calibration the logic's outputs sit on vdd or vss through their buffers, so hold (high) carries the
+supply's ripple into the core, and the bypass dummy's 10 um channel couples it into gate2 (13 to 17 fF).
+The `psrr` bench drove every control from an ideal source and could not see this path. It now builds its
+netlist with `harness::netlist $vdd supply`. Each control's source only sets a level, and a behavioural
+source drives the control's 100 ohm with that level scaled by the supply node, so a high control follows
+vdd's ripple and a low one sits on vss. The calibration transient sees the same levels as before, and the
+other benches keep the fixed drive with unchanged netlists.
+
+In a scratch AC run (ff_hot, seed 20003, code 21) the hold line alone took the figure from 40.06 to
+34.99 dB, and the code lines changed nothing. Worst psrr_min_db over the CI draw (8 samples, the same codes
+before and after):
+
+| Corner | Fixed controls | Controls on the supply |
+|---|---|---|
+| tt | 39.19 dB (sample 7) | 44.79 dB (sample 3) |
+| ff_hot | 38.39 dB (sample 3) | 33.94 dB (sample 3) |
+| ss_cold | 35.66 dB (sample 7) | 40.73 dB (sample 7) |
+
+The hold path adds to the supply's residual at ff_hot and partly cancels it at tt and ss_cold, so the
+worst corner is now ff_hot, with 3.9 dB of margin (33.41 dB at sample 20008 of the seed-2 draw). If that margin is needed back, the dummy's gate can be
+driven by its own inverter from holdb, supplied through about 50 kohm with 5 pF to vss. That filter's
+corner is near 640 kHz, about 30 dB below the ripple at 20 MHz, and the dummy's gate charge drops the
+reservoir by well under 1 % when hold rises.
