@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it and
 worked failing cases by hand. A second reading of the plan added cases 9 to 12, and the review after the first cut cases 13 to 22.
+A review of the drawn and extracted design added cases 29 to 36, and its follow-up work cases 37 to 39.
 Each finding below is fixed in the design or has a stated reason, and each names
 the test or run that covers it. Where that run is not built yet, the row says
 which later work brings it, and the item stands in ``signoff/pending``.
@@ -222,3 +223,98 @@ which later work brings it, and the item stands in ``signoff/pending``.
      - Open, listed under crossings in the pending list with the figures of the
        last crossings run.
      - ``make crossings`` and ``doc/crossings.md``
+   * - 29
+     - M2's source and the core's supply reach their pins through about 9 ohm
+       of single vias and narrow second metal. On a resistance extraction the
+       core gain falls from 17.1 to 11.1 dB at tt and M2 runs near 4.4 mA.
+     - blocks cal_code, nf and power on silicon
+     - Supply and ground on fifth-metal straps, via arrays at every change of
+       layer, M2's sources strapped over the whole finger. The core's own
+       configuration extracts resistance. M2's current still reads 2.4 to
+       7.3 % below the schematic's, partly from the extraction's per-finger
+       devices, so that row is open.
+     - ``core.gain_db`` and ``core.m2_current_error_pct`` in
+       ``signoff/lna_core.toml``, with a planted fault (cut ground vias);
+       ``signoff/pending``
+   * - 30
+     - After calibration the detector's input gates float behind 1.2 pF on each
+       output, so each output's load is set by leakage and may differ.
+     - costs cal_code and NF margin
+     - While det_en is low, vbg is pulled to vss and each input gate to vbg
+       through 200 kohm. Each output then sees 85 to 90 fF at 800 MHz.
+     - ``detector_load`` (a record); ``rf``; ``system``
+   * - 31
+     - The decision null is read from a lone decision, while each pre-bias edge
+       kicks a filtered gate and the tails of a chained calibration add up.
+       The search truncates and the tail happens to lift it back.
+     - costs cal_code margin
+     - The pre-bias sink returns to outp while pre is low and the source feeds
+       outp from reset until done, so no drain collapses between decisions. A
+       half DAC unit comes on after the trials, so the search rounds. The null
+       is read from the chained calibration's own test steps.
+     - ``system.null_offset_codes`` (own row null_offset),
+       ``system.code_error`` (cal_code), both at the three corners; the
+       crossings and 45 and 55 ohm sources as a record in
+       ``doc/design_notes.md``
+   * - 32
+     - done rises on the 64th edge, so a release of rst_n that the
+       synchroniser takes one edge late gives 65.
+     - blocks cal_cycles for some releases
+     - Four start-up cycles instead of six, so done rises on the 62nd edge. The
+       trim DAC's dump switches follow done, so they no longer need settling
+       time after det_en rises.
+     - ``tests/cal_logic.test`` (releases at 0, 0.1, 0.5 and 0.9 of a period
+       before an edge); ``system.cycles`` (cal_cycles)
+   * - 33
+     - In use hold sits at vdd, and the bypass dummy couples its ripple into
+       the CS gate, while the ``psrr`` bench drove every control from an ideal
+       DC source.
+     - costs psrr margin
+     - The ``psrr`` bench's controls follow the supply. The worst corner moves to
+       ff_hot, near 34 dB.
+     - ``psrr`` with 8 samples at every corner
+   * - 34
+     - A trim-search trial stalls at ff_hot on another mismatch draw, because the
+       bypass dummy with drain and source on gate2 defeats the trapezoidal rule.
+       The ``psrr`` and ``rf`` benches also read their own search's code, not
+       the calibrated one.
+     - fails CI on other draws
+     - Every bench transient integrates with Gear's second order. ``psrr`` and
+       ``rf`` take the code from the whole circuit's calibration.
+     - ``psrr`` at ff_hot on the seed-2 draw, as a record
+   * - 35
+     - ``inj_after_store`` times two logic outputs and cannot fail, and the
+       ``startup`` bench did not start from the reset state or watch vbcas.
+     - hides a failure
+     - A row on the time from the detector's last release to the test current,
+       in every decision, and a start-up from the reset state that times every
+       bias, vbcas and the pre-bias gates included.
+     - ``system.release_margin_ns`` (own row release_before_step);
+       ``startup.bias_settle_us`` (own row bias_settle)
+   * - 36
+     - ``make system`` fails in a fresh clone, because it does not build the
+       extraction it simulates.
+     - blocks a new user
+     - ``make system`` depends on the extraction.
+     - a fresh clone, as the README says
+   * - 37
+     - The self-timed last release of the detector came 30 ns after the test
+       step at ss_cold and, with a Vgs/R timing current tried next, 8 ns after
+       it at ff_high_passives, so part of the step was stored away.
+     - costs detector gain and noise margin
+     - The latch storage has its own logic control, store_latch, which falls
+       100 ns after store and 50 ns before the test current.
+     - ``system.release_margin_ns`` (release_before_step)
+   * - 38
+     - The ``detector`` and ``detector_noise`` benches fed the detector from an
+       ideal 10 uA, while the bias generator's current moves from 0.6 to 1.6
+       times that over the corners.
+     - hides a corner failure
+     - Both benches take the bias from the bias generator.
+     - ``detector.offset_ratio``; ``detector_noise.noise_estimate_codes``
+   * - 39
+     - The CS gate against the DAC's replica was read at the instant done rises,
+       which is also the edge that opens the bypass.
+     - the row read the switching edge
+     - It is read 20 ns later, before the dump switches open.
+     - ``system.gate_offset_codes`` (own row final_gate)

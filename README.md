@@ -15,8 +15,8 @@ the differential output. It runs from 1.7 to 1.9 V over -40 to 85 C with a 20 MH
         |    | source    drain  |                            |
         |   Rin       injector: floating source outp->in     detector --> dec --> cal_logic
         |    |        and pre-bias sink in->vss              |                      |
-        +-Cc-+-- M2 + cascode --+----------- outn -------+---+      code[5:0], inj, pre,
-             |                Rcs                        |          hold, store, latch, det_en, done
+        +-Cc-+-- M2 + cascode --+----------- outn -------+---+      code[5:0], inj, pre, hold, store,
+             |                Rcs                        |          store_latch, latch, det_en, done
        hold element || bypass                         200 fF
              |
            vbcs <-- CS replica <-- trim_dac <-- code[5:0]     bias_gen --> vbcg, vbcas, currents
@@ -79,8 +79,10 @@ make system    # whole-circuit calibration at tt: prints the code, the cycle cou
 make test      # tests of the calibration logic and of the measurement scripts
 ```
 
-`make all` also draws the core (`make layout`) and writes its extraction for the whole-circuit benches
-(`make extracted`). `make crossings` runs every row at the corners and the four crossings outside CI and
+`make all` also draws the core (`make layout`) and writes its capacitance-only extraction, with each
+transistor's fingers merged, for the whole-circuit benches (`make extracted`, which `make system` runs
+first). The core's own configuration, `signoff/lna_core.toml`, judges its resistance and capacitance
+extraction. `make crossings` runs every row at the corners and the four crossings outside CI and
 writes `doc/crossings.md`, and `make picture` redraws `doc/lna_core.png`.
 
 `bash .ci/run` installs the Debian packages it uses, builds the logic, runs `make test` and then
@@ -99,31 +101,32 @@ writes `doc/crossings.md`, and `make picture` redraws `doc/lna_core.png`.
 
 ## Calibration
 
-After reset is released, the logic enables the detector and keeps it storing for six cycles, so that the
-trim DAC's dump switches have closed before the first trial. Each decision then takes 9 clock cycles, MSB
-first. The search ends on the largest code short of the test step's null, and that code is applied as it
-is. No half unit is added to round it. The pre-bias is still settling between inj and latch, and its tail
-lifts the decision null by 0.6 to 1.0 code (a scratch bench on the extraction, see the design notes). That makes up for the half code that the search loses and for
-the test step's own null lying up to 0.4 code below the band's least-noise code.
-The bit of one decision is kept on the edge that starts
-the next trial, and the last bit on the edge that applies the final code. The logic then holds the CS gate
-bypass closed for one cycle, raises hold and done. done rises on the 64th clock edge after reset is
-released.
+After reset is released, the logic enables the detector and keeps it storing for four cycles. Each
+decision then takes 9 clock cycles, MSB first. The search ends on the largest trial code short of the test
+step's null. A half DAC unit is off during the trials and on once det_en falls, so the applied current lies
+within half a unit of the null and the search rounds to the nearest code. The bit of one decision is kept on
+the edge that starts the next trial, and the last bit on the edge that applies the final code. The logic then
+holds the CS gate bypass closed for one cycle and raises hold and done. done rises on the 62nd clock edge
+after reset is released, or the 63rd when the synchroniser takes the release an edge late.
 
 | Cycle | Action |
 |---|---|
-| 0 | previous bit kept, trial code applied, test current and sink off, hold low so that the CS gate settles, detector storing |
+| 0 | previous bit kept, trial code applied, test current off, pre-bias sink on outp, hold low so that the CS gate settles, detector storing |
 | 1 | hold high |
-| 2 | pre-bias sink on |
-| 3 | store low: the detector releases its input switches first, then each stage in turn |
-| 4, 5 | stage 3 settles before the latch storage is released |
-| 6 | test current on, 150 ns after store falls |
+| 2 | pre-bias sink moved to the pad |
+| 3 | store low: the detector releases its input switches first, then stages 1 and 2 in turn |
+| 4 | stage 3 settles |
+| 5 | store_latch low: the latch storage is released |
+| 6 | test current on |
 | 7 | settle |
 | 8 | latch |
 
-The test current is near 270 uA at tt (170 to 400 uA over the corners). The pre-bias is a floating current
+The test current is near 280 uA at tt (170 to 450 uA over the corners). The pre-bias is a floating current
 of about half of it (a sink from the pad and a matched source into outp), so the pad steps from about -v/2 to
-+v/2 about its quiescent level, and the `injector` bench holds that share between 0.4 and 0.6.
++v/2 about its quiescent level, and the `injector` bench holds that share between 0.4 and 0.6. The source
+feeds outp from reset until done, and while pre is low the sink draws the same current back from outp, so
+no pre-bias current switches off between decisions and no filtered gate is kicked. The trim DAC's dump
+switches also follow done, so they are closed from reset on.
 
 The 1 uF input block charges through the source and the pad's own DC resistance with a time constant near
 98 us (`system_wait` at tt). Its remaining drift after a wait t is V_pad exp(-t/tau)/tau, about 0.2 uV/us after

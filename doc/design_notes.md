@@ -539,3 +539,62 @@ worst corner is now ff_hot, with 3.9 dB of margin (33.41 dB at sample 20008 of t
 driven by its own inverter from holdb, supplied through about 50 kohm with 5 pF to vss. That filter's
 corner is near 640 kHz, about 30 dB below the ripple at 20 MHz, and the dummy's gate charge drops the
 reservoir by well under 1 % when hold rises.
+
+## Pre-bias kicks removed from the decision
+
+Each pre edge used to open or close both pre-bias drains. The drain of the sink then collapsed to ground and
+that of the source rose to vdd, and the change of channel charge kicked each filtered gate (200 kohm, 3.5 pF)
+by several millivolts. The gates recovered with about 0.7 us, so the pre-bias current still drifted between
+the test step and the latch, and the tails of earlier decisions added up in a chained calibration.
+
+The sink now conducts through the whole calibration: from in while pre is high and from outp while pre is
+low. The source feeds outp from reset until done. While pre is low the two currents meet at outp, so outp
+and the pad stay at their quiescent levels, and only the sink's cascoded drain moves between in and outp.
+After done both drains are open again, so the pre-bias adds no noise and no supply current in use. The
+sink was trimmed from 21 to 19 units and the source to 31 fingers, so the two match (182 uA each at tt) and
+the pre-bias share of the step is 0.51 to 0.52 at the three corners.
+
+A scratch bench played one decision from the operating point with inj held off and read the differential
+drift from just before inj to just before latch, at a code near each corner's null:
+
+| Corner | Drift before, uV | Drift after, uV | Code step, uV | Drift after, codes |
+|---|---|---|---|---|
+| tt | 241 | 12 | 336 | 0.04 |
+| ss_cold | 119 | 10 | 187 | 0.05 |
+| ff_hot | 479 | 17 | 545 | 0.03 |
+
+## Rounding and the chained null
+
+With the tail gone, the search's truncation is no longer lifted back, so a half DAC unit (one 2 um finger of
+a unit) is steered to its dump during the trials and to the CS replica once det_en falls in the final
+settling cycle. The `.noise` sweep is made as in use, half unit on. The `system` bench now reads the
+decision null from the calibration itself: a search that ends on code c has always tried c and c + 1, and
+the test steps of those two trials, from wherever they fell in the chain, give the crossing. The signed null
+offset is that crossing less half a code, against the fractional least-noise code.
+
+The trim DAC's dump switches now follow done instead of det_en, so they are closed from reset and nothing
+moves the DAC's unit gates when a calibration starts. That let the start-up shrink from six cycles to four,
+with done on the 62nd edge.
+
+## Last detector release after the test step
+
+The new `release_before_step` row found the latch storage released 181 ns after store fell at ss_cold, 31 ns
+after the test current had turned on, against 103 ns at tt and 59 ns at ff_hot. The stagger ran from the
+constant-gm bias, whose current is 0.61 of its tt value at ss_cold and 1.64 at ff_hot (stage 1's tail:
+235, 387 and 634 uA). The `detector_noise` bench had shown 119 ns at ss_cold, because it fed the detector
+an ideal 10 uA. Both detector benches now take their bias from the bias generator.
+
+A Vgs/R timing current held the delay current within 4 % at the three corners (2.73 to 2.92 uA) and put the
+last release at 89 to 117 ns, but at the crossings the threshold and the poly no longer move together, and
+ff_high_passives released 8 ns after the test current. The latch storage now has its own logic control,
+store_latch, which falls two cycles after store and one before inj. Stage 3 then settles for 55 to 80 ns
+after the stage-2 release, and the `system` bench reads 49.9 ns from the last release to the test current at
+every corner and crossing. `detector_noise` reads 0.29 code at tt and 0.25 at ss_cold.
+
+## CS gate read on the bypass edge
+
+`final_gate` read gate2 against the DAC's replica at the instant done crosses half the supply, which is the
+same edge that opens the bypass. A scratch run at tt gave -0.1 uV 1 ns before that edge, -699 uV on it and
+-94 uV from 2 to 100 ns after it. From about 150 ns on the replica moves by several millivolts as the dump
+switches open, which the CS gate on its 60 us hold element does not follow. The row now reads 20 ns after
+done (0.06 code at tt).
