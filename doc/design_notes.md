@@ -598,3 +598,32 @@ same edge that opens the bypass. A scratch run at tt gave -0.1 uV 1 ns before th
 -94 uV from 2 to 100 ns after it. From about 150 ns on the replica moves by several millivolts as the dump
 switches open, which the CS gate on its 60 us hold element does not follow. The row now reads 20 ns after
 done (0.06 code at tt).
+
+## Null offset over the corners, the crossings and the source
+
+`system` runs without mismatch (`signoff sim signoff/lna.toml system --corner C --samples 0`, the crossings
+through `crossings/lna.toml`, the sources with `--at rsource=45,55`), on the design with the pre-bias kicks
+removed, the half unit and the clocked last release. The offset is the chained decision null less half a
+code, against the fractional least-noise code:
+
+| Corner | Source | Code | Least-noise code | Signed null offset, codes |
+|---|---|---|---|---|
+| tt | 50 ohm | 27 | 27 | -0.03 |
+| ss_cold | 50 ohm | 36 | 36 | +0.15 |
+| ff_hot | 50 ohm | 19 | 18 | +0.19 |
+| ss_low_passives | 50 ohm | 24 | 24 | -0.02 |
+| ff_low_supply | 50 ohm | 21 | 20 | +0.31 |
+| ff_high_passives | 50 ohm | 31 | 30 | +0.56 |
+| ss_hot | 50 ohm | 33 | 32 | +1.22 |
+| tt | 45 ohm | 36 | 36 | +0.13 |
+| tt | 55 ohm | 20 | 20 | -0.23 |
+| ff_hot | 45 ohm | 27 | 27 | +0.52 |
+| ff_hot | 55 ohm | 13 | 13 | +0.06 |
+
+An 8-sample run at tt, made before the core's wiring was redrawn and the last release clocked, spread the
+offset by 0.12 code (one sigma) about its nominal value, from -0.44 to -0.01, and the calibrated code was
+within one code of the least-noise code in every sample. The hot corners with high
+passives keep the fall of the CG noise null with frequency that the earlier crossings run found, so the
+band's optimum lies well below the low-frequency null that the test step measures. With the pre-bias tail
+gone, nothing lifts the decision null to meet it at ss_hot any more, where the offset grew from 0.86 to 1.22
+code.
