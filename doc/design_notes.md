@@ -514,6 +514,10 @@ tolerance was changed. The table below is from the trim search that `psrr` and `
 | CI, trapezoidal | 1 to 8 | 19, 22, 20, 23, 21, 20, 20, 20 | 39.47, 38.97, 38.39, 42.20, 38.74, 39.23, 39.01, 40.95 |
 | CI, Gear | 1 to 8 | the same | the same to 0.0001 dB |
 
+With the whole-circuit calibration in place of the benches' own trim search, the same draw
+(`signoff sim signoff/lna.toml psrr --corner ff_hot --samples 8 --seed 2`) finished every sample, sample
+20003 included, with psrr_min_db from 36.85 dB (sample 20002) to 37.94 dB (sample 20003).
+
 ## Supply ripple through the hold line
 
 After calibration the logic's outputs sit on vdd or vss through their buffers, so hold (high) carries the
