@@ -126,7 +126,7 @@ switch -- $mode {
         spice::send $session "ac lin 1 1 1"
         set pad_resistance [harness::probe $session "real(v(in))"]
         spice::close_session $session
-        set tau [expr {1e-6 * (50.0 + $pad_resistance)}]
+        set tau [expr {1e-6 * ($rsource + $pad_resistance)}]
         set deficit [expr {$pad_level * exp(-$reset_wait / $tau)}]
 
         set charged [calibration::run system $vdd $vvp [calibration_only]]
