@@ -319,6 +319,103 @@ small-signal step between codes 62 and 63 fell from 0.20 to 0.14 (one more) and 
 value in ohms, against 1.55 between codes 20 and 21. With outn near 0.75 V at code 63, M2 and M3 share too
 little headroom whichever way it is split, so a cure lies in Rcs's drop or in the DAC's top codes.
 
+## Band optimum below the test step's null when hot
+
+The `system` bench misses `null_offset` at ss_hot (+1.22 code), at ff_high_passives (+0.62) and, by a
+hundredth, at ff_low_supply (+0.31). We took the drawn core apart with a scratch bench on the extraction.
+It drives a small-signal current from outp to in, which stands for M1's channel noise, reads both outputs at
+four codes about the null, and takes the null at each frequency as the code of least |outp - outn|. The band
+optimum is the least sum over the eight band frequencies, as in the bench's `.noise` sweep. At ss_hot the
+`.noise` null of M1 agreed with it within 0.1 code from 2 to 400 MHz and lay 0.85 code higher at 800 MHz.
+Nominal runs:
+
+| Corner | 2 MHz | 100 MHz | 400 MHz | 800 MHz | Band optimum | Band less 2 MHz |
+|---|---|---|---|---|---|---|
+| tt | 26.85 | 26.77 | 26.68 | 26.51 | 26.66 | -0.19 |
+| ss_cold | 36.68 | 36.58 | 36.23 | 35.51 | 36.13 | -0.54 |
+| ff_hot | 18.75 | 18.68 | 18.48 | 17.98 | 18.40 | -0.35 |
+| ss_low_passives | 23.39 | 23.32 | 23.52 | 24.06 | 23.61 | +0.22 |
+| ff_low_supply | 20.74 | 20.68 | 20.42 | 19.71 | 20.31 | -0.44 |
+| ff_high_passives | 31.14 | 31.01 | 30.02 | 27.59 | 29.69 | -1.45 |
+| ss_hot | 33.09 | 32.91 | 31.70 | 28.34 | 31.21 | -1.88 |
+
+The test step is read about 100 ns after it starts, so the decision null follows the 2 MHz null, and the last
+column is what moves `null_offset` from corner to corner. At ss_hot, 27 C gave -0.86 and 1.9 V gave -1.15.
+The same ss corner at 1.7 V read +0.22, +0.02 and -0.49 with low passives and -0.54, -0.86 and -1.88 with
+high passives at -40, 27 and 85 C, so temperature and the poly each take about one code.
+
+### Cause
+
+At 800 MHz the CS output lags the CG output by 14.6 to 16.8 degrees at every corner. Of the CS path's lag, about
+7 to 8.5 degrees is the cascode node (M2's drain, M3's source and their wiring against gm3) and 9 to 12 is outn's
+pole. The CG output's own pole is near 27 degrees at tt, but the input node's lead cancels most of it. With the outputs
+that far apart the residual at the null is about a quarter of either output, so the null at 800 MHz is set by
+small changes of magnitude and by the direction in which one more code moves outn. Two of these depend on the corner.
+
+- The CS phase moves with the code. At -40 C each code advances outn by 0.014 to 0.023 degree at 800 MHz, at 85 C
+  it retards it by 0.019 to 0.025 degree. At 85 C, M2 needs about 45 % more current for the same gm (9.2 mA at
+  ss_hot against 6.4 mA at ss_cold), so outn sits at 0.94 V at ss_hot and M3 has 0.45 V across it. M3's gm
+  then hardly rises with the current, and its output conductance (4.9 mS against about 82 ohm of Rcs) carries
+  outn's pole into the cascode node, whose lag grows by 0.085 degree a code at ss_hot against none at ss_cold.
+  Over the quarter-size residual this moves the 800 MHz null by about -1.7 codes at ss_hot and +0.7 at ss_cold
+  (a first-order estimate). At ss_hot with 1.9 V the term is nearly gone.
+- outp's pole scales with the poly while the input node's lead does not, so with high passives outp loses more
+  magnitude across the band than outn does. Adding capacitance to outp lowers the null strongly, adding it to outn
+  hardly moves it.
+
+### What was tried
+
+Changes of the band optimum less the 2 MHz null against the drawn core, from the scratch bench (positive lowers
+`null_offset`):
+
+| Change | tt | ss_cold | ff_hot | ss_low_passives | ff_low_supply | ff_high_passives | ss_hot |
+|---|---|---|---|---|---|---|---|
+| 50 fF more on outp | -0.48 | | | -0.25 | | | -0.74 |
+| 80 fF less on outp | +0.31 | +0.65 | -0.09 | +0.11 | -0.15 | +0.31 | +0.48 |
+| 100 fF on outn | -0.01 | | | -0.05 | | | +0.02 |
+| 600 fF on outn | +0.03 | +0.38 | -0.36 | -0.26 | -0.36 | +0.39 | +0.36 |
+| 50 fF from in to outn | +0.32 | +0.60 | 0.00 | +0.13 | -0.03 | +0.41 | +0.52 |
+| injector off outp | +0.12 | +0.30 | -0.06 | +0.03 | -0.09 | +0.12 | +0.24 |
+| M3 600 um | +0.08 | +0.22 | -0.04 | +0.05 | -0.03 | +0.14 | +0.45 |
+| M3 800 um | +0.16 | | | +0.09 | | | +0.49 |
+| M3 at L = 0.25 um, replica too | -0.20 | | | -0.07 | | | -2.72 |
+| two of the eight cascode replica resistors out (node higher) | -0.01 | | | -0.04 | | | -0.73 |
+| two replica resistors added (node 0.09 V lower) | | | | | | | -0.21 |
+| M2 900 um (180 fingers of 5 um), DAC replica five fingers | +0.35 | +0.51 | +0.27 | +0.18 | +0.35 | +0.70 | +1.18 |
+
+Only M2's width and M3's width act more strongly when hot than when cold. Capacitors on either output and a
+feed-forward to outn act through the poly, so they move ss_cold about as far as ss_hot. A longer or slower
+cascode makes ss_hot much worse. The cascode node is already at the best split of the headroom at ss_hot.
+
+The `system` bench then ran on the wider devices (nominal, `null_offset_signed_codes`):
+
+| Core | tt | ss_cold | ff_hot | ss_low_passives | ff_low_supply | ff_high_passives | ss_hot | Supply at tt |
+|---|---|---|---|---|---|---|---|---|
+| drawn core | -0.03 | +0.16 | +0.22 | -0.02 | +0.31 | +0.62 | +1.22 | 19.58 mW |
+| M2 900 um (extraction edited) | -0.24 | -0.07 | +0.02 | | +0.10 | +0.15 | +0.43 | 18.12 mW |
+| M2 900 um, M3 500 um (extraction edited) | -0.25 | | | -0.27 | | | +0.31 | 17.87 mW |
+| M2 900 um, M3 600 um (extraction edited) | -0.28 | | | -0.27 | | | +0.24 | 17.92 mW |
+| M2 900 um, M3 600 um, drawn and extracted | -0.37 | -0.28 | -0.17 | -0.35 | -0.25 | -0.18 | +0.27 | 17.97 mW |
+
+The drawn version had M2's fingers at 6.25 um and M3's at 7.5 um, with the DAC's CS replica at four 6.25 um
+fingers, and gave 4.39 dB of NF, 18.7 dB of gain and -9.7 dB of S11 at ff_hot (`rf`). A wider M2 narrows the
+spread over the corners from 1.25 to about 0.65 code and saves about 1.5 mW at tt, but it also lowers tt and
+ss_low_passives by 0.2 to 0.35 code, which then fall below -0.3. No version met all seven corners, so the core
+is unchanged. The scratch bench puts tt and ss_hot 0.43 code apart with M2 at 900 um and M3 at 600 um, and 0.19
+apart with M2 at 1080 um, both about 0.3 code lower. A next try would widen M2 further and lift the decision
+null by about the same amount at every corner (the pre-bias tail), at some cost in NF (4.27 to 4.39 dB at
+ff_hot for the drawn version above). Note that for that version the scratch bench's estimate of `null_offset`
+lay 0.15 code below the `system` bench's figure at tt and 0.36 below at ss_hot, so each step must be checked
+there.
+
+The figures were made with a scratch command bench on `signoff sim` and with
+
+```
+signoff sim signoff/lna.toml system --corner tt --samples 0         # and ss_cold, ff_hot
+signoff sim crossings/lna.toml system --corner ss_hot --samples 0   # and the other crossings
+signoff sim signoff/lna.toml rf --corner ff_hot --samples 0
+```
+
 ## Supply power over the limit after the tracking DAC
 
 The tracking DAC's reference and its larger CS replica add about 0.5 mW, and the tt supply after
