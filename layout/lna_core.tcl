@@ -42,11 +42,11 @@ set bias_pin_x -13.44       ;# vbcas leaves over the resistor array here, betwee
 set ground_strap_y 10.5     ;# third-metal ground over the resistor array
 set pin_change_y 8.8        ;# top pins go from third to fourth metal here
 set outn_strap_y -9.6       ;# fourth-metal outn strap between the array and the upper row
-set source_band 1.2         ;# M2 alone: a taller source bus and source straps over 85 % of the finger
+set source_band 1.9         ;# M2 alone: a taller source bus and source straps over 85 % of the finger
 set ground_rail_low -29.4   ;# third- and fourth-metal ground under M2's sources
-set ground_rail_high -26.15
+set ground_rail_high -25.45
 set ground_plate_low -30.6  ;# fifth-metal ground over M2
-set ground_plate_high -20.0
+set ground_plate_high -17.9
 set balance_x 60.8
 set balance_y -17.0
 set switch_x -48.0
@@ -411,7 +411,7 @@ foreach side {-1 1} name {common_source_left common_source_right} cascode $casco
     # Source bus up through third and fourth metal to the fifth-metal ground plate
     set rail_y [expr {($ground_rail_low + $ground_rail_high) / 2.0}]
     via_row 2 [expr {$x - $half}] [expr {$x + $half}] [dict get $device bus_a] \
-        0.28 [expr {[dict get $device bus_a_high] - [dict get $device bus_a_low] - 0.1}] [expr {2 * $pitch}]
+        0.28 [expr {[dict get $device bus_a_high] - [dict get $device bus_a_low] - 0.1}] $pitch
     rect m3 [expr {$x - $half - 0.13}] $ground_rail_low [expr {$x + $half + 0.13}] $ground_rail_high
     via_row 3 [expr {$x - $half}] [expr {$x + $half}] $rail_y 0.6 [expr {$ground_rail_high - $ground_rail_low - 0.2}] \
         [expr {2 * $pitch}]
