@@ -63,10 +63,11 @@ array is placed wherever such a current changes layer.
 
 - vdd enters on a 7.5 um fifth-metal strap over the top ends of the resistor array. Each Rcg and Rcs
   unit has its own stack from its contact up to that strap, with via arrays at every level.
-- M2's source bus in each half is 1.3 um tall and has one via2 array on every source strip, into a
-  third-metal strap of 3.25 um. Via3 arrays every second strip join it to a fourth-metal ground rail
-  that runs across the core, and via4 arrays join that rail to a 10.6 um fifth-metal ground plate over
-  M2. The plate is the vss pin at the left edge, and it also takes the ground spines.
+- M2's source bus in each half is 2.0 um tall, with six via1 cuts on every source strip and a via2
+  array of five cuts over every strip of the bus, into a third-metal strap of 3.95 um. Via3 arrays
+  every second strip join it to a 3.95 um fourth-metal ground rail that runs across the core, and via4
+  arrays join that rail to a 12.7 um fifth-metal ground plate over M2. The plate is the vss pin at the
+  left edge, and it also takes the ground spines.
 - Each Rin unit rises on a 2 um second-metal riser to a third-metal ground strap over the array, which
   ends on both spines (1.6 um wide).
 - Each Rcs unit and each cascode half reach a 2 um fourth-metal outn strap between the array and the
@@ -78,7 +79,7 @@ array is placed wherever such a current changes layer.
 | Path | Current | Narrowest wire | Density (mA/um) |
 |---|---|---|---|
 | vdd strap at the pin | 10.2 mA | metal5, 7.5 um | 1.4 |
-| ground plate at the pin | 10.5 mA | metal5, 10.6 um, over a 3.25 um metal4 rail | 1.0 |
+| ground plate at the pin | 10.5 mA | metal5, 12.7 um, over a 3.95 um metal4 rail | 0.83 |
 | ground spine | up to 2 mA | metal3, 1.6 um | 1.25 |
 | outn strap, largest run | 1.2 mA | metal4, 2 um | 0.6 |
 | outn riser, cascode jumper | 0.7 mA | metal3, 1.2 um | 0.6 |
@@ -109,7 +110,7 @@ from third to fourth metal below the ground strap over the array.
 | outp | metal2 | right | end of the outp bus |
 | outn | metal2 | right | end of the outn bus |
 | vdd | metal5 | left | supply strap over the array, labelled over its whole 7.5 um |
-| vss | metal5 | left | ground plate over M2, labelled over its whole 10.6 um |
+| vss | metal5 | left | ground plate over M2, labelled over its whole 12.7 um |
 | vbcs | metal2 | left | wire from the hold element's bias end to the switch |
 | hold | metal4 | left | track beside the switch |
 
@@ -124,29 +125,62 @@ on, less the same with vbcs at 0 V. The `m2_current` row holds the two within 2 
 
 | Check | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Core gain, rc extraction (dB), at least 12 | 16.17 | 17.92 | 14.45 |
+| Core gain, rc extraction (dB), at least 12 | 16.21 | 17.97 | 14.49 |
 | Core gain, capacitance-only extraction (dB) | 17.15 | 18.94 | 15.44 |
-| M2 current, rc extraction (mA) | 7.59 | 7.54 | 7.64 |
+| M2 current, rc extraction (mA) | 7.63 | 7.58 | 7.67 |
 | M2 current, schematic (mA) | 7.96 | 8.13 | 7.82 |
-| M2 current error, rc extraction (%), at most 2 | 4.59 | 7.28 | 2.38 |
+| M2 current error, rc extraction (%), at most 2 | 4.16 | 6.82 | 1.97 |
 | M2 current error, capacitance-only extraction (%) | 0.02 | 2.35 | 1.86 |
 
 The area is 25,276 um2, DRC is clean in the KLayout deck and in Magic's full rules, and Netgen
 reports a match. The capacitance-only figures come from the same bench on a copy of the configuration
 with `parasitics = "c"`.
 
-The `m2_current` row is not met and stands in `signoff/pending`, so the run ends in SIGNOFF OPEN.
-Two causes remain:
+The `m2_current` row is met at ff_hot only. It stands in `signoff/pending`, so the run ends in
+SIGNOFF OPEN.
 
-- Magic ties each finger's source to its diffusion at the upper end of the strip, so every finger's
-  55 uA crosses the diffusion contacts and the local interconnect of its strip. That is about 2.6 mV at
-  tt, the same with the first metal over 40 % or 85 % of the strip.
-- The 144 single-finger devices of the extraction do not simulate exactly as the schematic's one
-  device with nf=144. With no wire resistance at all they read 2.35 % low at ss_cold and 1.86 % high at
-  ff_hot.
+### M2's source resistance
 
-The metal from the strips to the pin adds only about 0.5 mV, so the wiring itself is no longer the
-limit.
+We split the shortfall by rebuilding the ground net of the resistance extraction from Magic's own
+network (`flat.res.ext` in the extraction's run folder), shorting all but some of its resistors, and
+running the core bench's two operating points on each version. Each row is the error added by
+keeping one more part of the net.
+
+| Part of M2's ground path | tt (%) | ss_cold (%) |
+|---|---|---|
+| None of the vss net (device form and the other nets) | 0.35 | 2.68 |
+| Diffusion from each gate edge to its contact column, 3.5 ohm a finger | 0.38 | 0.41 |
+| Diffusion contacts, 14 on each source strip at 185 ohm each | 2.10 | 2.31 |
+| Local interconnect, first metal and via1 on the strips | 0.30 | 0.33 |
+| Metal from the source buses to the vss pin | 0.97 | 1.02 |
+| Whole net | 4.10 | 6.76 |
+
+The whole net agrees with the bench (4.16 % and 6.82 %) within 0.1 %. On average a finger's source
+terminal sits 2.8 mV above the pin at tt, of which about 1.5 mV is across the contacts.
+
+- Magic joins each finger's source terminal through 3.48 ohm of diffusion to one node at the upper end
+  of its strip. That node reaches the local interconnect through all the strip's contacts in parallel,
+  about 13 ohm for the two fingers that share the strip, which is the resistance that silicon has as
+  well. Where the node sits only changes the local-interconnect and first-metal part (0.3 %), so the
+  remaining source resistance is physical and not an artefact of the terminal's place.
+- The schematic's device carries no contact resistance. The kit's model adds only 0.14/w squares of
+  diffusion (its default nrs).
+- The generator puts one column of contacts in each 0.29 um source strip, and w, l and nf are fixed by
+  the schematic, so the contacts alone use up the 2 % at tt. Only source strips wide enough for a
+  second column (0.62 um) would halve them, and the generator cannot draw those.
+- With no resistance on vss at all the extraction still reads 2.68 % low at ss_cold. The kit's corner
+  shift of the threshold (`delvto` in `models_fet.spice`) is a function of the instance's w, which for a
+  multi-finger device is its total width. At ss it is 31.9 mV for a 5 um finger and 30.2 mV for the
+  schematic's w=720 nf=144 device, so the threshold of every extracted finger, like that of the one-finger
+  replica, sits 1.7 mV higher. One nf=144 device against 144 single fingers at the replica's gate voltage reads -2.37 % at
+  ss_cold, +1.99 % at ff_hot and 0.00 % at tt, which is the capacitance-only figure at each corner.
+  outn (1.09 V against 1.06 V at ss_cold), Rcs (the same fourteen units) and M3 follow M2's current
+  and add nothing of their own.
+
+The metal part was cut by the taller source bus, its six via1 cuts per strip, a via2 array over every
+strip instead of every second one, and the wider rail and plate. That took the row from 4.59 %, 7.28 %
+and 2.38 % to the figures above. A vss net with no metal resistance at all would still leave 3.1 % at
+tt and 5.7 % at ss_cold.
 
 The capacitance-only extraction replaces the schematic in `signoff/lna.toml` (`[[cell]]` with
 `parasitics = "c"`). `make extracted` takes it from `layout/lna_core_c.toml`, since the core's own
@@ -170,8 +204,9 @@ capacitor and without the supply balance. The README gives the figures of the la
 | ff_hot | 16 | 19.07 | 4.18 | -10.37 |
 
 The limits are at least 12 dB, at most 4.5 dB and at most -8 dB. On the present wiring, one run at ff_hot
-(`signoff sim signoff/lna.toml rf --corner ff_hot`, after `make extracted`) gave code 20, 18.82 dB,
-4.26 dB and -10.37 dB. The same run on Magic's per-finger
+(`signoff sim signoff/lna.toml rf --corner ff_hot`, after `make extracted`) gave code 19, 18.78 dB,
+4.26 dB and -10.36 dB, against code 20, 18.82 dB, 4.26 dB and -10.37 dB before M2's source bus and the
+ground plate were widened. The `system` bench has not been rerun since that change. The same run on Magic's per-finger
 netlist at ff_hot gave code 16, 19.12 dB, 4.09 dB and -10.35 dB, so the merged netlist reads the
 noise figure 0.09 dB higher. On the schematic, at the commit
 before the layout, the same bench gave code 29, 19.87 dB, 3.52 dB and -11.50 dB at tt. S11 is about
