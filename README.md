@@ -24,46 +24,56 @@ the differential output. It runs from 1.7 to 1.9 V over -40 to 85 C with a 20 MH
 
 ## Results
 
-Every figure below is from one whole run of `bash .ci/run` in a clean clone of commit 94673b9 (2026-12-23),
+Every figure below is from one whole run of `bash .ci/run` in a clean clone of commit 9efaafe (2026-12-24),
 whose `signoff run signoff/lna.toml` simulates the three corners with 8 fixed-seed mismatch samples where the
-row asks for them. The drawn core is simulated from its extraction (capacitance only, marked extracted); the
-other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and
-ff_hot (ff, 1.9 V, 85 C, low R and C).
+row asks for them. In `signoff/lna.toml` the drawn core is simulated from its capacitance-only extraction
+(marked extracted) and the other blocks are schematics. `signoff/lna_core.toml` judges the core alone on its
+resistance and capacitance extraction. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R
+and C) and ff_hot (ff, 1.9 V, 85 C, low R and C).
 
 | Row | Limit | Worst figure | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain, pad to differential output, 100 to 800 MHz | at least 12 dB | 18.9 dB | ff_hot | extracted | rf | met |
-| Noise figure, 0.4 pF pad, 100 to 800 MHz | at most 4.5 dB | 4.25 dB (3.63 at tt) | ff_hot | extracted | rf | met |
-| S11, 0.4 pF pad, 100 to 800 MHz | at most -8 dB | -10.5 dB | ff_hot | extracted | rf | met |
-| Supply rejection at 20 MHz, 8 samples | at least 30 dB | 35.7 dB (38.4 at ff_hot) | ss_cold sample 7 | extracted | psrr | met |
-| Calibration cycles | at most 64 | 64 | every corner | extracted | system | met |
-| Calibrated code from the .noise optimum, 8 samples | at most 1 code | 1 code (in 11 of 24 samples, 0 in the rest) | tt sample 2 | extracted | system | met |
-| Supply power after calibration | at most 20 mW | 19.42 mW | tt | extracted | system | met |
-| Detector offset over one code's step, 8 samples | at most 0.5 | 0.16 | ss_cold sample 4 | extracted | detector | met |
-| Tone gain at 400 MHz after calibration | at least 12 dB | 19.7 dB at tt, 18.8 dB over all | ff_hot | extracted | system | met |
+| Gain, pad to differential output, 100 to 800 MHz | at least 12 dB | 18.8 dB | ff_hot | extracted | rf | met |
+| Noise figure, 0.4 pF pad, 100 to 800 MHz | at most 4.5 dB | 4.26 dB (3.64 at tt) | ff_hot | extracted | rf | met |
+| S11, 0.4 pF pad, 100 to 800 MHz | at most -8 dB | -10.4 dB | ff_hot | extracted | rf | met |
+| Supply rejection at 20 MHz, 8 samples, controls on the supply | at least 30 dB | 37.1 dB (39.6 at ss_cold, 44.4 at tt) | ff_hot sample 5 | extracted | psrr | met |
+| Calibration cycles | at most 64 | 62 | every corner | extracted | system | met |
+| Calibrated code from the .noise optimum, 8 samples | at most 1 code | 1 code (in 3 of 24 samples, 0 in the rest) | tt samples 1 and 8, ss_cold sample 7 | extracted | system | met |
+| Supply power after calibration | at most 20 mW | 19.58 mW | tt | extracted | system | met |
+| Detector offset over one code's step, 8 samples | at most 0.5 | 0.18 | ss_cold sample 6 | extracted | detector | met |
+| Tone gain at 400 MHz after calibration | at least 12 dB | 19.8 dB at tt, 18.8 dB over all | ff_hot | extracted | system | met |
 | Bias settling after a 10 us ramp | at most 2 us | 0 us | every corner | extracted | startup | met |
-| Test current after store falls (own row) | at least 45 ns | 150 ns | every corner | extracted | system | met |
-| CS gate against the DAC replica at done (own row) | at most 0.5 code | 0.25 code | ss_cold | extracted | system | met |
-| Least-noise code from either rail, 8 samples (own row) | at least 4 codes | 17 codes | ff_hot sample 1 | extracted | system | met |
-| Decision null against the fractional least-noise code (own row) | at most 0.3 code | 0.19 code (-0.19 at tt, -0.02 at ss_cold) | ff_hot | extracted | system | met |
+| Slowest bias from the reset state (own row) | at most 250 us | 32.1 us (vbcas) | ss_cold | extracted | startup | met |
+| Last detector release before the test current (own row) | at least 10 ns | 49.9 ns | every corner | extracted | system | met |
+| CS gate against the DAC replica after done (own row) | at most 0.5 code | 0.17 code | ff_hot | extracted | system | met |
+| Least-noise code from either rail, 8 samples (own row) | at least 4 codes | 17 codes | ff_hot sample 3 | extracted | system | met |
+| Chained decision null against the fractional least-noise code (own row) | at most 0.3 code | 0.19 code (-0.03 at tt, +0.15 at ss_cold) | ff_hot | extracted | system | met |
 | Code shift from a start at the 1 ms reset wait (own row) | 0 codes | 0 | tt, ss_cold | extracted | system_wait | met |
-| Code error with seeded per-decision errors, 4 seeds (own row) | at most 1 code | 1 code (0 at tt) | ff_hot | extracted | system_seeded | met |
-| Detector noise per decision over the 62-to-63 step, estimate from .noise (own row) | at most 0.35 code | 0.30 code (0.09 at ff_hot) | tt | extracted | detector_noise | met |
-| Pre-bias share of the test step (own row) | 0.4 to 0.6 | 0.46 to 0.56 over the corners | ss_cold | extracted | injector | met |
+| Code error with seeded per-decision errors, 4 seeds (own row) | at most 1 code | 1 code | tt, ff_hot | extracted | system_seeded | met |
+| Detector noise per decision over the 62-to-63 step, estimate from .noise (own row) | at most 0.35 code | 0.30 code (0.08 at ff_hot) | ss_cold | extracted | detector_noise | met |
+| Pre-bias share of the test step (own row) | 0.4 to 0.6 | 0.51 to 0.52 over the corners | ss_cold | extracted | injector | met |
 | DAC DNL over 64 codes (own row) | at least -0.5 LSB | -0.15 LSB | ff_hot | extracted | dac | met |
-| Core gain at 400 MHz, core alone (`signoff/lna_core.toml`) | at least 12 dB | 15.4 dB | ff_hot | extracted | core | met |
+| Core gain at 400 MHz, core alone (`signoff/lna_core.toml`) | at least 12 dB | 14.5 dB (15.4 dB capacitance only) | ff_hot | extracted, R and C | core | met |
+| M2's current against the schematic core's, core alone (own row) | at most 2 % | 6.8 % low (4.2 at tt, 2.0 at ff_hot) | ss_cold | extracted, R and C | core | missed, pending |
 | IIP3 at 400 MHz (stretch) | at least -10 dBm | not measured | | | | pending |
 | Model gain against transistors | at most 0.5 dB | not measured | | | | pending |
 | Logic bench, reset test, flow | zero failures, unknowns, violations; no negative slack | not measured | | | | pending |
 
-`signoff/lna.toml` ended in SIGNOFF OPEN, with only the rows of `signoff/pending` open, and
-`signoff/lna_core.toml` in SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in Netgen, and its
-planted layout fault caught by LVS. The planted circuit fault (the pre-bias sink at the full test current) is
-caught by the pre_share row. The whole `bash .ci/run` took 16 min 45 s of wall time on 8 cores.
+Over the 24 mismatch samples the signed null offset of the chained calibration ran from -0.31 to +0.11 code at
+tt, -0.21 to +0.34 at ss_cold and -0.01 to +0.26 at ff_hot (the row itself is judged on the nominal runs).
+
+`signoff/lna.toml` ended in SIGNOFF OPEN, with only the rows of `signoff/pending` open.
+`signoff/lna_core.toml` ended in SIGNOFF OPEN too: zero DRC errors in KLayout and Magic, an LVS match in
+Netgen, the core gain met, and its planted LVS fault caught, while `m2_current` misses and its planted fault
+(the ground via arrays cut to single vias, 22 % and more) cannot count until the row passes on the clean
+layout. The planted circuit fault (the pre-bias sink at the full test current) is caught by the pre_share row.
+The whole `bash .ci/run` took 20 min 22 s of wall time and about 131 CPU-minutes on 8 cores.
 The noise figure is from `.noise` on the transistors, and the detector's noise is an estimate
 from `.noise`, because devices are silent in a transient. `make crossings` judges every row at the four
-crossings too. Its last run is recorded in `doc/crossings.md`: it missed `null_offset` at ss_hot and
-`detector_noise` at ff_high_passives, which stay in `signoff/pending` under crossings.
+crossings too. Its table in `doc/crossings.md` is from the design of commit 2131d9b. On this design only the
+`system` bench (and `detector_noise` at two crossings) ran at the crossings, outside CI: the null offset
+misses at ss_hot, ff_high_passives and ff_low_supply, and `detector_noise` at ff_high_passives, as listed in
+`signoff/pending` under crossings.
 
 ## Getting started
 
@@ -86,7 +96,7 @@ extraction. `make crossings` runs every row at the corners and the four crossing
 writes `doc/crossings.md`, and `make picture` redraws `doc/lna_core.png`.
 
 `bash .ci/run` installs the Debian packages it uses, builds the logic, runs `make test` and then
-`signoff run` on every configuration in `signoff/`. A whole run took 38 minutes of wall time (273 CPU-minutes) on 8 cores.
+`signoff run` on every configuration in `signoff/`.
 
 ## Ports
 
