@@ -68,9 +68,9 @@ xd2_p2 s2_b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 cw_s2 s2 vss 3f
 cw_s2_b s2_b vss 3f
 
-* Stage 3 sets the noise bandwidth and settles slowly, so the latch storage is released only after one and
-* a half to two of its time constants. Stage 2's wideband noise frozen at the previous release is then mostly
-* stored away.
+* Stage 3 sets the noise bandwidth and settles slowly, so the latch storage is released only 55 to 80 ns
+* after stage 2, one to two of stage 3's time constants. Stage 2's wideband noise frozen at the previous
+* release is then mostly stored away.
 xl3_n1 store_latch_b store_latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic
 xl3_p1 store_latch_b store_latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
 xl3_n2 s3 store_latch_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic
