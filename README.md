@@ -70,10 +70,9 @@ layout. The planted circuit fault (the pre-bias sink at the full test current) i
 The whole `bash .ci/run` took 20 min 22 s of wall time and about 131 CPU-minutes on 8 cores.
 The noise figure is from `.noise` on the transistors, and the detector's noise is an estimate
 from `.noise`, because devices are silent in a transient. `make crossings` judges every row at the four
-crossings too. Its table in `doc/crossings.md` is from the design of commit 2131d9b. On this design only the
-`system` bench (and `detector_noise` at two crossings) ran at the crossings, outside CI: the null offset
-misses at ss_hot, ff_high_passives and ff_low_supply, and `detector_noise` at ff_high_passives, as listed in
-`signoff/pending` under crossings.
+crossings too. Its last run, on the design of commit 9efaafe, is recorded in `doc/crossings.md`: every built
+row is met at all seven corners except `null_offset` at ss_hot (1.22 code) and ff_high_passives (0.56) and
+`detector_noise` at ff_high_passives (0.94), which stay in `signoff/pending` under crossings.
 
 ## Getting started
 

@@ -704,7 +704,9 @@ done (0.06 code at tt).
 
 `system` runs without mismatch (`signoff sim signoff/lna.toml system --corner C --samples 0`, the crossings
 through `crossings/lna.toml`, the sources with `--at rsource=45,55`), on the design with the pre-bias kicks
-removed, the half unit and the clocked last release. The offset is the chained decision null less half a
+removed, the half unit and the clocked last release, before M2's source bus was widened a second time. CI and
+`make crossings` on the final layout (commit 9efaafe) read -0.03, +0.15, +0.19, -0.02, +0.28, +0.56 and +1.22
+in the order of the table. The offset is the chained decision null less half a
 code, against the fractional least-noise code:
 
 | Corner | Source | Code | Least-noise code | Signed null offset, codes |
@@ -713,7 +715,7 @@ code, against the fractional least-noise code:
 | ss_cold | 50 ohm | 36 | 36 | +0.15 |
 | ff_hot | 50 ohm | 19 | 18 | +0.19 |
 | ss_low_passives | 50 ohm | 24 | 24 | -0.02 |
-| ff_low_supply | 50 ohm | 21 | 20 | +0.31 |
+| ff_low_supply | 50 ohm | 21 | 20 | +0.31 (+0.28 after the second source-bus pass) |
 | ff_high_passives | 50 ohm | 31 | 30 | +0.56 |
 | ss_hot | 50 ohm | 33 | 32 | +1.22 |
 | tt | 45 ohm | 36 | 36 | +0.13 |
