@@ -47,7 +47,7 @@ proc calibration::deck {vdd vvp options} {
     }
     append body "cpad in 0 0.4p\n\n"
     append body "* DEVICE UNDER TEST\n"
-    append body "xtop in outp outn code0 code1 code2 code3 code4 code5 inj pre hold store store_latch latch det_en done dec vdd vss lna_top\n"
+    append body "xtop in outp outn [join $harness::controls] dec vdd vss lna_top\n"
     append body "cloadp outp 0 200f\ncloadn outn 0 200f\n\n"
     if {[dict exists $options errors]} {
         # Each decision's error is a voltage across the outputs while the test current is on,
