@@ -1,7 +1,7 @@
 CONFIG := signoff/lna.toml
 BUILD := build
 
-.PHONY: all system test signoff crossings logic layout extracted picture clean
+.PHONY: all system test signoff crossings logic layout extracted picture plots clean
 
 all: logic layout extracted
 
@@ -32,6 +32,14 @@ picture: doc/lna_core.png
 doc/lna_core.png: $(BUILD)/layout/lna_core.gds layout/lna_core_png.py
 	klayout -zz -r layout/lna_core_png.py -rd gds=$< -rd png=$@ \
 		-rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# The datasheet's curves, from the run folders of the last whole `signoff run signoff/lna.toml`.
+# matplotlib is installed from PyPI into a virtual environment under build/.
+plots:
+	test -f $(BUILD)/signoff/lna/report.json || { echo "no whole run in $(BUILD)/signoff/lna"; exit 1; }
+	test -x $(BUILD)/plotenv/bin/python || python3 -m venv $(BUILD)/plotenv
+	$(BUILD)/plotenv/bin/python -c "import matplotlib" 2>/dev/null || $(BUILD)/plotenv/bin/pip install -q matplotlib
+	$(BUILD)/plotenv/bin/python scripts/datasheet_plots.py $(BUILD)/signoff/lna doc/plots
 
 # The whole-circuit benches simulate the drawn core's extraction, so it is made first.
 system: extracted

@@ -94,9 +94,11 @@ which later work brings it, and the item stands in ``signoff/pending``.
      - No configuration judges the extracted core, so a drawn core that misses NF
        or fails LVS would still pass.
      - blocks the binding rows after layout
-     - A configuration of kind analog for ``lna_core`` with DRC, LVS and
-       extraction, whose netlist the ``rf`` and ``iip3`` benches then simulate.
-     - Not built yet: comes with the drawn core (pending ``layout``)
+     - A configuration of kind analog for ``lna_core`` with DRC, LVS and a
+       resistance extraction, and the whole-circuit benches on the core's
+       capacitance-only extraction.
+     - ``signoff/lna_core.toml`` (DRC, LVS, core_gain, m2_current, two planted
+       layout faults); ``rf``, ``system`` and ``iip3`` in ``signoff/lna.toml``
    * - 12
      - After the last decision hold stays high, so the CS gate keeps the last
        trial level and creeps to the final code over tens of microseconds.

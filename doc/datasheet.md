@@ -1,0 +1,135 @@
+# Datasheet: inductorless noise-cancelling balun LNA, SKY130
+
+The IP is a wideband low-noise amplifier for 100 to 800 MHz with a single-ended 50 ohm input and a
+differential output. A common-gate stage matches the input, and a cascoded common-source stage, AC coupled
+from the same node, forms the second output. The CG transistor's channel noise reaches both outputs with the
+same sign and cancels at the differential output once the CS gain is set right. The IP sets that gain
+itself after each reset: a 6-bit successive-approximation loop trims the CS bias until a test current
+injected across the CG transistor no longer moves the differential output. It needs no inductor, no
+external trim and no register access. It runs from one 1.7 to 1.9 V supply, logic included, over -40 to
+85 C, with a 20 MHz clock.
+
+![Drawn core](lna_core.png)
+
+The drawn core (`lna_core`, about 25,300 um^2) holds the CG and CS transistors, the cascode, the load and
+input resistors, the coupling capacitor and the CS gate's hold element. The bias generator, the trim DAC,
+the test-current injector, the detector and the calibration logic are schematics and RTL.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| in | analog in | RF input pad. DC near 0.5 V, so it needs an external DC block (1 uF) to the 50 ohm source |
+| outp, outn | analog out | differential output to the mixer, 200 fF each, DC near 1.2 V |
+| clk | digital in | 20 MHz, from the baseband |
+| rst_n | digital in | active low. Held low at least 1 ms after vdd reaches 1.7 V. Its rise starts a calibration |
+| code[5:0] | digital out | calibrated trim code, read back by the baseband. Valid while done is high |
+| done | digital out | high once the calibration has finished, until the next reset |
+| vdd, vss | supply | one domain for the analog blocks and the logic |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.7 | 1.8 | 1.9 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Clock frequency | | 20 | | MHz |
+| Source resistance during calibration | | 50 | | ohm |
+| Input DC block | 1 | | | uF |
+| Load on each output | | 200 | | fF |
+| rst_n low after vdd reaches 1.7 V | 1 | | | ms |
+
+## Start-up and reset
+
+The bias generator starts on its own once vdd ramps. The slowest bias (the cascode gate vbcas) settles within
+34 us of the end of a 10 us ramp at the worst corner, well inside the reset wait. rst_n must stay low for at
+least 1 ms after vdd reaches 1.7 V, because the 1 uF input block charges through the source and the pad's DC
+path with a time constant near 98 us. A block that is still charging drifts the pad by 24 to 30 uV/us after
+0.5 ms, which the detector reads as 0.15 to 0.25 code of one sign in every decision. After 1 ms the drift is
+near 0.2 uV/us and the code does not move (`system_wait`).
+
+The rise of rst_n starts a calibration. The reset synchroniser takes two edges, four start-up cycles let the
+detector store its offsets, six decisions of nine cycles follow, and one cycle applies the final code. done
+rises on the 62nd clock edge after the release of rst_n (the 63rd when the release falls in the
+synchroniser's recovery window), 3.1 us at 20 MHz. The outputs carry the amplified input from then on. During
+the calibration the test steps appear at the outputs as steps of a few millivolts. A fall of rst_n at any
+time stops the calibration and returns every control to its reset state, and the next rise starts a new one.
+After done the detector and injector are powered down, the logic stops toggling, and every logic output holds
+its level until the next reset.
+
+## Calibration
+
+Each decision applies a trial code, leaves the CS gate on its hold element, lets the detector store its
+offsets, and then steps a floating test current of about 280 uA (170 to 450 uA over the corners) from outp into
+the input. At the cancellation point that step leaves both outputs alike, so the detector's decision says
+whether the CS gain is short of or past the point. The search keeps the largest code short of the null. A half
+DAC unit that is off during the trials and on after done puts the applied current within half a unit of the
+null, so the result is the nearest code. The calibration reaches the code of least output noise, or one next to
+it, in every mismatch sample simulated (24 samples over three corners).
+
+The cancellation point depends on the source resistance, so the calibration tunes for the source that
+terminates the input while it runs. With a 45 or a 55 ohm source during calibration, the calibrated code
+moves by about +9 or -7 codes, and the applied current then lies +0.52 and +0.06 code from the band's least
+noise for that source at ff_hot (+0.13 and -0.23 at tt), against 0.3 code for 50 ohm (`system` with
+`--at rsource=45,55`, nominal, commit 9efaafe). The source should therefore present its running impedance
+during the calibration. A recalibration is needed after a change of source, or of supply or temperature large
+enough to move the cancellation point.
+
+## Electrical characteristics
+
+From 100 to 800 MHz, 50 ohm source, 0.4 pF pad, 200 fF loads, after calibration. Min and max are taken
+over seven corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ff_hot (1.9 V, 85 C), ss_hot (ss, 1.7 V, 85 C),
+ff_low_supply (ff, 1.7 V, 85 C), ss_low_passives and ff_high_passives. Typ is tt. Every figure is from the
+transistors with the drawn core's capacitance-only extraction and the other blocks as schematics (marked
+extracted), from `make crossings` on commit 9efaafe (2026-12-24), unless the source column says otherwise.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Voltage gain, pad to differential output | least over the band | 18.6 | 19.4 | 20.1 | dB | extracted, rf |
+| Gain of a 400 MHz tone after the whole calibration | | 18.6 | 19.8 | 20.4 | dB | extracted, system |
+| Noise figure | greatest over the band, from .noise | 2.88 | 3.64 | 4.26 | dB | extracted, rf |
+| Noise figure at 400 MHz | | 2.70 | 3.45 | 4.09 | dB | extracted, rf |
+| Input reflection S11 | greatest over the band | -10.96 | -10.61 | -9.84 | dB | extracted, rf |
+| Supply rejection at 20 MHz | three corners, 8 mismatch samples each | 37.1 | 44.5 | | dB | extracted, psrr (CI run on 9efaafe) |
+| Supply power after calibration | | 14.0 | 19.6 | 26.6 | mW | extracted, system |
+| Calibration time | clock edges from the release of rst_n to done | | 62 | 63 | edges | extracted, system; RTL test |
+| Calibrated code | nominal, over the corners | 19 | 27 | 36 | | extracted, system |
+| Code error against the least-noise code | 24 mismatch samples, three corners | 0 | 0 | 1 | codes | extracted, system (CI run on 9efaafe) |
+| Slowest bias settling from the reset state | after a 10 us supply ramp | 18.9 | | 34.3 | us | extracted, startup |
+| IIP3 at 400 MHz | tones at 400 and 410 MHz, tt | | see below | | dBm | extracted |
+
+The noise figure is read from ngspice's `.noise` on the transistors. The detector's own noise per decision is an
+estimate from `.noise` as well, because devices are silent in a transient.
+
+## Curves
+
+Gain and noise figure against frequency at the three corners of CI, from the `rf` bench on the extracted core
+(the band is shaded, the dashed line is the specification's noise figure):
+
+![Gain and noise figure](plots/gain_nf.png)
+
+Input reflection:
+
+![S11](plots/s11.png)
+
+Noise figure against trim code about the calibrated code. The calibration targets the cancellation of the CG
+transistor's noise, and the total noise figure keeps falling slowly above it, because M2's own noise falls as
+its current rises. The calibrated code is the one that the loop finds, not the least total noise:
+
+![Noise figure against code](plots/nf_code.png)
+
+Trim code applied against clock edges during the calibration, from the `system` bench (whole circuit on
+transistors, logic in co-simulation):
+
+![Calibration](plots/calibration.png)
+
+The plots are generated by `scripts/datasheet_plots.py` (`make plots`) from the run folders of the last whole
+`signoff run signoff/lna.toml`.
+
+## Limitations
+
+- At two crossings outside the corners of CI the applied current lies more than 0.3 code from the band's least
+  noise: +1.22 code at ss_hot and +0.56 code at ff_high_passives. The noise figure is still met there (4.03 and
+  3.93 dB at most).
+- The drawn core's M2 current on the resistance extraction lies 2.0 to 6.8 % below the schematic's under the
+  same bias, which the calibration absorbs in its code.
