@@ -730,3 +730,17 @@ passives keep the fall of the CG noise null with frequency that the earlier cros
 band's optimum lies well below the low-frequency null that the test step measures. With the pre-bias tail
 gone, nothing lifts the decision null to meet it at ss_hot any more, where the offset grew from 0.86 to 1.22
 code.
+
+The wider M2 and M3 of "Band optimum below the test step's null when hot" (M2 900 um in fingers of 6.25 um,
+M3 600 um, the DAC's CS replica widened with M2, drawn and extracted) was also run with the other sources,
+without mismatch. It lowers the offset at every source as it does at every corner:
+
+| Corner | Source | Code | Signed null offset, codes | Drawn core, for comparison |
+|---|---|---|---|---|
+| ff_hot | 45 ohm | 20 | -0.18 | +0.52 |
+| tt | 55 ohm | 16 | -0.54 | -0.23 |
+
+The offset's spread over the sources (0.36 code at tt, 0.46 at ff_hot on the drawn core) adds to its
+spread over the corners, so the wider devices trade the 45 ohm miss at ff_hot for a 55 ohm miss at tt.
+Made with `signoff sim signoff/lna.toml system --corner ff_hot --samples 0 --at rsource=45` and
+`--corner tt --at rsource=55` on a scratch copy with that core.
