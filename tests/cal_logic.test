@@ -139,6 +139,22 @@ if {![catch {read_cases [file join $cases restarts.txt] 3} rows]} {
     }
 }
 
+# RESTART AT EVERY STEP
+# rst_n falls once after each edge from the release to eight edges past done, early in a cycle
+# and late in it, so that the pulse also spans the next edge. The run must then calibrate
+# from the start to the new null.
+foreach fall {10 40} {
+    for {set abort 0} {$abort <= $done_edge + 8} {incr abort} {
+        test every-step-$fall-$abort "rst_n falls $fall ns after edge $abort" -body {
+            run_bench [list +null=12.3 +first=52.7 +abort=$abort +fall=$fall]
+        } -result [list code 12 done_edge $done_edge release_edges $done_edge]
+    }
+}
+
+test fall-out-of-range "a fall outside one period after the edge is refused" -body {
+    run_bench [list +null=12.3 +first=52.7 +abort=3 +fall=50]
+} -returnCodes error -match glob -result {*fall must lie*}
+
 set failed $::tcltest::numTests(Failed)
 file delete -force $build
 cleanupTests

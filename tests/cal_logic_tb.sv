@@ -22,6 +22,7 @@ module cal_logic_tb;
     int  abort_edge;
     int  restart;
     real release_fraction = 0.66;
+    real fall_delay = 10.0;
     real release_time;
     real done_time;
     int  seed = 12345;
@@ -199,6 +200,10 @@ module cal_logic_tb;
             $display("FAIL: +first needs +abort=<edge>");
             $finish;
         end
+        if ($value$plusargs("fall=%f", fall_delay) && (fall_delay < 1.0 || fall_delay >= PERIOD)) begin
+            $display("FAIL: +fall must lie from 1 ns to a period after the edge");
+            $finish;
+        end
 
         expected_code = $floor(null_level);
         if (expected_code < 0) expected_code = 0;
@@ -210,10 +215,11 @@ module cal_logic_tb;
         apply_reset(3.0 * PERIOD);
 
         // Interrupted calibration
-        // The rst_n pulse is shorter than one clock period and falls between edges.
+        // The rst_n pulse is shorter than one clock period and falls fall_delay after edge abort_edge,
+        // which may lie after done. The calibration up to that edge is checked as well.
         if (restart) begin
             calibrate(first_level, abort_edge, check, done_edge, decided);
-            #9;
+            #(fall_delay - 1.0);
             apply_reset(0.4 * PERIOD);
         end
 
