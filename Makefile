@@ -1,7 +1,7 @@
 CONFIG := signoff/lna.toml
 BUILD := build
 
-.PHONY: all system test signoff crossings logic layout extracted picture clean
+.PHONY: all system test signoff crossings logic layout extracted picture clean flow
 
 all: logic layout extracted
 
@@ -39,6 +39,10 @@ system: extracted
 
 test:
 	tclsh tests/all.tcl
+
+# The stock OpenROAD flow on cal_logic under build/flow, with the routing violations and the slack of each corner.
+flow:
+	tclsh benches/flow.tcl
 
 signoff:
 	signoff run $(CONFIG)
