@@ -75,6 +75,12 @@ proc run_bench {arguments} {
     return [list code $code done_edge $edge release_edges $edges]
 }
 
+# SYNTHESIS FRONT END
+# The flow reads the RTL through Yosys's slang front end, which is stricter than Icarus.
+test slang-1 {Yosys's read_slang takes the RTL and finds no driver conflicts} -body {
+    exec yosys -q -p "read_slang [file join $root rtl cal_logic.sv]; hierarchy -check -top cal_logic; proc; check -assert" 2>@1
+} -result {}
+
 # CASE FILE CHECKS
 test cases-1 {comparator nulls are readable} -body {
     llength [read_cases [file join $cases nulls.txt] 1]
