@@ -1,7 +1,7 @@
 CONFIG := signoff/lna.toml
 BUILD := build
 
-.PHONY: all system test signoff crossings logic layout extracted picture clean flow
+.PHONY: all system test signoff crossings logic layout extracted picture clean flow iip3
 
 all: logic layout extracted
 
@@ -43,6 +43,14 @@ test:
 # The stock OpenROAD flow on cal_logic under build/flow, with the routing violations and the slack of each corner.
 flow:
 	tclsh benches/flow.tcl
+
+# Two-tone intercept at tt on the extracted core; the figures go to doc/iip3.md.
+iip3: extracted
+	mkdir -p $(BUILD)
+	signoff sim $(CONFIG) iip3 --corner tt --samples 0 --out $(BUILD)/signoff/iip3 > $(BUILD)/iip3.log 2>&1 \
+		|| { cat $(BUILD)/iip3.log; exit 1; }
+	cat $(BUILD)/iip3.log
+	tclsh scripts/iip3_doc.tcl $(BUILD)/signoff/iip3 doc/iip3.md
 
 signoff:
 	signoff run $(CONFIG)
