@@ -75,6 +75,12 @@ proc run_bench {arguments} {
     return [list code $code done_edge $edge release_edges $edges]
 }
 
+# SYNTHESIS FRONT END
+# The flow reads the RTL through Yosys's slang front end, which is stricter than Icarus.
+test slang-1 {Yosys's read_slang takes the RTL and finds no driver conflicts} -body {
+    exec yosys -q -p "read_slang [file join $root rtl cal_logic.sv]; hierarchy -check -top cal_logic; proc; check -assert" 2>@1
+} -result {}
+
 # CASE FILE CHECKS
 test cases-1 {comparator nulls are readable} -body {
     llength [read_cases [file join $cases nulls.txt] 1]
@@ -138,6 +144,22 @@ if {![catch {read_cases [file join $cases restarts.txt] 3} rows]} {
         } -result [list code [expected_code $null] done_edge $done_edge release_edges $done_edge]
     }
 }
+
+# RESTART AT EVERY STEP
+# rst_n falls once after each edge from the release to eight edges past done, early in a cycle
+# and late in it, so that the pulse also spans the next edge. The run must then calibrate
+# from the start to the new null.
+foreach fall {10 40} {
+    for {set abort 0} {$abort <= $done_edge + 8} {incr abort} {
+        test every-step-$fall-$abort "rst_n falls $fall ns after edge $abort" -body {
+            run_bench [list +null=12.3 +first=52.7 +abort=$abort +fall=$fall]
+        } -result [list code 12 done_edge $done_edge release_edges $done_edge]
+    }
+}
+
+test fall-out-of-range "a fall outside one period after the edge is refused" -body {
+    run_bench [list +null=12.3 +first=52.7 +abort=3 +fall=50]
+} -returnCodes error -match glob -result {*fall must lie*}
 
 set failed $::tcltest::numTests(Failed)
 file delete -force $build
