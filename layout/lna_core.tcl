@@ -9,6 +9,7 @@ set cg_fingers 36
 set cs_width 5.0            ;# one finger of M2, drawn as two halves
 set cs_length 0.25
 set cs_half_fingers 72
+set cs_source_columns 2     ;# diffusion contact columns in each source strip of M2
 set cascode_width 5.0       ;# one finger of M3, drawn as two halves
 set cascode_length 0.15
 set cascode_half_fingers 40
@@ -30,7 +31,7 @@ set balance_length 8.5      ;# 0.35 um poly near 8 kohm, outp's supply balance
 set resistor_y 0.0
 set upper_row_y -15.0       ;# M1 and the cascode halves
 set lower_row_y -25.0       ;# CS halves
-set half_x 26.0             ;# centre of each CS and cascode half
+set half_x 29.7             ;# centre of each CS and cascode half
 set coupling_y -69.0
 set hold_y -150.0
 set spine_x 56.5            ;# ground spines on both sides
@@ -42,11 +43,13 @@ set bias_pin_x -13.44       ;# vbcas leaves over the resistor array here, betwee
 set ground_strap_y 10.5     ;# third-metal ground over the resistor array
 set pin_change_y 8.8        ;# top pins go from third to fourth metal here
 set outn_strap_y -9.6       ;# fourth-metal outn strap between the array and the upper row
-set source_band 1.9         ;# M2 alone: a taller source bus and source straps over 85 % of the finger
+set source_band 1.9         ;# height of M2's source bus
 set ground_rail_low -29.4   ;# third- and fourth-metal ground under M2's sources
-set ground_rail_high -25.45
+set ground_rail_high -23.65
 set ground_plate_low -30.6  ;# fifth-metal ground over M2
 set ground_plate_high -17.9
+set ground_plate_top -14.0  ;# the plate rises over the cascode halves, clear of M1 and outn
+set plate_step_x 11.0
 set balance_x 60.8
 set balance_y -17.0
 set switch_x -48.0
@@ -82,15 +85,6 @@ proc via {level x y {width 0} {height 0}} {
 # Via array over a rectangle
 proc vias {level x1 y1 x2 y2} {
     via $level [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {abs($x2 - $x1)}] [expr {abs($y2 - $y1)}]
-}
-
-# A row of separate via arrays, one every pitch from x1 to x2. Magic's resistance extraction
-# joins one contact area at a single point, so a long via row would hide the bus under it.
-proc via_row {level x1 x2 y width height pitch} {
-    set count [expr {int(round(($x2 - $x1) / $pitch))}]
-    for {set index 0} {$index <= $count} {incr index} {
-        via $level [expr {$x1 + $index * $pitch}] $y $width $height
-    }
 }
 
 # A vertical or horizontal wire of the given width between two points
@@ -136,8 +130,8 @@ proc edge_pin {name layer x y1 y2} {
 # by second-metal links just outside the ring, and two second-metal buses across the fingers:
 # bus a on the even (source) strips at the lower end, bus b on the odd (drain) strips at the
 # upper end. links names the sides that get a link; with none, the top bar ends in a via stack
-# on the left. A source band, where given, sets the height of bus a.
-proc transistor {device name x y width length fingers {links {-1 1}} {source_band 0}} {
+# on the left.
+proc transistor {device name x y width length fingers {links {-1 1}}} {
     # Strip pitch of the generator: short gates are held apart by their interleaved poly heads
     if {$fingers == 1} {
         set pitch [expr {$length + 0.29}]
@@ -150,8 +144,7 @@ proc transistor {device name x y width length fingers {links {-1 1}} {source_ban
         # First metal on the source strips covers the lower part only and on the drain strips the
         # upper part only, so that neighbouring strips of the two nets do not run side by side.
         # The generator's drain parameter sets the even strips, which are the sources here.
-        set source_vias [if {$source_band > 0} {list +85} else {list +40}]
-        place $device $name $x $y w $width l $length nf $fingers viagt 100 viasrc -40 viadrn $source_vias
+        place $device $name $x $y w $width l $length nf $fingers viagt 100 viasrc -40 viadrn +40
     } else {
         place $device $name $x $y w $width l $length nf $fingers viagt 100
     }
@@ -192,7 +185,7 @@ proc transistor {device name x y width length fingers {links {-1 1}} {source_ban
     if {$width >= 1.5} {
         set band [expr {min(0.6, $top - 0.25)}]
         set low_a [expr {$y - $top + 0.1}]
-        set high_a [expr {$low_a + ($source_band > 0 ? $source_band : $band)}]
+        set high_a [expr {$low_a + $band}]
         set high_b [expr {$y + $top - 0.1}]
         set low_b [expr {$high_b - $band}]
     } else {
@@ -228,6 +221,155 @@ proc transistor {device name x y width length fingers {links {-1 1}} {source_ban
         bus_a_low [expr {$low_a - 0.05}] bus_a_high [expr {$high_a + 0.05}] \
         bus_b_low [expr {$low_b - 0.05}] bus_b_high [expr {$high_b + 0.05}] \
         strip_a [expr {$x - $half}] strip_b [expr {$x - $half + $pitch}]]
+}
+
+# CS DEVICE
+# M2 is drawn here rather than by the generator, whose strips all have the width of one contact
+# column. Its source strips are widened to hold two columns of diffusion contacts, while the drain
+# strips keep the generator's 0.29 um, so the cascode node gains no junction area. The source is at
+# vss, where the extra junction costs nothing. The rest follows the generator: contact and ring
+# spacings, first metal over the upper 40 % of the drain strips, a p-tap ring with first metal on top,
+# and a poly bar along each end that is contacted over every gate.
+#
+# Magic's resistance extraction joins each contact area at its centre. The two contact columns are
+# therefore kept at the least licon spacing, which reads back from GDS as one area of two columns
+# (a wider gap reads as two areas, each lumped on its own), and the mcon array is centred on the
+# contacts, two columns wide over local interconnect that covers the whole strip. An mcon array over
+# one end of the strip, as the generator draws it, puts the local interconnect between the two
+# centres in series.
+proc cs_device {name x y width length fingers columns source_band} {
+    set drain_strip 0.29
+    set source_strip [expr {0.34 * $columns - 0.05}]
+    set drains [expr {$fingers / 2}]
+    set total [expr {$fingers * $length + $drains * $drain_strip + ($drains + 1) * $source_strip}]
+    set half [expr {$total / 2.0}]
+    set top [expr {$width / 2.0}]
+    set left [expr {$x - $half}]
+
+    # Strip and gate positions
+    set sources {}
+    set drain_list {}
+    set gates {}
+    set edge $left
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        if {$strip % 2 == 0} {
+            lappend sources [expr {$edge + $source_strip / 2.0}]
+            set edge [expr {$edge + $source_strip}]
+        } else {
+            lappend drain_list [expr {$edge + $drain_strip / 2.0}]
+            set edge [expr {$edge + $drain_strip}]
+        }
+        if {$strip < $fingers} {
+            lappend gates [expr {$edge + $length / 2.0}]
+            set edge [expr {$edge + $length}]
+        }
+    }
+
+    # Diffusion, gates and poly bars
+    rect ndiff $left [expr {$y - $top}] [expr {$left + $total}] [expr {$y + $top}]
+    foreach gate $gates {
+        rect nmoslvt [expr {$gate - $length / 2.0}] [expr {$y - $top}] [expr {$gate + $length / 2.0}] [expr {$y + $top}]
+        rect poly [expr {$gate - $length / 2.0}] [expr {$y - $top - 0.44}] [expr {$gate + $length / 2.0}] [expr {$y - $top}]
+        rect poly [expr {$gate - $length / 2.0}] [expr {$y + $top}] [expr {$gate + $length / 2.0}] [expr {$y + $top + 0.44}]
+    }
+    set first [expr {[lindex $gates 0] - $length / 2.0}]
+    set last [expr {[lindex $gates end] + $length / 2.0}]
+    foreach side {1 -1} {
+        set inner [expr {$y + $side * ($top + 0.11)}]
+        set outer [expr {$y + $side * ($top + 0.44)}]
+        rect poly [expr {$first - 0.1}] [expr {min($inner, $outer)}] [expr {$last + 0.1}] [expr {max($inner, $outer)}]
+        set bar [expr {$y + $side * ($top + 0.275)}]
+        foreach gate $gates {
+            rect polycont [expr {$gate - 0.085}] [expr {$bar - 0.085}] [expr {$gate + 0.085}] [expr {$bar + 0.085}]
+            rect viali [expr {$gate - 0.085}] [expr {$bar - 0.085}] [expr {$gate + 0.085}] [expr {$bar + 0.085}]
+        }
+        rect li [expr {$first - 0.04}] [expr {$bar - 0.085}] [expr {$last + 0.04}] [expr {$bar + 0.085}]
+    }
+
+    # Source and drain contacts, local interconnect and first metal
+    set low [expr {$y - $top + 0.06}]
+    set high [expr {$y + $top - 0.06}]
+    foreach strip $sources {
+        set x1 [expr {$strip - $source_strip / 2.0 + 0.06}]
+        set x2 [expr {$strip + $source_strip / 2.0 - 0.06}]
+        rect ndiffc $x1 $low $x2 $high
+        rect li [expr {$strip - $source_strip / 2.0}] [expr {$low - 0.08}] [expr {$strip + $source_strip / 2.0}] [expr {$high + 0.08}]
+        set via_low [expr {$y - $top + 0.95}]
+        set via_high [expr {$y + $top - 0.95}]
+        rect viali [expr {$strip - 0.275}] $via_low [expr {$strip + 0.275}] $via_high
+        rect m1 [expr {$strip - 0.305}] [expr {$low + 0.025}] [expr {$strip + 0.305}] [expr {$via_high + 0.06}]
+    }
+    foreach strip $drain_list {
+        set x1 [expr {$strip - 0.085}]
+        set x2 [expr {$strip + 0.085}]
+        rect ndiffc $x1 $low $x2 $high
+        rect li $x1 [expr {$low - 0.08}] $x2 [expr {$high + 0.08}]
+        set via_low [expr {$y + $top - 0.145 - 0.4 * ($width - 0.12)}]
+        rect viali $x1 $via_low $x2 [expr {$high - 0.085}]
+        rect m1 [expr {$x1 - 0.03}] [expr {$via_low - 0.06}] [expr {$x2 + 0.03}] [expr {$high - 0.025}]
+    }
+
+    # Tap ring, contacted all round, with first metal and vias on the top side
+    set ring_left [expr {$left - 0.34 - 0.17}]
+    set ring_right [expr {$left + $total + 0.34 + 0.17}]
+    set ring_low [expr {$y - $top - 0.87}]
+    set ring_high [expr {$y + $top + 0.87}]
+    rect pwell [expr {$ring_left - 0.18}] [expr {$ring_low - 0.18}] [expr {$ring_right + 0.18}] [expr {$ring_high + 0.18}]
+    foreach {x1 y1 x2 y2} [list $ring_left $ring_low $ring_right [expr {$ring_low + 0.17}] \
+            $ring_left [expr {$ring_high - 0.17}] $ring_right $ring_high \
+            $ring_left $ring_low [expr {$ring_left + 0.17}] $ring_high \
+            [expr {$ring_right - 0.17}] $ring_low $ring_right $ring_high] {
+        rect psubdiff $x1 $y1 $x2 $y2
+        rect li $x1 $y1 $x2 $y2
+    }
+    rect psubdiffcont [expr {$ring_left + 0.48}] $ring_low [expr {$ring_right - 0.48}] [expr {$ring_low + 0.17}]
+    rect psubdiffcont [expr {$ring_left + 0.48}] [expr {$ring_high - 0.17}] [expr {$ring_right - 0.48}] $ring_high
+    rect psubdiffcont $ring_left [expr {$ring_low + 0.48}] [expr {$ring_left + 0.17}] [expr {$ring_high - 0.48}]
+    rect psubdiffcont [expr {$ring_right - 0.17}] [expr {$ring_low + 0.48}] $ring_right [expr {$ring_high - 0.48}]
+    rect viali [expr {$ring_left + 0.17}] [expr {$ring_high - 0.17}] [expr {$ring_right - 0.17}] $ring_high
+    rect m1 [expr {$ring_left + 0.155}] [expr {$ring_high - 0.2}] [expr {$ring_right - 0.155}] [expr {$ring_high + 0.03}]
+
+    # Gate bars and links
+    set link [expr {$half + 1.13}]
+    foreach side {1 -1} {
+        set bar [expr {$y + $side * ($top + 0.275)}]
+        wire m1 0.23 [expr {$x - $link - 0.18}] $bar [expr {$x + $link + 0.18}] $bar
+        foreach end {-1 1} {
+            via 1 [expr {$x + $end * $link}] $bar
+        }
+    }
+    foreach end {-1 1} {
+        wire m2 0.26 [expr {$x + $end * $link}] [expr {$y - $top - 0.4}] [expr {$x + $end * $link}] [expr {$y + $top + 0.4}]
+    }
+
+    # Drain and source buses
+    set low_a [expr {$y - $top + 0.1}]
+    set high_a [expr {$low_a + $source_band}]
+    set high_b [expr {$y + $top - 0.1}]
+    set low_b [expr {$high_b - 0.6}]
+    foreach strip $sources {
+        via 1 $strip [expr {($low_a + $high_a) / 2.0}] 0.6 [expr {$high_a - $low_a}]
+    }
+    foreach strip $drain_list {
+        via 1 $strip [expr {($low_b + $high_b) / 2.0}] 0.26 [expr {$high_b - $low_b}]
+    }
+    rect m2 [expr {$left - 0.13}] [expr {$low_a - 0.05}] [expr {$left + $total + 0.13}] [expr {$high_a + 0.05}]
+    rect m2 [expr {[lindex $drain_list 0] - 0.13}] [expr {$low_b - 0.05}] [expr {[lindex $drain_list end] + 0.13}] [expr {$high_b + 0.05}]
+
+    # Ring rail on the top side
+    set ring [expr {$y + $top + 0.785}]
+    set span [expr {$half + 0.4}]
+    rect m2 [expr {$x - $span}] [expr {$ring - 0.18}] [expr {$x + $span}] [expr {$ring + 0.18}]
+    set count [expr {max(1, int((2 * $span - 0.4) / 3.0))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        via 1 [expr {$x - $span + 0.2 + $index * (2 * $span - 0.4) / $count}] $ring
+    }
+
+    return [dict create x $x y $y top $top half $half link $link ring $ring \
+        sources $sources drains $drain_list \
+        bus_a [expr {($low_a + $high_a) / 2.0}] bus_b [expr {($low_b + $high_b) / 2.0}] \
+        bus_a_low [expr {$low_a - 0.05}] bus_a_high [expr {$high_a + 0.05}] \
+        bus_b_low [expr {$low_b - 0.05}] bus_b_high [expr {$high_b + 0.05}]]
 }
 
 # From second metal up to fourth, with a third-metal pad large enough for its area rule
@@ -394,29 +536,37 @@ wire m4 0.6 [expr {-($half_x - [dict get [lindex $cascodes 0] link])}] $bias_y \
 # same wiring to the coupling capacitor.
 foreach side {-1 1} name {common_source_left common_source_right} cascode $cascodes {
     set x [expr {$side * $half_x}]
-    set device [transistor nfet_01v8_lvt $name $x $lower_row_y $cs_width $cs_length $cs_half_fingers \
-        {-1 1} $source_band]
+    set device [cs_device $name $x $lower_row_y $cs_width $cs_length $cs_half_fingers $cs_source_columns \
+        $source_band]
     set half [dict get $device half]
-    set pitch [dict get $device pitch]
+    set drains [dict get $device drains]
+    set sources [dict get $device sources]
 
     # Drain bus under a third-metal strap, joined to the cascode's source bus
-    via_row 2 [expr {$x - $half + $pitch}] [expr {$x + $half - $pitch}] [dict get $device bus_b] \
-        0.28 0.6 [expr {2 * $pitch}]
-    rect m3 [expr {$x - $half + $pitch - 0.19}] [expr {[dict get $device bus_b] - 0.325}] \
-        [expr {$x + $half - $pitch + 0.19}] [expr {[dict get $device bus_b] + 0.325}]
+    foreach strip $drains {
+        via 2 $strip [dict get $device bus_b] 0.28 0.6
+    }
+    rect m3 [expr {[lindex $drains 0] - 0.19}] [expr {[dict get $device bus_b] - 0.325}] \
+        [expr {[lindex $drains end] + 0.19}] [expr {[dict get $device bus_b] + 0.325}]
     foreach offset {-8 -4.8 -1.6 1.6 4.8 8} {
         strap [expr {$x + $offset}] [dict get $cascode bus_a] [dict get $device bus_b] 1.2
     }
 
     # Source bus up through third and fourth metal to the fifth-metal ground plate
+    # Each strip gets via arrays of its own, because Magic's resistance extraction joins one contact
+    # area at a single point, so a long via row would hide the bus under it.
     set rail_y [expr {($ground_rail_low + $ground_rail_high) / 2.0}]
-    via_row 2 [expr {$x - $half}] [expr {$x + $half}] [dict get $device bus_a] \
-        0.28 [expr {[dict get $device bus_a_high] - [dict get $device bus_a_low] - 0.1}] $pitch
+    set bus_height [expr {[dict get $device bus_a_high] - [dict get $device bus_a_low] - 0.1}]
+    foreach strip [lsort -real [concat $sources $drains]] {
+        via 2 $strip [dict get $device bus_a] 0.28 $bus_height
+    }
     rect m3 [expr {$x - $half - 0.13}] $ground_rail_low [expr {$x + $half + 0.13}] $ground_rail_high
-    via_row 3 [expr {$x - $half}] [expr {$x + $half}] $rail_y 0.6 [expr {$ground_rail_high - $ground_rail_low - 0.2}] \
-        [expr {2 * $pitch}]
-    via_row 4 [expr {$x - $half + 0.6}] [expr {$x + $half - 0.6}] $rail_y 1.18 [expr {$ground_rail_high - $ground_rail_low - 0.3}] \
-        [expr {4 * $pitch}]
+    foreach strip $sources {
+        via 3 $strip $rail_y 0.6 [expr {$ground_rail_high - $ground_rail_low - 0.2}]
+    }
+    for {set index 1} {$index < [llength $sources] - 1} {incr index 2} {
+        via 4 [lindex $sources $index] $rail_y 1.18 [expr {$ground_rail_high - $ground_rail_low - 0.3}]
+    }
     jumper [expr {$side * 8.0}] [dict get $cg ring] [dict get $device ring]
     wire m2 0.36 [expr {$x + $side * ([dict get $device half] + 0.4)}] [dict get $device ring] \
         [expr {$side * $spine_x}] [dict get $device ring]
@@ -429,6 +579,8 @@ wire m2 0.4 -$gate_x $lower_row_y $gate_x $lower_row_y
 # Ground rail and plate across the core, down to both spines
 rect m4 $left_edge $ground_rail_low [expr {$spine_x + 0.8}] $ground_rail_high
 rect m5 $left_edge $ground_plate_low [expr {$spine_x + 0.8}] $ground_plate_high
+rect m5 $left_edge $ground_plate_high -$plate_step_x $ground_plate_top
+rect m5 $plate_step_x $ground_plate_high [expr {$spine_x + 0.8}] $ground_plate_top
 foreach side {-1 1} {
     via 3 [expr {$side * $spine_x}] [expr {($ground_rail_low + $ground_rail_high) / 2.0}] 1.2 2.85
     via 4 [expr {$side * $spine_x}] [expr {($ground_rail_low + $ground_rail_high) / 2.0}] 1.4 2.75
@@ -448,7 +600,7 @@ rect m4 -20.02 [expr {$coupling_y + 37.0}] 18.56 [expr {$coupling_y + 38.0}]
 # Input column and gate feed
 wire m3 0.4 0 $input_bus 0 [expr {$coupling_y + 37.5}]
 via 3 0 [expr {$coupling_y + 37.5}]
-foreach x {-3 3} {
+foreach x {-1.6 1.6} {
     wire m3 0.4 $x $lower_row_y $x [expr {$plate_top - 0.5}]
     via 2 $x $lower_row_y
 }
@@ -464,10 +616,10 @@ via 1 $balance_x $balance_bottom
 via 2 $balance_x $balance_bottom
 wire m3 0.6 $balance_x $balance_bottom $spine_x $balance_bottom
 set balance_ring [expr {$balance_y - $balance_length / 2.0 - 2.645}]
-rect m1 [expr {$spine_x - 0.6}] [expr {$balance_ring - 0.115}] $balance_x [expr {$balance_ring + 0.115}]
-via 1 [expr {$spine_x - 0.6}] $balance_ring
-wire m2 0.36 [expr {$spine_x - 0.6}] $balance_ring $spine_x $balance_ring
-via 2 $spine_x $balance_ring
+# The tie sits on the spine itself, clear of the right CS half's gate link.
+rect m1 [expr {$spine_x - 0.5}] [expr {$balance_ring - 0.115}] $balance_x [expr {$balance_ring + 0.115}]
+via 1 [expr {$spine_x - 0.25}] $balance_ring
+via 2 [expr {$spine_x - 0.25}] $balance_ring
 
 # HOLD ELEMENT
 place res_high_po_0p35 hold_chain 0 $hold_y l $hold_length nx $hold_segments viagb 100
@@ -577,7 +729,7 @@ pin vbcas metal4 $bias_pin_x [expr {$top_edge - $pin_inset}]
 pin outp metal2 [expr {$output_end - $pin_inset}] $outp_bus
 pin outn metal2 [expr {$output_end - $pin_inset}] $outn_bus
 edge_pin vdd metal5 $left_edge [expr {$supply_bus - 1.1}] $top_edge
-edge_pin vss metal5 $left_edge $ground_plate_low $ground_plate_high
+edge_pin vss metal5 $left_edge $ground_plate_low $ground_plate_top
 pin vbcs metal2 [expr {$left_edge + $pin_inset}] $hold_top
 pin hold metal4 [expr {$left_edge + $pin_inset}] $hold_pin_y
 

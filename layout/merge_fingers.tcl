@@ -25,7 +25,10 @@ proc number {text} {
 # benches several times slower. Fingers that share all four nets, the model, the length and the
 # finger width are written back as one device with the total width, nf and the summed junction
 # areas and perimeters, as the schematic gives them. Resistors and capacitors are copied unchanged.
-proc merge {text} {
+#
+# The kit's corner shift of the threshold is a function of the instance's w, which for an nf device
+# is its total width, so M2's low-threshold fingers stay one device each, as the schematic has them.
+proc merge {text {separate {sky130_fd_pr__nfet_01v8_lvt}}} {
     set text [regsub -all {\n\+} $text " "]
     set groups [dict create]
     set order {}
@@ -33,7 +36,7 @@ proc merge {text} {
     foreach line [split $text "\n"] {
         set words [regexp -all -inline {\S+} $line]
         set model [lindex $words 5]
-        if {[string index [lindex $words 0] 0] ni {x X} || ![string match *fet* $model]} {
+        if {[string index [lindex $words 0] 0] ni {x X} || ![string match *fet* $model] || $model in $separate} {
             lappend lines $line
             continue
         }

@@ -24,7 +24,10 @@ From top to bottom:
   40 fingers each) on either side.
 - M2 is drawn as two halves of 72 fingers, mirrored about the centre line. The input column and the
   gate feed from the coupling capacitor run down that centre line between them, so both halves see the
-  same wiring. Each cascode half stands over its own M2 half, joined by five third-metal jumpers.
+  same wiring. Each cascode half stands over its own M2 half, joined by six third-metal jumpers.
+  M2 is not drawn by the generator but by the script's own procedure, so that its source strips can be
+  0.63 um wide with two columns of diffusion contacts while its drain strips keep the generator's
+  0.29 um. Each half is 51.75 um long, and the halves are centred 29.7 um either side of the centre line.
 - Cc is four 35 x 35 um MIM units in a 2 x 2 array under the transistors. Its top plate is the input,
   its bottom plate the CS gate.
 - The hold element fills the bottom: 80 segments of `res_high_po_0p35`, 75 um each, in series. LVS
@@ -41,8 +44,24 @@ Drains are strapped in first metal over the upper 40 % of the finger and sources
 and a narrow second-metal bus runs across each end. Strips of the two nets therefore run side by side
 in metal only on M2. With full-length straps and buses over the whole finger, the cascode node carried
 156 fF to ground and 84 fF to outn, and M1 had 21 fF from drain to source. M2's sources are the
-exception. Their first metal covers 85 % of the finger, because local interconnect along an unstrapped
-strip (about 75 ohm/um) degenerates each finger by a few millivolts at 55 uA.
+exception. Local interconnect covers the whole 0.63 um strip, an mcon array two columns wide sits
+centred on the contacts over the middle 3.1 um of the finger, and first metal runs from the lower end
+of the strip to the top of that array. A via1 array two columns wide joins every source strip to the
+source bus.
+
+Magic's resistance extraction joins each contact area at one node at its centre, which shapes the
+source strips. The potentials below come from trial extractions of the whole core, solving the ground
+network alone with M2's current at its source terminals:
+
+- The two contact columns are 0.17 um apart, the least licon spacing. Magic reads them back from GDS
+  as one contact area of 28 cuts. A 0.2 um gap reads as two areas, each joined at its own centre, and
+  the core's average source potential came out 0.5 mV higher than with the single area.
+- The mcon array must be centred on the contact area. With the mcon array over the lower 85 % of the
+  strip, as on the generator's strips, the extraction put the local interconnect between the two
+  centres in series, and the core's average source potential rose from 1.8 to 2.7 mV.
+- The extraction joins each finger's source terminal to the centre of the contact area through
+  diffusion, 7.56 ohm on a 0.63 um strip against 3.48 ohm on a 0.29 um strip. By the same reckoning a
+  third column would save less than 0.5 ohm a finger, and it would not fit the floorplan.
 
 Both outputs leave the array on second-metal buses of equal width and length that end side by side at
 the right edge, where the ports are labelled. The first layout hung a 6 x 6 um padding capacitor off the
@@ -63,11 +82,13 @@ array is placed wherever such a current changes layer.
 
 - vdd enters on a 7.5 um fifth-metal strap over the top ends of the resistor array. Each Rcg and Rcs
   unit has its own stack from its contact up to that strap, with via arrays at every level.
-- M2's source bus in each half is 2.0 um tall, with six via1 cuts on every source strip and a via2
-  array of five cuts over every strip of the bus, into a third-metal strap of 3.95 um. Via3 arrays
-  every second strip join it to a 3.95 um fourth-metal ground rail that runs across the core, and via4
-  arrays join that rail to a 12.7 um fifth-metal ground plate over M2. The plate is the vss pin at the
-  left edge, and it also takes the ground spines.
+- M2's source bus in each half is 2.0 um tall, with a via1 array of two columns on every source strip
+  and a via2 array over every strip of the bus, into a third-metal strap of 5.75 um whose ends meet the
+  ground spines. A via3 array on every source strip joins it to a 5.75 um fourth-metal ground rail
+  that runs across the core, and via4 arrays on every second source strip join that rail to the
+  fifth-metal ground plate over M2. The plate is 12.7 um tall across the core and rises 3.9 um more over
+  the cascode halves and at the left edge (16.6 um there), clear of M1 and of outn. It is the vss pin at
+  the left edge, and it also takes the ground spines.
 - Each Rin unit rises on a 2 um second-metal riser to a third-metal ground strap over the array, which
   ends on both spines (1.6 um wide).
 - Each Rcs unit and each cascode half reach a 2 um fourth-metal outn strap between the array and the
@@ -79,7 +100,7 @@ array is placed wherever such a current changes layer.
 | Path | Current | Narrowest wire | Density (mA/um) |
 |---|---|---|---|
 | vdd strap at the pin | 10.2 mA | metal5, 7.5 um | 1.4 |
-| ground plate at the pin | 10.5 mA | metal5, 12.7 um, over a 3.95 um metal4 rail | 0.83 |
+| ground plate at the pin | 10.5 mA | metal5, 16.6 um, over a 5.75 um metal4 rail | 0.63 |
 | ground spine | up to 2 mA | metal3, 1.6 um | 1.25 |
 | outn strap, largest run | 1.2 mA | metal4, 2 um | 0.6 |
 | outn riser, cascode jumper | 0.7 mA | metal3, 1.2 um | 0.6 |
@@ -110,7 +131,7 @@ from third to fourth metal below the ground strap over the array.
 | outp | metal2 | right | end of the outp bus |
 | outn | metal2 | right | end of the outn bus |
 | vdd | metal5 | left | supply strap over the array, labelled over its whole 7.5 um |
-| vss | metal5 | left | ground plate over M2, labelled over its whole 12.7 um |
+| vss | metal5 | left | ground plate over M2, labelled over its whole 16.6 um |
 | vbcs | metal2 | left | wire from the hold element's bias end to the switch |
 | hold | metal4 | left | track beside the switch |
 
@@ -123,30 +144,70 @@ from the pad to the differential output at 400 MHz into 200 fF loads. It then ru
 the schematic core, and takes M2's current in each as the core's supply current with the CS replica
 on, less the same with vbcs at 0 V. The `m2_current` row holds the two within 2 %.
 
+Each column below is one `signoff sim signoff/lna_core.toml core --corner CORNER` run on the present
+layout and schematic (extracted layout against schematic).
+
 | Check | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Core gain, rc extraction (dB), at least 12 | 16.21 | 17.97 | 14.49 |
-| Core gain, capacitance-only extraction (dB) | 17.15 | 18.94 | 15.44 |
-| M2 current, rc extraction (mA) | 7.63 | 7.58 | 7.67 |
-| M2 current, schematic (mA) | 7.96 | 8.13 | 7.82 |
-| M2 current error, rc extraction (%), at most 2 | 4.16 | 6.82 | 1.97 |
-| M2 current error, capacitance-only extraction (%) | 0.02 | 2.35 | 1.86 |
+| Core gain, rc extraction (dB), at least 12 | 16.30 | 18.08 | 14.57 |
+| M2 current, rc extraction (mA) | 7.724 | 7.686 | 7.761 |
+| M2 current, schematic (mA) | 7.958 | 7.947 | 7.975 |
+| M2 current error, rc extraction (%), at most 2 | 2.93 | 3.28 | 2.69 |
 
 The area is 25,276 um2, DRC is clean in the KLayout deck and in Magic's full rules, and Netgen
-reports a match. The capacitance-only figures come from the same bench on a copy of the configuration
-with `parasitics = "c"`.
+reports a match (`signoff run signoff/lna_core.toml --only drc,lvs`).
 
-The `m2_current` row is met at ff_hot only. It stands in `signoff/pending`, so the run ends in
-SIGNOFF OPEN.
+The `m2_current` row misses at every corner, by 0.9 % at tt, 1.3 % at ss_cold and 0.7 % at ff_hot. It
+stands in `signoff/pending`, so the run ends in SIGNOFF OPEN.
+
+### M2's description in the schematic
+
+The sign-off header includes the kit's continuous models (`libs.tech/combined/continuous`). In
+`models_fet.spice` the subcircuit `sky130_fd_pr__nfet_01v8_lvt` applies the process corner as
+
+    delvto = sw_vth0_sky130_fd_pr__nfet_01v8_lvt * (0.020*8/l + 0.980) * (0.017*7/w + 0.983)
+             * (0.0007*56/(w*l) + 0.9993)
+
+where `sw_vth0_sky130_fd_pr__nfet_01v8_lvt` is +0.019 V in `parameters_fet_ss.spice`, -0.019 V in
+`parameters_fet_ff.spice` and 0 in `parameters_fet_tt.spice`, and `w` is the instance's w. For a device
+with nf fingers that w is the total width, while everything else is evaluated for one finger: ngspice
+(in the `hsa` behaviour that the sign-off sets) chooses the BSIM4 bin by w/nf, and BSIM4 divides w by
+nf. A w=720 nf=144 device therefore gets the corner shift of a single 720 um gate, 30.2 mV at ss,
+against 31.9 mV for each of 144 separate 5 um gates.
+
+The continuous set was converted from the kit's discrete models (`libs.ref/sky130_fd_pr/spice`, the
+`sky130_fd_pr__nfet_01v8_lvt__tt.corner.spice`, `__ss.corner.spice` and `__ff.corner.spice` files and
+the `.pm3.spice` files that they include). Those carry each corner in the `vth0` of every bin, and the
+bin is chosen by w/nf, so there the corner shift follows the width of one finger. We compared the two
+descriptions in a one-point deck with the core bench's bias (a diode-connected 5 um replica finger at
+55.6 uA driving the gate, drain at 0.6 V), once with `.lib` of each model set:
+
+| 144 fingers of w=5 against one w=720 nf=144 device (%) | tt | ss (-40 C) | ff (85 C) |
+|---|---|---|---|
+| Continuous models (simulated by the sign-off) | 0.00 | -2.36 | +1.98 |
+| Discrete models | 0.00 | 0.00 | 0.00 |
+
+The 144 separate fingers on the continuous models come within 0.1 % of the discrete models at ss and
+0.3 % at ff, and the nf=144 device is 2.3 to 2.5 % away. The per-finger description is therefore the
+one that the kit simulates correctly for fingers drawn as separate gates, and `circuits/lna_core.spice`
+now describes M2 as it is drawn, 144 instances of w=5 l=0.25 with the drawn junction areas (no `m=`).
+Netgen merges the parallel fingers on both sides and still reports a match. `layout/merge_fingers.tcl`
+leaves M2's fingers as single devices in the merged extraction for the same reason, so the
+whole-circuit benches see the same corner shift. M1 and M3 (`sky130_fd_pr__nfet_01v8`) use the same
+form of `delvto` and are still described with nf.
+
+On the second attempt's layout the new description alone took the row from 4.16 %, 6.82 % and 1.97 %
+to 4.16 %, 4.65 % and 3.82 % (tt, ss_cold, ff_hot). The old description had hidden about 2 % of M2's
+source resistance at ff_hot and added as much at ss_cold.
 
 ### M2's source resistance
 
-We split the shortfall by rebuilding the ground net of the resistance extraction from Magic's own
-network (`flat.res.ext` in the extraction's run folder), shorting all but some of its resistors, and
-running the core bench's two operating points on each version. Each row is the error added by
-keeping one more part of the net.
+Three attempts are recorded. The first drawn core read 52 % low at tt (see the wiring above). The
+second made the source bus taller, put six via1 cuts on every strip and a via2 array over every strip,
+and widened the ground rail and plate, which took the row from 4.59 %, 7.28 % and 2.38 % to 4.16 %,
+6.82 % and 1.97 %. Its split, with the nf=144 schematic, was as follows.
 
-| Part of M2's ground path | tt (%) | ss_cold (%) |
+| Part of M2's ground path, second attempt | tt (%) | ss_cold (%) |
 |---|---|---|
 | None of the vss net (device form and the other nets) | 0.35 | 2.68 |
 | Diffusion from each gate edge to its contact column, 3.5 ohm a finger | 0.38 | 0.41 |
@@ -155,32 +216,54 @@ keeping one more part of the net.
 | Metal from the source buses to the vss pin | 0.97 | 1.02 |
 | Whole net | 4.10 | 6.76 |
 
-The whole net agrees with the bench (4.16 % and 6.82 %) within 0.1 %. On average a finger's source
-terminal sits 2.8 mV above the pin at tt, of which about 1.5 mV is across the contacts.
+The third attempt is the present layout and schematic:
 
-- Magic joins each finger's source terminal through 3.48 ohm of diffusion to one node at the upper end
-  of its strip. That node reaches the local interconnect through all the strip's contacts in parallel,
-  about 13 ohm for the two fingers that share the strip, which is the resistance that silicon has as
-  well. Where the node sits only changes the local-interconnect and first-metal part (0.3 %), so the
-  remaining source resistance is physical and not an artefact of the terminal's place.
+- M2 is drawn by `cs_device` in `layout/lna_core.tcl`. Its 0.63 um source strips hold two contact
+  columns (28 cuts a strip against 14), with local interconnect over the whole strip, a centred mcon
+  array of two columns and a via1 array of two columns on every strip. The generator offers no key for
+  this. Its keys in `sky130::sky130_fd_pr__nfet_01v8_lvt_defaults` (`w l m nf diffcov polycov guard glc
+  grc gtc gbc tbcov rlcov topc botc poverlap doverlap full_metal viasrc viadrn viagate viagb viagr viagl
+  viagt`, besides the limits) set sizes, coverage, rings and vias, and every strip it draws holds one
+  column.
+- The third-metal strap and fourth-metal rail under the source buses are 5.75 um tall instead of
+  3.95 um, with via3 on every source strip, and the strap ends meet the ground spines. The fifth-metal
+  plate rises to 16.6 um outside M1.
+- M2 is described finger by finger in the schematic and in the merged extraction.
+
+| m2_current error (%) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Second attempt, nf=144 schematic | 4.16 | 6.82 | 1.97 |
+| Second attempt's layout, per-finger schematic | 4.16 | 4.65 | 3.82 |
+| Third attempt | 2.93 | 3.28 | 2.69 |
+
+We split the third attempt's shortfall as the second's, by rebuilding the ground net of the
+resistance extraction from Magic's network (`flat.res.ext` in the extraction's run folder of the
+`core` runs above), shorting some of its resistors and running the core bench's two operating points
+on each version. Resistors above 1 ohm whose ends both lie within M2's rows count as the device
+part, the rest as metal. Each row adds one part to the one above.
+
+| Part of M2's ground path, third attempt | tt (%) | ss_cold (%) |
+|---|---|---|
+| None of the vss net (the other nets) | 0.37 | 0.41 |
+| Diffusion from each gate edge to the centre of its contact area, 7.56 ohm a finger, and the contacts, mcon and via1 of each strip, 7.6 ohm a strip | 1.78 | 2.01 |
+| Metal from the source buses to the vss pin | 0.73 | 0.81 |
+| Whole net | 2.88 | 3.22 |
+
+The whole net agrees with the bench (2.93 % and 3.28 %) within 0.06 %. On average a finger's source
+terminal now sits 1.81 mV above the pin at tt, 1.27 mV of it within the strips and 0.54 mV in the metal
+(2.8 mV on the second attempt).
+
+- Two contact columns halved the contacts' share, but the extraction joins each finger to the centre
+  of the wider contact area, so its diffusion grew from 3.48 to 7.56 ohm. Each finger still sees about
+  23 ohm within its strip, against about 36 ohm on the second attempt, and that alone is 1.8 % at tt.
 - The schematic's device carries no contact resistance. The kit's model adds only 0.14/w squares of
   diffusion (its default nrs).
-- The generator puts one column of contacts in each 0.29 um source strip, and w, l and nf are fixed by
-  the schematic, so the contacts alone use up the 2 % at tt. Only source strips wide enough for a
-  second column (0.62 um) would halve them, and the generator cannot draw those.
-- With no resistance on vss at all the extraction still reads 2.68 % low at ss_cold. The kit's corner
-  shift of the threshold (`delvto` in `models_fet.spice`) is a function of the instance's w, which for a
-  multi-finger device is its total width. At ss it is 31.9 mV for a 5 um finger and 30.2 mV for the
-  schematic's w=720 nf=144 device, so the threshold of every extracted finger, like that of the one-finger
-  replica, sits 1.7 mV higher. One nf=144 device against 144 single fingers at the replica's gate voltage reads -2.37 % at
-  ss_cold, +1.99 % at ff_hot and 0.00 % at tt, which is the capacitance-only figure at each corner.
-  outn (1.09 V against 1.06 V at ss_cold), Rcs (the same fourteen units) and M3 follow M2's current
-  and add nothing of their own.
-
-The metal part was cut by the taller source bus, its six via1 cuts per strip, a via2 array over every
-strip instead of every second one, and the wider rail and plate. That took the row from 4.59 %, 7.28 %
-and 2.38 % to the figures above. A vss net with no metal resistance at all would still leave 3.1 % at
-tt and 5.7 % at ss_cold.
+- The metal part fell from 1.0 % to 0.7 %. In a trial extraction (the network alone, no bench run),
+  raising the plate to y = 0, which would cover M1 and outn, took only 0.14 mV more off the sources.
+- The row therefore still misses at every corner: 2.93 % at tt, 3.28 % at ss_cold and 2.69 % at
+  ff_hot against 2 %. Within the schematic's w, l and nf, reaching 2 % would need the strips to lose
+  about half their remaining resistance, which neither a third contact column (see the floorplan) nor
+  more metal gives.
 
 The capacitance-only extraction replaces the schematic in `signoff/lna.toml` (`[[cell]]` with
 `parasitics = "c"`). `make extracted` takes it from `layout/lna_core_c.toml`, since the core's own
@@ -190,7 +273,9 @@ whole-circuit benches ran about three times slower on it. The `rf` bench took 4 
 ff_hot, and the `system` bench had not finished after its 10 min time-out at tt. `make extracted`
 therefore runs `signoff extract` and `layout/merge_fingers.tcl`, which writes every transistor's
 parallel fingers back as one device with the total width, nf and summed junction areas, and the
-configuration points `extracted` at that file. Every wiring capacitance is kept.
+configuration points `extracted` at that file. Every wiring capacitance is kept. M2's low-threshold
+fingers are the exception and stay one device each, as in the schematic (see M2's description above),
+so the merged netlist holds 144 fingers of M2 among its 259 subcircuit instances.
 
 The `rf` bench calibrates the whole circuit and reads gain, noise figure and S11 from 100 to 800 MHz
 with the 0.4 pF pad. Each row below is one `signoff sim signoff/lna.toml rf --corner CORNER` run.
@@ -203,10 +288,15 @@ capacitor and without the supply balance. The README gives the figures of the la
 | ss_cold | 50 | 20.12 | 2.81 | -10.57 |
 | ff_hot | 16 | 19.07 | 4.18 | -10.37 |
 
-The limits are at least 12 dB, at most 4.5 dB and at most -8 dB. On the present wiring, one run at ff_hot
-(`signoff sim signoff/lna.toml rf --corner ff_hot`, after `make extracted`) gave code 19, 18.78 dB,
-4.26 dB and -10.36 dB, against code 20, 18.82 dB, 4.26 dB and -10.37 dB before M2's source bus and the
-ground plate were widened. The `system` bench has not been rerun since that change. The same run on Magic's per-finger
+The limits are at least 12 dB, at most 4.5 dB and at most -8 dB. On the present layout, with M2
+described finger by finger, one run at ff_hot (`signoff sim signoff/lna.toml rf --corner ff_hot
+--samples 0`, after `make extracted`) gave code 18, 18.75 dB, 4.21 dB and -10.29 dB. The second
+attempt's wiring gave code 19, 18.78 dB, 4.26 dB and -10.36 dB, and the wiring before it code 20,
+18.82 dB, 4.26 dB and -10.37 dB. One nominal run of the `system` bench at tt (`signoff sim
+signoff/lna.toml system --corner tt --samples 0`) on the present layout gave code 27 at an optimum of
+27 (fractional 26.98), a signed null offset of -0.025 code, 62 cycles, 19.58 mW, a gate offset of
+0.056 code and 19.80 dB of tone gain, so every row of that bench is met at tt. The other corners and
+the mismatch samples were not run on this layout. The same run on Magic's per-finger
 netlist at ff_hot gave code 16, 19.12 dB, 4.09 dB and -10.35 dB, so the merged netlist reads the
 noise figure 0.09 dB higher. On the schematic, at the commit
 before the layout, the same bench gave code 29, 19.87 dB, 3.52 dB and -11.50 dB at tt. S11 is about
@@ -253,5 +343,8 @@ about 4 % to Cc in every simulation of the extracted core.
 catches it, because Rcs is then 52 um wide against 56 um in the schematic.
 
 `tests/faults/ground_vias_cut.patch` cuts the via3 array between each CS half's source strap and the
-ground rail to a single via, and is meant for the `m2_current` row. It stands in `signoff/pending`
-until that row passes on the clean layout.
+ground rail to a single via, and cuts the strap back from the ground spines that its ends meet, so
+that the single via carries each half's current. It is meant for the `m2_current` row. On a scratch
+copy with the patch applied, DRC stays clean, LVS matches, and one `signoff sim signoff/lna_core.toml
+core --corner tt` run read 17.9 % (6.53 mA against 7.96 mA), against 2.93 % without it. It stands in
+`signoff/pending` until that row passes on the clean layout.
