@@ -202,10 +202,11 @@ source resistance at ff_hot and added as much at ss_cold.
 
 ### M2's source resistance
 
-Three attempts are recorded. The first drawn core read 52 % low at tt (see the wiring above). The
-second made the source bus taller, put six via1 cuts on every strip and a via2 array over every strip,
-and widened the ground rail and plate, which took the row from 4.59 %, 7.28 % and 2.38 % to 4.16 %,
-6.82 % and 1.97 %. Its split, with the nf=144 schematic, was as follows.
+Three attempts on the redrawn wiring are recorded (the first drawn core read 52 % low at tt, see the
+wiring above). The first read 4.59 %, 7.28 % and 2.38 % at tt, ss_cold and ff_hot. The second made the
+source bus taller, put six via1 cuts on every strip and a via2 array over every strip, and widened the
+ground rail and plate, which gave 4.16 %, 6.82 % and 1.97 %. Its split, with the nf=144 schematic, was
+as follows.
 
 | Part of M2's ground path, second attempt | tt (%) | ss_cold (%) |
 |---|---|---|
