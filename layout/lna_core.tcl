@@ -231,15 +231,14 @@ proc transistor {device name x y width length fingers {links {-1 1}}} {
 # spacings, first metal over the upper 40 % of the drain strips, a p-tap ring with first metal on top,
 # and a poly bar along each end that is contacted over every gate.
 #
-# Magic's resistance extraction joins each contact area at its centre. The two contact columns are
-# therefore kept at the least licon spacing, which reads back from GDS as one area of two columns
-# (a wider gap reads as two areas, each lumped on its own), and the mcon array is centred on the
-# contacts, two columns wide over local interconnect that covers the whole strip. An mcon array over
-# one end of the strip, as the generator draws it, puts the local interconnect between the two
-# centres in series.
+# Magic's resistance extraction joins each contact area at one node at its centre, and reads cut
+# columns up to 0.17 um apart back from GDS as one area. The two columns are therefore 0.2 um apart,
+# so that each finger reaches the column beside it through 0.15 um of diffusion rather than the
+# centre of one wide area, and each column has its own mcon column over it, under local interconnect
+# that covers the whole strip.
 proc cs_device {name x y width length fingers columns source_band} {
     set drain_strip 0.29
-    set source_strip [expr {0.34 * $columns - 0.05}]
+    set source_strip [expr {0.37 * $columns - 0.08}]
     set drains [expr {$fingers / 2}]
     set total [expr {$fingers * $length + $drains * $drain_strip + ($drains + 1) * $source_strip}]
     set half [expr {$total / 2.0}]
@@ -291,13 +290,15 @@ proc cs_device {name x y width length fingers columns source_band} {
     set high [expr {$y + $top - 0.06}]
     foreach strip $sources {
         set x1 [expr {$strip - $source_strip / 2.0 + 0.06}]
-        set x2 [expr {$strip + $source_strip / 2.0 - 0.06}]
-        rect ndiffc $x1 $low $x2 $high
-        rect li [expr {$strip - $source_strip / 2.0}] [expr {$low - 0.08}] [expr {$strip + $source_strip / 2.0}] [expr {$high + 0.08}]
-        set via_low [expr {$y - $top + 0.95}]
         set via_high [expr {$y + $top - 0.95}]
-        rect viali [expr {$strip - 0.275}] $via_low [expr {$strip + 0.275}] $via_high
-        rect m1 [expr {$strip - 0.305}] [expr {$low + 0.025}] [expr {$strip + 0.305}] [expr {$via_high + 0.06}]
+        for {set column 0} {$column < $columns} {incr column} {
+            set column_x [expr {$x1 + 0.37 * $column}]
+            rect ndiffc $column_x $low [expr {$column_x + 0.17}] $high
+            rect viali $column_x [expr {$low + 0.085}] [expr {$column_x + 0.17}] $via_high
+        }
+        set x2 [expr {$column_x + 0.17}]
+        rect li [expr {$strip - $source_strip / 2.0}] [expr {$low - 0.08}] [expr {$strip + $source_strip / 2.0}] [expr {$high + 0.08}]
+        rect m1 [expr {$x1 - 0.03}] [expr {$low + 0.025}] [expr {$x2 + 0.03}] [expr {$via_high + 0.06}]
     }
     foreach strip $drain_list {
         set x1 [expr {$strip - 0.085}]

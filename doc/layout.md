@@ -26,8 +26,8 @@ From top to bottom:
   gate feed from the coupling capacitor run down that centre line between them, so both halves see the
   same wiring. Each cascode half stands over its own M2 half, joined by six third-metal jumpers.
   M2 is not drawn by the generator but by the script's own procedure, so that its source strips can be
-  0.63 um wide with two columns of diffusion contacts while its drain strips keep the generator's
-  0.29 um. Each half is 51.75 um long, and the halves are centred 29.7 um either side of the centre line.
+  0.66 um wide with two columns of diffusion contacts while its drain strips keep the generator's
+  0.29 um. Each half is 52.9 um long, and the halves are centred 29.7 um either side of the centre line.
 - Cc is four 35 x 35 um MIM units in a 2 x 2 array under the transistors. Its top plate is the input,
   its bottom plate the CS gate.
 - The hold element fills the bottom: 80 segments of `res_high_po_0p35`, 75 um each, in series. LVS
@@ -44,24 +44,28 @@ Drains are strapped in first metal over the upper 40 % of the finger and sources
 and a narrow second-metal bus runs across each end. Strips of the two nets therefore run side by side
 in metal only on M2. With full-length straps and buses over the whole finger, the cascode node carried
 156 fF to ground and 84 fF to outn, and M1 had 21 fF from drain to source. M2's sources are the
-exception. Local interconnect covers the whole 0.63 um strip, an mcon array two columns wide sits
-centred on the contacts over the middle 3.1 um of the finger, and first metal runs from the lower end
-of the strip to the top of that array. A via1 array two columns wide joins every source strip to the
-source bus.
+exception. Local interconnect covers the whole 0.66 um strip, each of the two contact columns has an
+mcon column over it from the lower end of the strip to 0.95 um short of the upper end, and first metal
+covers both. A via1 array two columns wide joins every source strip to the source bus.
 
-Magic's resistance extraction joins each contact area at one node at its centre, which shapes the
-source strips. The potentials below come from trial extractions of the whole core, solving the ground
-network alone with M2's current at its source terminals:
+Magic's resistance extraction joins each contact area at one node at its centre, and it reads cut
+columns up to 0.17 um apart back from GDS as one area. That shaped the source strips. The table gives
+the average potential of M2's source terminals above the vss pin at tt, from trial extractions of the
+whole core in which the ground network alone was solved with M2's current at its source terminals
+(no bench run).
 
-- The two contact columns are 0.17 um apart, the least licon spacing. Magic reads them back from GDS
-  as one contact area of 28 cuts. A 0.2 um gap reads as two areas, each joined at its own centre, and
-  the core's average source potential came out 0.5 mV higher than with the single area.
-- The mcon array must be centred on the contact area. With the mcon array over the lower 85 % of the
-  strip, as on the generator's strips, the extraction put the local interconnect between the two
-  centres in series, and the core's average source potential rose from 1.8 to 2.7 mV.
-- The extraction joins each finger's source terminal to the centre of the contact area through
-  diffusion, 7.56 ohm on a 0.63 um strip against 3.48 ohm on a 0.29 um strip. By the same reckoning a
-  third column would save less than 0.5 ohm a finger, and it would not fit the floorplan.
+| Source strip | Average source potential (mV) |
+|---|---|
+| Second attempt, one column of contacts | 2.78 |
+| Two columns 0.17 um apart, read as one area, two-column mcon array over the lower 80 % | 2.70 |
+| The same with the mcon array centred on the area | 1.81 |
+| Two columns 0.2 um apart, one two-column mcon array centred on the strip | 2.33 |
+| Two columns 0.2 um apart, an mcon column over each contact column (present) | 1.64 |
+
+The second to fifth rows already have the present metal above the source bus. With one contact area,
+each finger reaches the centre of the area through 7.56 ohm of diffusion, against 3.48 ohm to the
+column beside it when the columns read as two areas. An mcon array that is not over its contacts puts
+the local interconnect between the two centres in series. A third column would not fit the floorplan.
 
 Both outputs leave the array on second-metal buses of equal width and length that end side by side at
 the right edge, where the ports are labelled. The first layout hung a 6 x 6 um padding capacitor off the
@@ -149,15 +153,15 @@ layout and schematic (extracted layout against schematic).
 
 | Check | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Core gain, rc extraction (dB), at least 12 | 16.30 | 18.08 | 14.57 |
-| M2 current, rc extraction (mA) | 7.724 | 7.686 | 7.761 |
+| Core gain, rc extraction (dB), at least 12 | 16.32 | 18.10 | 14.58 |
+| M2 current, rc extraction (mA) | 7.742 | 7.706 | 7.777 |
 | M2 current, schematic (mA) | 7.958 | 7.947 | 7.975 |
-| M2 current error, rc extraction (%), at most 2 | 2.93 | 3.28 | 2.69 |
+| M2 current error, rc extraction (%), at most 2 | 2.71 | 3.03 | 2.48 |
 
 The area is 25,276 um2, DRC is clean in the KLayout deck and in Magic's full rules, and Netgen
 reports a match (`signoff run signoff/lna_core.toml --only drc,lvs`).
 
-The `m2_current` row misses at every corner, by 0.9 % at tt, 1.3 % at ss_cold and 0.7 % at ff_hot. It
+The `m2_current` row misses at every corner, by 0.7 % at tt, 1.0 % at ss_cold and 0.5 % at ff_hot. It
 stands in `signoff/pending`, so the run ends in SIGNOFF OPEN.
 
 ### M2's description in the schematic
@@ -219,9 +223,9 @@ as follows.
 
 The third attempt is the present layout and schematic:
 
-- M2 is drawn by `cs_device` in `layout/lna_core.tcl`. Its 0.63 um source strips hold two contact
-  columns (28 cuts a strip against 14), with local interconnect over the whole strip, a centred mcon
-  array of two columns and a via1 array of two columns on every strip. The generator offers no key for
+- M2 is drawn by `cs_device` in `layout/lna_core.tcl`. Its 0.66 um source strips hold two contact
+  columns 0.2 um apart (28 cuts a strip against 14), each under its own mcon column, with local
+  interconnect over the whole strip and a via1 array of two columns on every strip. The generator offers no key for
   this. Its keys in `sky130::sky130_fd_pr__nfet_01v8_lvt_defaults` (`w l m nf diffcov polycov guard glc
   grc gtc gbc tbcov rlcov topc botc poverlap doverlap full_metal viasrc viadrn viagate viagb viagr viagl
   viagt`, besides the limits) set sizes, coverage, rings and vias, and every strip it draws holds one
@@ -235,7 +239,7 @@ The third attempt is the present layout and schematic:
 |---|---|---|---|
 | Second attempt, nf=144 schematic | 4.16 | 6.82 | 1.97 |
 | Second attempt's layout, per-finger schematic | 4.16 | 4.65 | 3.82 |
-| Third attempt | 2.93 | 3.28 | 2.69 |
+| Third attempt | 2.71 | 3.03 | 2.48 |
 
 We split the third attempt's shortfall as the second's, by rebuilding the ground net of the
 resistance extraction from Magic's network (`flat.res.ext` in the extraction's run folder of the
@@ -246,22 +250,23 @@ part, the rest as metal. Each row adds one part to the one above.
 | Part of M2's ground path, third attempt | tt (%) | ss_cold (%) |
 |---|---|---|
 | None of the vss net (the other nets) | 0.37 | 0.41 |
-| Diffusion from each gate edge to the centre of its contact area, 7.56 ohm a finger, and the contacts, mcon and via1 of each strip, 7.6 ohm a strip | 1.78 | 2.01 |
-| Metal from the source buses to the vss pin | 0.73 | 0.81 |
-| Whole net | 2.88 | 3.22 |
+| Diffusion, contacts, local interconnect, mcon and via1 within the source strips | 1.48 | 1.67 |
+| Metal from the source buses to the vss pin | 0.81 | 0.90 |
+| Whole net | 2.66 | 2.97 |
 
-The whole net agrees with the bench (2.93 % and 3.28 %) within 0.06 %. On average a finger's source
-terminal now sits 1.81 mV above the pin at tt, 1.27 mV of it within the strips and 0.54 mV in the metal
+The whole net agrees with the bench (2.71 % and 3.03 %) within 0.06 %. On average a finger's source
+terminal now sits 1.64 mV above the pin at tt, 1.05 mV of it within the strips and 0.58 mV in the metal
 (2.8 mV on the second attempt).
 
-- Two contact columns halved the contacts' share, but the extraction joins each finger to the centre
-  of the wider contact area, so its diffusion grew from 3.48 to 7.56 ohm. Each finger still sees about
-  23 ohm within its strip, against about 36 ohm on the second attempt, and that alone is 1.8 % at tt.
+- Each finger now reaches the contact column beside it through 3.48 ohm of diffusion, and the
+  extraction joins that column's 14 cuts of 185 ohm to it, with 8.7 ohm of diffusion between the two
+  columns of a strip. Within its strip a finger sees about 19 ohm, against about 36 ohm on the second
+  attempt, and that is still 1.5 % at tt.
 - The schematic's device carries no contact resistance. The kit's model adds only 0.14/w squares of
   diffusion (its default nrs).
-- The metal part fell from 1.0 % to 0.7 %. In a trial extraction (the network alone, no bench run),
+- The metal part fell from 1.0 % to 0.8 %. In a trial extraction (the network alone, no bench run),
   raising the plate to y = 0, which would cover M1 and outn, took only 0.14 mV more off the sources.
-- The row therefore still misses at every corner: 2.93 % at tt, 3.28 % at ss_cold and 2.69 % at
+- The row therefore still misses at every corner: 2.71 % at tt, 3.03 % at ss_cold and 2.48 % at
   ff_hot against 2 %. Within the schematic's w, l and nf, reaching 2 % would need the strips to lose
   about half their remaining resistance, which neither a third contact column (see the floorplan) nor
   more metal gives.
@@ -295,8 +300,8 @@ described finger by finger, one run at ff_hot (`signoff sim signoff/lna.toml rf 
 attempt's wiring gave code 19, 18.78 dB, 4.26 dB and -10.36 dB, and the wiring before it code 20,
 18.82 dB, 4.26 dB and -10.37 dB. One nominal run of the `system` bench at tt (`signoff sim
 signoff/lna.toml system --corner tt --samples 0`) on the present layout gave code 27 at an optimum of
-27 (fractional 26.98), a signed null offset of -0.025 code, 62 cycles, 19.58 mW, a gate offset of
-0.056 code and 19.80 dB of tone gain, so every row of that bench is met at tt. The other corners and
+27 (fractional 27.00), a signed null offset of -0.025 code, 62 cycles, 19.58 mW, a gate offset of
+0.056 code and 19.79 dB of tone gain, so every row of that bench is met at tt. The other corners and
 the mismatch samples were not run on this layout. The same run on Magic's per-finger
 netlist at ff_hot gave code 16, 19.12 dB, 4.09 dB and -10.35 dB, so the merged netlist reads the
 noise figure 0.09 dB higher. On the schematic, at the commit
@@ -344,8 +349,9 @@ about 4 % to Cc in every simulation of the extracted core.
 catches it, because Rcs is then 52 um wide against 56 um in the schematic.
 
 `tests/faults/ground_vias_cut.patch` cuts the via3 array between each CS half's source strap and the
-ground rail to a single via, and cuts the strap back from the ground spines that its ends meet, so
-that the single via carries each half's current. It is meant for the `m2_current` row. On a scratch
+ground rail to a single via, and cuts the strap back from the ground spines that its ends meet
+(dropping the two via2 arrays at each end of the source bus with it), so that the single via carries
+each half's current. It is meant for the `m2_current` row. On a scratch
 copy with the patch applied, DRC stays clean, LVS matches, and one `signoff sim signoff/lna_core.toml
-core --corner tt` run read 17.9 % (6.53 mA against 7.96 mA), against 2.93 % without it. It stands in
+core --corner tt` run read 16.1 % (6.68 mA against 7.96 mA), against 2.71 % without it. It stands in
 `signoff/pending` until that row passes on the clean layout.
