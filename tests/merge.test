@@ -16,6 +16,11 @@ X3 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 X4 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
 X5 a g b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15"] "\n"]
 } -result 5
+test merge-low-threshold {low-threshold fingers stay one device each, as the schematic describes M2} -body {
+    merge "X1 a g vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.7 as=1.6 pd=5.3 ps=5.6 w=5 l=0.25
+X2 a g vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.7 as=1.6 pd=5.3 ps=5.6 w=5 l=0.25"
+} -result {X1 a g vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.7 as=1.6 pd=5.3 ps=5.6 w=5 l=0.25
+X2 a g vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.7 as=1.6 pd=5.3 ps=5.6 w=5 l=0.25}
 test merge-continued {a continuation line is read with its device} -body {
     merge "X1 a g b vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.3
 + as=0.3 ps=2.3 w=2 l=0.15
