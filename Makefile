@@ -1,7 +1,7 @@
 CONFIG := signoff/lna.toml
 BUILD := build
 
-.PHONY: all system test signoff crossings logic layout extracted picture clean
+.PHONY: all system test signoff crossings calibration-yield logic layout extracted picture clean
 
 all: logic layout extracted
 
@@ -49,6 +49,17 @@ crossings:
 	signoff run crossings/lna.toml 2>&1 | tee $(BUILD)/crossings.log
 	tclsh scripts/crossings_doc.tcl $(BUILD)/crossings.log $(BUILD)/signoff/lna-crossings/spec/table.md \
 		$(BUILD)/signoff/lna-crossings/spec/values.csv doc/crossings.md
+
+# Calibration on the real-number model over 1,000 mismatch draws a corner, outside CI; the record goes to
+# doc/calibration_yield.md. The spreads come from CI's 8 mismatch samples of the system and detector benches and
+# the parameters from the nominal model bench. signoff sim exits non-zero when a row misses, which these runs
+# may record, so its status is ignored here; the script fails on any run that printed no figures.
+calibration-yield: extracted
+	mkdir -p $(BUILD)/calibration_yield
+	-signoff sim $(CONFIG) detector system --corner tt,ss_cold,ff_hot --samples 8 -j 1 --out $(BUILD)/calibration_yield/samples
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(BUILD)/calibration_yield/model
+	tclsh scripts/calibration_yield.tcl $(BUILD)/calibration_yield/samples $(BUILD)/calibration_yield/model \
+		doc/calibration_yield.md
 
 clean:
 	rm -rf $(BUILD)
