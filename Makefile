@@ -53,11 +53,16 @@ crossings:
 # Calibration on the real-number model over 1,000 mismatch draws a corner, outside CI; the record goes to
 # doc/calibration_yield.md. The spreads come from CI's 8 mismatch samples of the system and detector benches and
 # the parameters from the nominal model bench. signoff sim exits non-zero when a row misses, which these runs
-# may record, so its status is ignored here; the script fails on any run that printed no figures.
+# may record, so its status is ignored here; the script fails on any run that printed no figures. YIELD_JOBS sets
+# how many simulations run at once.
+YIELD_JOBS ?= 1
+
 calibration-yield: extracted
 	mkdir -p $(BUILD)/calibration_yield
-	-signoff sim $(CONFIG) detector system --corner tt,ss_cold,ff_hot --samples 8 -j 1 --out $(BUILD)/calibration_yield/samples
-	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(BUILD)/calibration_yield/model
+	-signoff sim $(CONFIG) detector system --corner tt,ss_cold,ff_hot --samples 8 -j $(YIELD_JOBS) \
+		--out $(BUILD)/calibration_yield/samples
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(YIELD_JOBS) \
+		--out $(BUILD)/calibration_yield/model
 	tclsh scripts/calibration_yield.tcl $(BUILD)/calibration_yield/samples $(BUILD)/calibration_yield/model \
 		doc/calibration_yield.md
 

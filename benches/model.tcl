@@ -84,9 +84,19 @@ foreach {output probe parameter pole less} [list outp iprobep rcg pole_p [dict g
 spice::send $session "alter cground = 1e-18"
 spice::send $session "alter vsrc acmag=1"
 
-# Trials: the CS transconductance at every code with the half unit off, and the test current.
+# Trials as the test step finds them, with hold and pre high: outp's load with the pre-bias source
+# on it, the CS transconductance at every code with the half unit off, and the test current.
 harness::trial $session $vdd
-harness::set_levels $session [dict create hold $vdd]
+harness::set_levels $session [dict create hold $vdd pre $vdd]
+spice::send $session "alter vsrc acmag=0"
+spice::send $session "alter cground = 1"
+spice::send $session "alter iprobep acmag=1"
+set fit [model_params::load_fit $low_frequency {*}[admittance $session outp $low_frequency] \
+    $frequency {*}[admittance $session outp $frequency] [dict get $scalars gds1]]
+dict set scalars rcg_step [dict get $fit resistance]
+spice::send $session "alter iprobep acmag=0"
+spice::send $session "alter cground = 1e-18"
+spice::send $session "alter vsrc acmag=1"
 set gm2 {}
 for {set code 0} {$code < 64} {incr code} {
     harness::set_code $session $code $vdd
@@ -95,10 +105,10 @@ for {set code 0} {$code < 64} {incr code} {
 }
 dict set scalars half_unit [model_params::half_unit [lindex $gm2 $middle_code] [lindex $gm2 [expr {$middle_code + 1}]] $gm2_on]
 harness::set_code $session $middle_code $vdd
-harness::set_levels $session [dict create pre $vdd inj $vdd]
+harness::set_levels $session [dict create inj $vdd]
 spice::send $session "op"
 dict set scalars itest [expr {abs([harness::probe $session @m.xtop.xinj.xmsrc.msky130_fd_pr__nfet_01v8_lvt\[id\]])}]
-harness::set_levels $session [dict create pre 0 inj 0]
+harness::set_levels $session [dict create inj 0]
 
 # DETECTOR
 # Its offset and its noise per decision come from the detector benches themselves, each run in a
@@ -145,13 +155,13 @@ if {![string is integer -strict $code] || $code < 0 || $code > 63} { error "the 
 
 # TRANSISTORS AT THE MODEL'S CODE
 # The gain as the rf bench reads it, pad to differential output with the half unit on, and the
-# test step's residual from the small-signal test current with the half unit off.
+# test step's residual from the small-signal test current in a trial.
 harness::operate $session $vdd
 harness::set_code $session $code $vdd
 spice::send $session "ac lin 1 $frequency $frequency"
 set transistor_gain [harness::probe $session "mag(v(outp) - v(outn)) / mag(v(in))"]
 harness::trial $session $vdd
-harness::set_levels $session [dict create hold $vdd]
+harness::set_levels $session [dict create hold $vdd pre $vdd]
 spice::send $session "alter vsrc acmag=0"
 spice::send $session "alter itest acmag=1"
 spice::send $session "ac lin 1 $low_frequency $low_frequency"
@@ -168,7 +178,7 @@ spice::print residual_transistors_uv [expr {1e6 * $transistor_residual}]
 spice::print gain_db [dict get $figures gain_db]
 spice::print gain_transistors_db $transistor_db
 spice::print gain_error_db [model_params::gain_error [dict get $figures gain_db] $transistor_db]
-foreach name {gm1 gmbs1 gds1 rin rcg rcs eta eta_step half_unit} {
+foreach name {gm1 gmbs1 gds1 rin rcg rcg_step rcs eta eta_step half_unit} {
     spice::print $name [dict get $scalars $name]
 }
 spice::print pole_p_ghz [expr {1e-9 * [dict get $scalars pole_p]}]

@@ -10,9 +10,9 @@ module lna_model (
 
     localparam real PI = 3.14159265358979;
     localparam int  CODES = 64;
-    localparam int  SCALARS = 15;
+    localparam int  SCALARS = 16;
     string scalar_names [SCALARS] = '{"gm1", "gmbs1", "gds1", "rin", "rsource", "rcg", "pole_p",
-        "rcs", "pole_n", "eta", "eta_step", "itest", "offset", "noise", "half_unit"};
+        "rcs", "pole_n", "eta", "eta_step", "itest", "offset", "noise", "half_unit", "rcg_step"};
 
     // PARAMETERS
     // Every value is in SI units and comes from block runs at one corner.
@@ -22,6 +22,7 @@ module lna_model (
     real rin;              // Rin, pad to vss
     real rsource;          // source resistance during calibration
     real rcg;              // outp to ac ground without M1: Rcg, the balance resistor, the injector's drain
+    real rcg_step;         // the same in a trial, with the pre-bias source on outp
     real pole_p;           // outp pole with its whole load, M1 included
     real rcs;              // outn to ac ground: Rcs and the cascode's output
     real pole_n;           // outn pole with its load
@@ -80,6 +81,7 @@ module lna_model (
                 13: offset = value;
                 14: noise = value;
                 15: half_unit = value;
+                16: rcg_step = value;
                 default: $fatal(1, "lna_model: %s: unknown parameter %s", path, name);
             endcase
             seen_scalar[slot] = 1'b1;
@@ -90,7 +92,7 @@ module lna_model (
             if (!seen_scalar[i]) $fatal(1, "lna_model: %s has no %s", path, scalar_names[i - 1]);
         foreach (seen_code[i])
             if (!seen_code[i]) $fatal(1, "lna_model: %s has no gm2_%0d", path, i);
-        if (gm1 <= 0.0 || rin <= 0.0 || rsource <= 0.0 || rcg <= 0.0 || rcs <= 0.0 || pole_p <= 0.0
+        if (gm1 <= 0.0 || rin <= 0.0 || rsource <= 0.0 || rcg <= 0.0 || rcg_step <= 0.0 || rcs <= 0.0 || pole_p <= 0.0
             || pole_n <= 0.0 || itest <= 0.0 || noise < 0.0)
             $fatal(1, "lna_model: %s: a conductance, resistance, pole, current or noise is not positive", path);
     endtask
@@ -109,7 +111,8 @@ module lna_model (
 
     // TEST STEP
     // The floating current enters the pad and leaves outp. The pad's conductance is
-    // G = 1/Rs + 1/Rin, and outp moves by -G v_pad Rcg, while outn moves by -eta gm2 Rcs v_pad.
+    // G = 1/Rs + 1/Rin, and outp moves by -G v_pad Rcg, while outn moves by -eta gm2 Rcs v_pad,
+    // with the load on outp in a trial (rcg_step) and the coupling at low frequency (eta_step).
     function automatic real pad_conductance();
         return 1.0 / rsource + 1.0 / rin;
     endfunction
@@ -117,13 +120,13 @@ module lna_model (
     function automatic real pad_step();
         real g;
         g = pad_conductance();
-        return itest / (gm1 + gmbs1 + gds1 + g + gds1 * g * rcg);
+        return itest / (gm1 + gmbs1 + gds1 + g + gds1 * g * rcg_step);
     endfunction
 
     // The step at the detector, outn less outp, for a trial code. It is positive while the
     // CS gain is short of the null.
     function automatic real residual(input real position);
-        return pad_step() * (pad_conductance() * rcg - eta_step * gm2_at(position + null_shift) * rcs);
+        return pad_step() * (pad_conductance() * rcg_step - eta_step * gm2_at(position + null_shift) * rcs);
     endfunction
 
     // The fractional trial code at which the residual crosses zero, or the end of the range

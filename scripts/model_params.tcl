@@ -1,7 +1,7 @@
 # Parameters of the LNA model from block runs: device lookup, load fits and the parameter file.
 
 namespace eval model_params {
-    variable scalars {gm1 gmbs1 gds1 rin rsource rcg pole_p rcs pole_n eta eta_step itest offset noise half_unit}
+    variable scalars {gm1 gmbs1 gds1 rin rsource rcg rcg_step pole_p rcs pole_n eta eta_step itest offset noise half_unit}
     variable codes 64
     variable pi [expr {acos(-1)}]
 }

@@ -143,6 +143,14 @@ test model-known {the model calibrates to the code short of the null and gives i
         [near [dict get $values pad_step_mv] 5.28302 1e-4] [near [dict get $values residual_uv] 264.151 1e-2] \
         [near [dict get $values gain_db] 20.3678 1e-3]
 } -result {40 1 1 1 1}
+# The same case with the load on outp 4 % lower in a trial: the null falls to where
+# 0.85 gm2 70 ohm = 0.024 * 240, code 36.81, and the gain keeps the normal load.
+test model-trial-load {the step takes the load on outp of a trial} -body {
+    set values [model_params::figures [run_model [list +params=[file join $cases trial_load.txt]]] \
+        {code null_code pad_step_mv gain_db}]
+    list [dict get $values code] [near [dict get $values null_code] 36.8067 1e-3] \
+        [near [dict get $values pad_step_mv] 5.30705 1e-4]
+} -result {36 1 1}
 test model-draws {mismatch draws move the null and the code follows it} -body {
     set output [run_model [list +params=[file join $cases known.txt] +draws=20 +seed=3 +null_sigma=4]]
     set lines [regexp -all -inline -line {^draw \d+ code (\d+) ideal (\d+) null \S+} $output]
