@@ -84,18 +84,19 @@ foreach {output probe parameter pole less} [list outp iprobep rcg pole_p [dict g
 spice::send $session "alter cground = 1e-18"
 spice::send $session "alter vsrc acmag=1"
 
-# Trials as the test step finds them, with hold and pre high: outp's load with the pre-bias source
-# on it, the CS transconductance at every code with the half unit off, and the test current.
+# Trials as the test step finds them, with hold and pre high: outp's load as the step sees it, the
+# CS transconductance at every code with the half unit off, and the test current. The pre-bias
+# source on outp and the sink on the pad load both nodes in a trial, so outp's load is read from
+# the small-signal test current itself, as outp's voltage over the current G v_pad that the node
+# sum sends into it.
 harness::trial $session $vdd
 harness::set_levels $session [dict create hold $vdd pre $vdd]
 spice::send $session "alter vsrc acmag=0"
-spice::send $session "alter cground = 1"
-spice::send $session "alter iprobep acmag=1"
-set fit [model_params::load_fit $low_frequency {*}[admittance $session outp $low_frequency] \
-    $frequency {*}[admittance $session outp $frequency] [dict get $scalars gds1]]
-dict set scalars rcg_step [dict get $fit resistance]
-spice::send $session "alter iprobep acmag=0"
-spice::send $session "alter cground = 1e-18"
+spice::send $session "alter itest acmag=1"
+spice::send $session "ac lin 1 $low_frequency $low_frequency"
+dict set scalars rcg_step [model_params::step_load [harness::probe $session "real(v(outp))"] \
+    [harness::probe $session "real(v(in))"] [expr {1.0 / $rsource + 1.0 / [dict get $scalars rin]}]]
+spice::send $session "alter itest acmag=0"
 spice::send $session "alter vsrc acmag=1"
 set gm2 {}
 for {set code 0} {$code < 64} {incr code} {

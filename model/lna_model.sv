@@ -11,8 +11,8 @@ module lna_model (
     localparam real PI = 3.14159265358979;
     localparam int  CODES = 64;
     localparam int  SCALARS = 16;
-    string scalar_names [SCALARS] = '{"gm1", "gmbs1", "gds1", "rin", "rsource", "rcg", "pole_p",
-        "rcs", "pole_n", "eta", "eta_step", "itest", "offset", "noise", "half_unit", "rcg_step"};
+    string scalar_names [SCALARS] = '{"gm1", "gmbs1", "gds1", "rin", "rsource", "rcg", "rcg_step",
+        "pole_p", "rcs", "pole_n", "eta", "eta_step", "itest", "offset", "noise", "half_unit"};
 
     // PARAMETERS
     // Every value is in SI units and comes from block runs at one corner.
@@ -22,7 +22,7 @@ module lna_model (
     real rin;              // Rin, pad to vss
     real rsource;          // source resistance during calibration
     real rcg;              // outp to ac ground without M1: Rcg, the balance resistor, the injector's drain
-    real rcg_step;         // the same in a trial, with the pre-bias source on outp
+    real rcg_step;         // outp to ac ground without M1 as the test step sees it in a trial
     real pole_p;           // outp pole with its whole load, M1 included
     real rcs;              // outn to ac ground: Rcs and the cascode's output
     real pole_n;           // outn pole with its load
@@ -72,16 +72,16 @@ module lna_model (
                 4:  rin = value;
                 5:  rsource = value;
                 6:  rcg = value;
-                7:  pole_p = value;
-                8:  rcs = value;
-                9:  pole_n = value;
-                10: eta = value;
-                11: eta_step = value;
-                12: itest = value;
-                13: offset = value;
-                14: noise = value;
-                15: half_unit = value;
-                16: rcg_step = value;
+                7:  rcg_step = value;
+                8:  pole_p = value;
+                9:  rcs = value;
+                10: pole_n = value;
+                11: eta = value;
+                12: eta_step = value;
+                13: itest = value;
+                14: offset = value;
+                15: noise = value;
+                16: half_unit = value;
                 default: $fatal(1, "lna_model: %s: unknown parameter %s", path, name);
             endcase
             seen_scalar[slot] = 1'b1;

@@ -73,6 +73,17 @@ proc model_params::load_fit {low_frequency low_real low_imaginary high_frequency
         pole [expr {$low_real / (2.0 * $pi * $capacitance)}]]
 }
 
+# outp's load as a test current between outp and the pad sees it: outp falls by the current
+# G v_pad that the pad's conductance G takes, through the load.
+proc model_params::step_load {outp pad conductance} {
+    foreach {name value} [list "outp's step" $outp "the pad's step" $pad "the pad's conductance" $conductance] {
+        model_params::number $value $name
+    }
+    if {$pad <= 0 || $conductance <= 0} { error "the pad's step $pad and conductance $conductance must be positive" }
+    if {$outp >= 0} { error "outp rises by $outp with the test current, where it must fall" }
+    return [expr {-double($outp) / ($conductance * $pad)}]
+}
+
 # The half unit in codes, from the CS transconductance with it on and off at one code and off
 # at the next.
 proc model_params::half_unit {off next on} {

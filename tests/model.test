@@ -69,6 +69,17 @@ test fit-excess {an excluded conductance above the load's fails} -body {
     model_params::load_fit 1e6 4e-3 0.0 400e6 4e-3 1e-3 5e-3
 } -returnCodes error -match glob -result {*not below*}
 
+# STEP LOAD
+test step-load-known {outp at -108 ohm for a pad at 18.5 ohm and 24 mS reads 243 ohm} -body {
+    near [model_params::step_load -107.76 18.456 0.024] [expr {107.76 / (0.024 * 18.456)}] 1e-9
+} -result 1
+test step-load-sign {outp rising with the test current fails} -body {
+    model_params::step_load 107.76 18.456 0.024
+} -returnCodes error -match glob -result {*must fall*}
+test step-load-pad {a pad that does not move fails} -body {
+    model_params::step_load -107.76 0.0 0.024
+} -returnCodes error -match glob -result {*must be positive*}
+
 # HALF UNIT
 test half-known {half of a step reads 0.5 code} -body {
     near [model_params::half_unit 0.100 0.102 0.101] 0.5 1e-12
