@@ -128,20 +128,21 @@ proc calibration_yield::error_counts {errors} {
     return [join $parts ", "]
 }
 
-proc calibration_yield::document {rows date} {
+proc calibration_yield::document {rows date commit} {
     variable draws
     variable seed
     set text "# Calibration yield on the model\n\n"
     append text "Every figure here comes from the real-number model (`model/lna_model.sv` with `rtl/cal_logic.sv` in\n"
-    append text "Icarus), not from the transistors. The steps of `make calibration-yield` ran on $date. Each corner's model takes its\n"
-    append text "parameters from the nominal `model` bench at that corner, and its spreads from CI's 8 mismatch samples\n"
-    append text "(seeds 1 to 8) of the `system` and `detector` benches. $draws draws a corner start from seed $seed.\n\n"
+    append text "Icarus), not from the transistors. The last step of `make calibration-yield` wrote this record on\n"
+    append text "$date at $commit, from the runs of its first two steps. Each corner's model takes its parameters\n"
+    append text "from the nominal `model` bench at that corner, and its spreads from CI's 8 mismatch samples (seeds\n"
+    append text "1 to 8) of the `system` and `detector` benches. $draws draws a corner start from seed $seed.\n\n"
     append text "Each draw moves the decision null by a Gaussian number of codes, gives the detector a Gaussian\n"
     append text "offset, and adds the model's Gaussian detector noise to every decision. The least-noise code of a draw\n"
     append text "is the code nearest its null once the half unit is on, less a Gaussian distance between the\n"
     append text "transistors' decision null and their least-noise code. A draw misses when its code lies more than one\n"
     append text "code from that least-noise code.\n\n"
-    append text "| Corner | Null spread, codes | Offset spread, uV | Noise, uV | Null above least-noise, codes | P(error > 1 code) | Code errors | Codes, mean and sigma | Codes, range |\n"
+    append text "| Corner | Null spread, codes | Offset spread, uV | Noise, uV | Null offset, codes | P(\\|code error\\| > 1) | Code errors | Codes, mean and sigma | Codes, range |\n"
     append text "|---|---|---|---|---|---|---|---|---|\n"
     foreach row $rows {
         dict with row {
@@ -157,8 +158,8 @@ proc calibration_yield::document {rows date} {
     append text "  the flip point at the DC difference of code 32, which is also the model's nominal offset.\n"
     append text "- Noise: the model's own parameter, `detector_noise.noise_estimate_v` of the nominal run. It is an\n"
     append text "  estimate from `.noise`, because devices are silent in a transient.\n"
-    append text "- Null above the least-noise code: the mean and sample standard deviation of\n"
-    append text "  `system.null_offset_signed_codes` over the 8 samples.\n\n"
+    append text "- Null offset: the mean and sample standard deviation of `system.null_offset_signed_codes` over\n"
+    append text "  the 8 samples, the decision null less half a code above the fractional least-noise code.\n\n"
     append text "Eight samples give each spread to within about a quarter of its value. The model's gm2 table, loads\n"
     append text "and test current are the nominal ones, so a draw moves the null and not the size of a code step.\n"
     return $text
@@ -191,7 +192,13 @@ proc calibration_yield::main {samples models record} {
         puts [format "%s: %d of %d draws more than one code off" $corner [dict get $summary misses] [dict get $summary count]]
     }
     set handle [open $record w]
-    puts -nonewline $handle [calibration_yield::document $rows [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        set commit "a tree outside git"
+    } else {
+        set commit "commit $commit"
+    }
+    puts -nonewline $handle [calibration_yield::document $rows [clock format [clock seconds] -format %Y-%m-%d -gmt 1] $commit]
     close $handle
 }
 
