@@ -28,7 +28,7 @@ module logic_tb;
         checks++;
         if (!condition) begin
             failures++;
-            $display("FAIL at %0t ns: %s", $time, message);
+            $display("FAIL at %0.1f ns: %s", $realtime, message);
         end
     endtask
 
@@ -77,7 +77,7 @@ module logic_tb;
     endfunction
 
     // One calibration from the release of rst_n, checking every edge against the table, until
-    // the edge limit; abort_edge > 0 pulls rst_n low that long after that edge instead.
+    // the edge limit, or with abort_edge above 0, until rst_n falls abort_delay after that edge.
     task automatic calibrate(input string label, input int expected_code, input int abort_edge,
                              input real abort_delay);
         logic [5:0] kept;
