@@ -52,64 +52,75 @@ proc admittance {session output frequency} {
 set extra "itest outp in dc 0 ac 0\niprobep 0 outp dc 0 ac 0\niproben 0 outn dc 0 ac 0\ncground in 0 1e-18\n"
 set session [spice::open_session model [spice::deck "model parameters" "[harness::netlist $vdd $rsource]\n$extra"]]
 
-# Normal operation: M1's operating point, Rin from its current and the pad's level, the coupling
-# to M2's gate, and the CS transconductance with the half unit on.
+# M1's operating point in normal operation, and Rin from its current and the pad's level.
 harness::operate $session $vdd
 harness::set_code $session $middle_code $vdd
 spice::send $session "op"
-set scalars [dict create rsource $rsource]
+set fixed [dict create rsource $rsource]
 foreach {name quantity} {gm1 gm gmbs1 gmbs gds1 gds} {
-    dict set scalars $name [device_sum $session m1 $quantity]
+    dict set fixed $name [device_sum $session m1 $quantity]
 }
 set m1_current [expr {abs([device_sum $session m1 id])}]
-dict set scalars rin [model_params::ratio [harness::probe $session "v(in)"] $m1_current "Rin"]
-set gm2_on [cs_gm $session]
-foreach {name at} [list eta_step $low_frequency eta $frequency] {
-    spice::send $session "ac lin 1 $at $at"
-    dict set scalars $name [harness::probe $session "mag(v(xtop.xcore.gate2) / v(in))"]
-}
+dict set fixed rin [model_params::ratio [harness::probe $session "v(in)"] $m1_current "Rin"]
 
-# Output loads with the pad held at ac ground.
-spice::send $session "alter vsrc acmag=0"
-spice::send $session "alter cground = 1"
-foreach {output probe parameter pole less} [list outp iprobep rcg pole_p [dict get $scalars gds1] outn iproben rcs pole_n 0.0] {
-    spice::send $session "alter $probe acmag=1"
-    set low [admittance $session $output $low_frequency]
-    set high [admittance $session $output $frequency]
-    spice::send $session "alter $probe acmag=0"
-    set fit [model_params::load_fit $low_frequency {*}$low $frequency {*}$high $less]
-    dict set scalars $parameter [dict get $fit resistance]
-    dict set scalars $pole [dict get $fit pole]
-}
-spice::send $session "alter cground = 1e-18"
-spice::send $session "alter vsrc acmag=1"
-
-# Trials as the test step finds them, with hold and pre high: outp's load as the step sees it, the
-# CS transconductance at every code with the half unit off, and the test current. The pre-bias
-# source on outp and the sink on the pad load both nodes in a trial, so outp's load is read from
-# the small-signal test current itself, as outp's voltage over the current G v_pad that the node
-# sum sends into it.
+# The CS transconductance at every code in a trial as the test step finds it (hold and pre high),
+# with the half unit off.
 harness::trial $session $vdd
 harness::set_levels $session [dict create hold $vdd pre $vdd]
-spice::send $session "alter vsrc acmag=0"
-spice::send $session "alter itest acmag=1"
-spice::send $session "ac lin 1 $low_frequency $low_frequency"
-dict set scalars rcg_step [model_params::step_load [harness::probe $session "real(v(outp))"] \
-    [harness::probe $session "real(v(in))"] [expr {1.0 / $rsource + 1.0 / [dict get $scalars rin]}]]
-spice::send $session "alter itest acmag=0"
-spice::send $session "alter vsrc acmag=1"
 set gm2 {}
 for {set code 0} {$code < 64} {incr code} {
     harness::set_code $session $code $vdd
     spice::send $session "op"
     lappend gm2 [cs_gm $session]
 }
-dict set scalars half_unit [model_params::half_unit [lindex $gm2 $middle_code] [lindex $gm2 [expr {$middle_code + 1}]] $gm2_on]
-harness::set_code $session $middle_code $vdd
-harness::set_levels $session [dict create inj $vdd]
-spice::send $session "op"
-dict set scalars itest [expr {abs([harness::probe $session @m.xtop.xinj.xmsrc.msky130_fd_pr__nfet_01v8_lvt\[id\]])}]
-harness::set_levels $session [dict create inj 0]
+
+# The parameters that move with the code, read at one code: the coupling to M2's gate, both
+# outputs' loads and poles, and the half unit in normal operation; outp's load as the step sees
+# it and the test current in a trial. The pre-bias source on outp and its sink on the pad load
+# both nodes in a trial, so outp's load for the step is read from the small-signal test current
+# itself, as outp's voltage over the current G v_pad that the node sum sends into it.
+proc code_parameters {session code} {
+    global vdd fixed gm2 frequency low_frequency rsource
+    set values [dict create]
+    harness::operate $session $vdd
+    harness::set_code $session $code $vdd
+    spice::send $session "op"
+    set gm2_on [cs_gm $session]
+    set low [expr {min($code, 62)}]
+    set off [lindex $gm2 $code]
+    set step [expr {[lindex $gm2 [expr {$low + 1}]] - [lindex $gm2 $low]}]
+    dict set values half_unit [model_params::half_unit $off [expr {$off + $step}] $gm2_on]
+    foreach {name at} [list eta_step $low_frequency eta $frequency] {
+        spice::send $session "ac lin 1 $at $at"
+        dict set values $name [harness::probe $session "mag(v(xtop.xcore.gate2) / v(in))"]
+    }
+
+    spice::send $session "alter vsrc acmag=0"
+    spice::send $session "alter cground = 1"
+    foreach {output probe parameter pole less} [list outp iprobep rcg pole_p [dict get $fixed gds1] outn iproben rcs pole_n 0.0] {
+        spice::send $session "alter $probe acmag=1"
+        set fit [model_params::load_fit $low_frequency {*}[admittance $session $output $low_frequency] \
+            $frequency {*}[admittance $session $output $frequency] $less]
+        spice::send $session "alter $probe acmag=0"
+        dict set values $parameter [dict get $fit resistance]
+        dict set values $pole [dict get $fit pole]
+    }
+    spice::send $session "alter cground = 1e-18"
+
+    harness::trial $session $vdd
+    harness::set_levels $session [dict create hold $vdd pre $vdd]
+    spice::send $session "alter itest acmag=1"
+    spice::send $session "ac lin 1 $low_frequency $low_frequency"
+    dict set values rcg_step [model_params::step_load [harness::probe $session "real(v(outp))"] \
+        [harness::probe $session "real(v(in))"] [expr {1.0 / $rsource + 1.0 / [dict get $fixed rin]}]]
+    spice::send $session "alter itest acmag=0"
+    spice::send $session "alter vsrc acmag=1"
+    harness::set_levels $session [dict create inj $vdd]
+    spice::send $session "op"
+    dict set values itest [expr {abs([harness::probe $session @m.xtop.xinj.xmsrc.msky130_fd_pr__nfet_01v8_lvt\[id\]])}]
+    harness::set_levels $session [dict create inj 0 pre 0]
+    return $values
+}
 
 # DETECTOR
 # Its offset and its noise per decision come from the detector benches themselves, each run in a
@@ -131,11 +142,12 @@ proc bench_values {name} {
 }
 set offset_values [bench_values detector]
 set noise_values [bench_values detector_noise]
-dict set scalars offset [expr {-[spice::value $offset_values offset_code${middle_code}_v]}]
-dict set scalars noise [spice::value $noise_values noise_estimate_v]
+set detector [dict create offset [expr {-[spice::value $offset_values offset_code${middle_code}_v]}] \
+    noise [spice::value $noise_values noise_estimate_v]]
 
 # MODEL
-set parameters [model_params::write [file join $dir model_parameters.txt] $scalars $gm2]
+# The first pass reads the parameters that move with the code at the middle code, and the second
+# at the code that the first calibrated to, which the gain is compared at.
 set vvp [file join $dir model_run.vvp]
 if {[catch {
     exec iverilog -g2012 -o $vvp [file join $root rtl cal_logic.sv] [file join $root model lna_model.sv] \
@@ -143,16 +155,27 @@ if {[catch {
 } message]} {
     error "iverilog failed on the model: $message"
 }
-if {[catch {exec vvp -n $vvp +params=$parameters +seed=$noise_seed 2>@1} output]} {
-    error "the model run failed: $output"
+
+proc model_pass {name code} {
+    global session fixed detector gm2 dir vvp noise_seed
+    set scalars [dict merge $fixed $detector [code_parameters $session $code]]
+    set parameters [model_params::write [file join $dir $name.txt] $scalars $gm2]
+    if {[catch {exec vvp -n $vvp +params=$parameters +seed=$noise_seed 2>@1} output]} {
+        error "the model run failed: $output"
+    }
+    set handle [open [file join $dir $name.log] w]
+    puts -nonewline $handle $output
+    close $handle
+    set figures [model_params::figures $output {code null_code residual_uv pad_step_mv gain_db}]
+    set code [dict get $figures code]
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} { error "the model calibrated to code '$code'" }
+    return [list $scalars $figures]
 }
-set handle [open [file join $dir model_run.log] w]
-puts -nonewline $handle $output
-close $handle
-if {[regexp -line {^(FATAL|ERROR).*$} $output line]} { error "the model run failed: $line" }
-set figures [model_params::figures $output {code null_code residual_uv pad_step_mv gain_db}]
+
+lassign [model_pass model_first $middle_code] - first
+set measured_at [dict get $first code]
+lassign [model_pass model_parameters $measured_at] scalars figures
 set code [dict get $figures code]
-if {![string is integer -strict $code] || $code < 0 || $code > 63} { error "the model calibrated to code '$code'" }
 
 # TRANSISTORS AT THE MODEL'S CODE
 # The gain as the rf bench reads it, pad to differential output with the half unit on, and the
@@ -172,6 +195,7 @@ spice::close_session $session
 # FIGURES
 set transistor_db [rf::gain_db $transistor_gain 1.0]
 spice::print code $code
+spice::print measured_at_code $measured_at
 spice::print rail_codes [expr {min($code, 63 - $code)}]
 spice::print null_code [dict get $figures null_code]
 spice::print residual_uv [dict get $figures residual_uv]

@@ -36,20 +36,23 @@ and along the end steps beyond them.
 
 The `model` bench writes one file of `name value` lines in SI units (`model_parameters.txt` in its run
 folder) and the model reads it by `+params=FILE`. Every value below is from the same corner, with the
-drawn core from its capacitance-only extraction and the other blocks from their schematics.
+drawn core from its capacitance-only extraction and the other blocks from their schematics. The
+parameters that move with the code are read at one code. A first pass reads them at code 32 and runs
+the model's calibration, and the second reads them again at the code that the first reached, which is
+where the gain is compared. The typical values are those of the second pass at tt, read at code 27.
 
 | Parameter | Meaning | Typical value | From |
 |---|---|---|---|
-| gm1, gmbs1, gds1 | M1's conductances | 18.9, 2.12, 1.26 mS | operating point in normal operation at code 32, summed over M1's fingers (gate on vbcg) |
+| gm1, gmbs1, gds1 | M1's conductances | 18.9, 2.12, 1.26 mS | operating point in normal operation, summed over M1's fingers (gate on vbcg) |
 | rin | Rin | 251 ohm | the pad's level over M1's current at the same point |
 | rsource | source resistance | 50 ohm | the bench's source |
-| rcg, pole_p | outp load and pole | 244 ohm, 1.96 GHz | a 1 A ac current into outp with the pad held at ac ground: conductance at 1 MHz less gds1, capacitance from the imaginary part at 400 MHz |
+| rcg, pole_p | outp load and pole | 244 ohm, 1.96 GHz | a 1 A ac current into outp in normal operation with the pad held at ac ground: conductance at 1 MHz less gds1, capacitance from the imaginary part at 400 MHz |
 | rcg_step | outp load as the step sees it | 243 ohm | a small-signal test current at 1 MHz in a trial (detector on, hold and pre high): -v(outp) / (G v(pad)) |
-| rcs, pole_n | outn load and pole | 70.4 ohm, 3.35 GHz | the same at outn in normal operation |
-| eta, eta_step | M2's gate against the pad | 0.853, 0.850 | .ac at 400 MHz and at 1 MHz |
-| gm2_0 to gm2_63 | CS stage at each code | 57.0 to 127 mS | operating point at every code in the same trial state, half unit off: M2's gm less what its gds takes from the cascode node |
-| half_unit | half DAC unit | 0.50 code | gm2 at code 32 with the half unit on, against codes 32 and 33 off |
-| itest | test current | 282 uA | the floating source's drain current with pre and inj high at code 32 |
+| rcs, pole_n | outn load and pole | 70.6 ohm, 3.36 GHz | the same at outn |
+| eta, eta_step | M2's gate against the pad | 0.854, 0.850 | .ac in normal operation at 400 MHz and at 1 MHz |
+| gm2_0 to gm2_63 | CS stage at each code | 57.0 to 127 mS | operating point at every code in a trial (detector on, hold and pre high), half unit off: M2's gm less what its gds takes from the cascode node |
+| half_unit | half DAC unit | 0.50 code | gm2 with the half unit on in normal operation, against the same code and the next one in a trial |
+| itest | test current | 282 uA | the floating source's drain current in a trial with pre and inj high |
 | offset | detector offset | -0.5 uV | the negative of the `detector` bench's flip point at the DC difference of code 32 |
 | noise | detector noise per decision | 39.7 uV | the `detector_noise` bench's `noise_estimate_v`, an estimate from `.noise` because devices are silent in a transient |
 
@@ -66,20 +69,22 @@ build/calibration_yield/model` on this design (the drawn core from its capacitan
 other blocks from their schematics). The transistors' decision null is that of the chained calibration
 in the nominal `system` runs of `make calibration-yield`.
 
-| Corner | Model's code | Model's gain | Transistors' gain | Gain error | Model's null | Transistors' decision null |
-|---|---|---|---|---|---|---|
-| tt | 27 | 19.94 dB | 19.80 dB | 0.14 dB | 26.91 | 27.14 |
-| ss_cold | 36 | 20.41 dB | 20.25 dB | 0.16 dB | 36.11 | 36.89 |
-| ff_hot | 20 | 19.14 dB | 19.10 dB | 0.04 dB | 20.74 | 19.16 |
+| Corner | Model's code | Read at code | Model's gain | Transistors' gain | Gain error | Model's null | Transistors' decision null |
+|---|---|---|---|---|---|---|---|
+| tt | 26 | 27 | 19.90 dB | 19.75 dB | 0.15 dB | 26.67 | 27.14 |
+| ss_cold | 36 | 36 | 20.40 dB | 20.26 dB | 0.15 dB | 36.25 | 36.89 |
+| ff_hot | 19 | 20 | 19.17 dB | 19.04 dB | 0.13 dB | 19.31 | 19.16 |
 
-The model reads high at every corner. A one-off probe deck at tt, not kept, showed the CG gate bias
-following the pad by about 1.3 % through M1's gate capacitance, which the model takes as ac ground.
+The model reads 0.13 to 0.15 dB high at every corner. A one-off probe deck at tt, not kept, showed the
+CG gate bias following the pad by about 1.3 % through M1's gate capacitance, which the model takes as
+ac ground.
 
-The null is the difference of two nearly equal terms, so 1 % in either moves it by about a code. At
-ff_hot a similar probe deck read the CS path's eta_step gm2 Rcs about 1.4 % below the transistors'
-small-signal transfer, which puts the model's null 1.6 codes above the transistors'. The bench prints
-the transistors' small-signal step at the model's code (`residual_transistors_uv`, with pre high as in
-a trial) beside the model's (`residual_uv`) for that comparison.
+The null is the difference of two nearly equal terms, so 1 % in either moves it by about a code. With
+the parameters read at the middle code alone, the model's null lay 1.6 codes above the transistors' at
+ff_hot, where the coupling and the CS load at code 20 differ from those at code 32 by about 0.6 % and
+1.3 %. Read at the first pass's code, it lies within 0.7 code of the transistors' decision null at
+every corner. The bench prints the transistors' small-signal step at the model's code
+(`residual_transistors_uv`, in a trial with pre high) beside the model's (`residual_uv`).
 
 The bench also holds its own code at least 4 codes from either rail (`model_rail_margin`) and its gain at
 12 dB or more (`model_gain_floor`). The planted fault `tests/faults/cs_replica_doubled.patch` halves M2's
@@ -90,7 +95,8 @@ That was checked at tt only, on a patched copy with `signoff sim`.
 
 - The pad's pre-bias, the CS stage's square-law term and every large-signal effect: the step is linear
   in the test current.
-- The code dependence of the loads, eta and the test current, which are read at code 32.
+- The code dependence of the loads, eta, the half unit and the test current, which are read at one
+  code, so the model's step strays from the transistors' far from that code.
 - The decision null's distance from the least-noise code, which the transistors show (`null_offset`).
   The calibration yield adds it to each draw from the transistor samples.
 
