@@ -98,7 +98,7 @@ That was checked at tt only, on a patched copy with `signoff sim`.
 - The code dependence of the loads, eta, the half unit and the test current, which are read at one
   code, so the model's step strays from the transistors' far from that code.
 - The decision null's distance from the least-noise code, which the transistors show (`null_offset`).
-  The calibration yield adds it to each draw from the transistor samples.
+  The record *Calibration yield on the model* adds it to each draw from the transistor samples.
 
 ## Logic bench
 
