@@ -77,8 +77,9 @@ row is met at all seven corners except `null_offset` at ss_hot (1.22 code) and f
 ## Getting started
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus bridge (`ivlng`),
-Icarus Verilog 13, Tcl 8.6 with tcllib, Magic 8.3, Netgen 1.5 and KLayout 0.30 (for the core's layout), the SKY130
-kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is
+Icarus Verilog 13, Tcl 8.6 with tcllib, Magic 8.3, Netgen 1.5 and KLayout 0.30 (for the core's layout),
+OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys, OpenROAD and OpenSTA (for the logic's flow), the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a whole run ends in SIGNOFF OPEN.
 
 Two commands do all the set-up work:
@@ -88,11 +89,19 @@ make system    # whole-circuit calibration at tt: prints the code, the cycle cou
 make test      # tests of the calibration logic and of the measurement scripts
 ```
 
-`make all` also draws the core (`make layout`) and writes its capacitance-only extraction, with each
-transistor's fingers merged, for the whole-circuit benches (`make extracted`, which `make system` runs
+`make all` also draws the core (`make layout`) and writes its capacitance-only extraction, with the
+fingers of M1 and M3 merged, for the whole-circuit benches (`make extracted`, which `make system` runs
 first). The core's own configuration, `signoff/lna_core.toml`, judges its resistance and capacitance
-extraction. `make crossings` runs every row at the corners and the four crossings outside CI and
-writes `doc/crossings.md`, and `make picture` redraws `doc/lna_core.png`.
+extraction. Longer records run outside CI:
+
+| Target | Record |
+|---|---|
+| `make crossings` | every row at the corners and the four crossings, `doc/crossings.md` |
+| `make iip3` | two-tone IIP3 at 400 MHz at tt, `doc/iip3.md` |
+| `make calibration-yield` | the model's calibration over 1,000 draws a corner, `doc/calibration_yield.md` |
+| `make flow` | the stock OpenROAD flow on `cal_logic` alone |
+| `make plots` | the datasheet's curves from the last whole `signoff run signoff/lna.toml` (installs matplotlib from PyPI into `build/plotenv`) |
+| `make picture` | `doc/lna_core.png` |
 
 `bash .ci/run` installs the Debian packages it uses, builds the logic, runs `make test` and then
 `signoff run` on every configuration in `signoff/`.
@@ -151,10 +160,12 @@ are silent in a transient.
 |---|---|
 | circuits | one SPICE subcircuit a block; `lna_top` only wires them |
 | rtl | `cal_logic.sv` |
-| benches | the sign-off benches and the shared bench netlist |
-| scripts | measurement procedures (noise figure, S11, tone amplitude, trim and offset searches) |
+| model | the real-number SystemVerilog model and its wrapper around `cal_logic` |
+| flow | the stock OpenROAD flow's configuration, SDC and run script for `cal_logic` |
+| benches | the sign-off benches, the shared bench netlist and the logic's testbench |
+| scripts | measurement procedures (noise figure, S11, tone amplitude, two-tone products, trim and offset searches, flow reports, model parameters) and the datasheet's plot script |
 | signoff | configuration, locked limits and the pending list |
-| tests | Tcl tests and their inputs in `tests/cases` |
+| tests | Tcl tests, their inputs in `tests/cases` and the planted faults in `tests/faults` |
 | layout | the core's Magic script, the finger merge for its extraction and the picture script |
 | crossings | the configuration that runs every row at the crossings, outside CI |
-| doc | design review table, design notes, the core's layout notes and the crossings table |
+| doc | datasheet, design review table, design notes, the core's layout notes, the model, and the records of the crossings, IIP3 and calibration yield |
