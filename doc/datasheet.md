@@ -96,7 +96,12 @@ extracted), from `make crossings` on commit 9efaafe (2026-12-24), unless the sou
 | Calibrated code | nominal, over the corners | 19 | 27 | 36 | | extracted, system |
 | Code error against the least-noise code | 24 mismatch samples, three corners | 0 | 0 | 1 | codes | extracted, system (CI run on 9efaafe) |
 | Slowest bias settling from the reset state | after a 10 us supply ramp | 18.9 | | 34.3 | us | extracted, startup |
-| IIP3 at 400 MHz | tones at 400 and 410 MHz, tt | | see below | | dBm | extracted |
+| IIP3 at 400 MHz | tones at 400 and 410 MHz, least-noise code, tt | | 10.9 | | dBm | extracted, `make iip3` on commit 615fb95 |
+
+The calibration was also run on the real-number model over 1,000 draws of mismatch and decision noise a
+corner, with spreads from the transistor samples. No draw landed more than one code from its least-noise
+code at tt, ss_cold or ff_hot (model figures, *Calibration yield on the model*). The model's gain at
+400 MHz lies within 0.15 dB of the transistors' at the three corners of CI (*Real-number model*).
 
 The noise figure is read from ngspice's `.noise` on the transistors. The detector's own noise per decision is an
 estimate from `.noise` as well, because devices are silent in a transient.
