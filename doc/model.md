@@ -64,26 +64,34 @@ the offset is within the search's resolution of zero.
 The bench runs the model's calibration with the noise seed fixed at 1, then reads the transistors' gain
 at 400 MHz at the model's code in the same way as the `rf` bench (pad to differential output, half unit
 on). `model.gain_error_db` is the difference, which the specification holds to 0.5 dB. The figures below
-come from `signoff sim signoff/lna.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out
-build/calibration_yield/model` on this design (the drawn core from its capacitance-only extraction, the
-other blocks from their schematics). The transistors' decision null is that of the chained calibration
-in the nominal `system` runs of `make calibration-yield`.
+come from `signoff sim crossings/lna.toml model --corner tt,ss_cold,ff_hot,ss_hot,ff_low_supply,ss_low_passives,ff_high_passives --samples 0`
+on commit ea6b735, with M2 described finger by finger (the drawn core from its capacitance-only
+extraction, the other blocks from their schematics). CI prints the first three corners again.
 
-| Corner | Model's code | Read at code | Model's gain | Transistors' gain | Gain error | Model's null | Transistors' decision null |
-|---|---|---|---|---|---|---|---|
-| tt | 26 | 27 | 19.90 dB | 19.75 dB | 0.15 dB | 26.67 | 27.14 |
-| ss_cold | 36 | 36 | 20.40 dB | 20.26 dB | 0.15 dB | 36.25 | 36.89 |
-| ff_hot | 19 | 20 | 19.17 dB | 19.04 dB | 0.13 dB | 19.31 | 19.16 |
+| Corner | Model's code | Read at code | Model's null | Model's gain | Transistors' gain | Gain error |
+|---|---|---|---|---|---|---|
+| tt | 27 | 27 | 26.96 | 19.94 dB | 19.79 dB | 0.15 dB |
+| ss_cold | 37 | 37 | 37.98 | 20.36 dB | 20.22 dB | 0.15 dB |
+| ff_hot | 19 | 20 | 18.95 | 19.19 dB | 19.06 dB | 0.13 dB |
+| ss_hot | 33 | 33 | 34.11 | 20.48 dB | 20.34 dB | 0.14 dB |
+| ff_low_supply | 21 | 23 | 21.38 | 19.04 dB | 18.94 dB | 0.10 dB |
+| ss_low_passives | 24 | 25 | 24.63 | 19.11 dB | 18.93 dB | 0.18 dB |
+| ff_high_passives | 31 | 31 | 30.70 | 20.73 dB | 20.62 dB | 0.11 dB |
 
-The model reads 0.13 to 0.15 dB high at every corner. A one-off probe deck at tt, not kept, showed the
+The model bench ran past its time-out at six of the seven corners in the whole `make crossings` run of
+the same commit, where it shared the machine with every other bench, so the crossings record shows its
+rows unmeasured. The time-out was raised to 20 minutes, and the run above measured it on its own.
+
+The model reads 0.10 to 0.18 dB high at every corner. A one-off probe deck at tt, not kept, showed the
 CG gate bias following the pad by about 1.3 % through M1's gate capacitance, which the model takes as
 ac ground.
 
 The null is the difference of two nearly equal terms, so 1 % in either moves it by about a code. With
 the parameters read at the middle code alone, the model's null lay 1.6 codes above the transistors' at
 ff_hot, where the coupling and the CS load at code 20 differ from those at code 32 by about 0.6 % and
-1.3 %. Read at the first pass's code, it lies within 0.7 code of the transistors' decision null at
-every corner. The bench prints the transistors' small-signal step at the model's code
+1.3 %. Read at the first pass's code, it lies within 0.8 code of the transistors' decision null at
+all seven corners (0.77 code below it at ss_cold, against the nominal `system` runs of the same
+crossings run). The bench prints the transistors' small-signal step at the model's code
 (`residual_transistors_uv`, in a trial with pre high) beside the model's (`residual_uv`).
 
 The bench also holds its own code at least 4 codes from either rail (`model_rail_margin`) and its gain at
