@@ -24,55 +24,63 @@ the differential output. It runs from 1.7 to 1.9 V over -40 to 85 C with a 20 MH
 
 ## Results
 
-Every figure below is from one whole run of `bash .ci/run` in a clean clone of commit 9efaafe (2026-12-24),
-whose `signoff run signoff/lna.toml` simulates the three corners with 8 fixed-seed mismatch samples where the
-row asks for them. In `signoff/lna.toml` the drawn core is simulated from its capacitance-only extraction
-(marked extracted) and the other blocks are schematics. `signoff/lna_core.toml` judges the core alone on its
-resistance and capacitance extraction. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R
-and C) and ff_hot (ff, 1.9 V, 85 C, low R and C).
+Every figure below is from `make crossings` on the design of commit ea6b735 (2026-12-24), whose
+`signoff run crossings/lna.toml` simulates every row of `signoff/lna.toml` at the three corners of CI (with the
+same 8 fixed-seed mismatch samples where a row asks for them) and at four crossings. The table gives the three
+corners of CI, which `bash .ci/run` repeats. In `signoff/lna.toml` the drawn core is simulated from its
+capacitance-only extraction (marked extracted) and the other blocks are schematics. `signoff/lna_core.toml`
+judges the core alone on its resistance and capacitance extraction. The corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.7 V, -40 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C).
 
 | Row | Limit | Worst figure | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain, pad to differential output, 100 to 800 MHz | at least 12 dB | 18.8 dB | ff_hot | extracted | rf | met |
-| Noise figure, 0.4 pF pad, 100 to 800 MHz | at most 4.5 dB | 4.26 dB (3.64 at tt) | ff_hot | extracted | rf | met |
-| S11, 0.4 pF pad, 100 to 800 MHz | at most -8 dB | -10.4 dB | ff_hot | extracted | rf | met |
-| Supply rejection at 20 MHz, 8 samples, controls on the supply | at least 30 dB | 37.1 dB (39.6 at ss_cold, 44.4 at tt) | ff_hot sample 5 | extracted | psrr | met |
+| Gain, pad to differential output, 100 to 800 MHz | at least 12 dB | 18.7 dB | ff_hot | extracted | rf | met |
+| Noise figure, 0.4 pF pad, 100 to 800 MHz | at most 4.5 dB | 4.21 dB (3.58 at tt) | ff_hot | extracted | rf | met |
+| S11, 0.4 pF pad, 100 to 800 MHz | at most -8 dB | -10.3 dB | ff_hot | extracted | rf | met |
+| Supply rejection at 20 MHz, 8 samples, controls on the supply | at least 30 dB | 36.0 dB (40.5 at ss_cold, 44.3 at tt) | ff_hot sample 1 | extracted | psrr | met |
 | Calibration cycles | at most 64 | 62 | every corner | extracted | system | met |
-| Calibrated code from the .noise optimum, 8 samples | at most 1 code | 1 code (in 3 of 24 samples, 0 in the rest) | tt samples 1 and 8, ss_cold sample 7 | extracted | system | met |
+| Calibrated code from the .noise optimum, 8 samples | at most 1 code | 1 code (in 7 of 24 samples, 0 in the rest) | tt, ss_cold, ff_hot | extracted | system | met |
 | Supply power after calibration | at most 20 mW | 19.58 mW | tt | extracted | system | met |
-| Detector offset over one code's step, 8 samples | at most 0.5 | 0.18 | ss_cold sample 6 | extracted | detector | met |
+| Detector offset over one code's step, 8 samples | at most 0.5 | 0.24 | ss_cold sample 2 | extracted | detector | met |
 | Tone gain at 400 MHz after calibration | at least 12 dB | 19.8 dB at tt, 18.8 dB over all | ff_hot | extracted | system | met |
 | Bias settling after a 10 us ramp | at most 2 us | 0 us | every corner | extracted | startup | met |
+| Model gain against transistors at 400 MHz | at most 0.5 dB | 0.15 dB (0.10 to 0.18 at all seven corners, run alone) | tt | model | model | met |
+| Logic bench failures around the model | 0 | 0 of 16,499 checks | | RTL | logic | met |
+| Outputs unknown after reset | 0 | 0 of 177 checks | | RTL | logic | met |
+| Flow: routing and antenna violations | 0 | 0 | | flow | flow | met |
+| Flow: worst slack at the slow corner, 5 % derate | at least 0 ns | 0.85 ns (hold; setup 4.75 ns) | ss, 1.60 V, -40 C | flow | flow | met |
+| Flow: worst slack at the fast corner, 5 % derate | at least 0 ns | 0.20 ns (hold) | ff, 1.95 V, -40 C | flow | flow | met |
+| IIP3 at 400 MHz (stretch) | at least -10 dBm | 10.9 dBm | tt | extracted | iip3 | met |
 | Slowest bias from the reset state (own row) | at most 250 us | 32.1 us (vbcas) | ss_cold | extracted | startup | met |
 | Last detector release before the test current (own row) | at least 10 ns | 49.9 ns | every corner | extracted | system | met |
 | CS gate against the DAC replica after done (own row) | at most 0.5 code | 0.17 code | ff_hot | extracted | system | met |
-| Least-noise code from either rail, 8 samples (own row) | at least 4 codes | 17 codes | ff_hot sample 3 | extracted | system | met |
-| Chained decision null against the fractional least-noise code (own row) | at most 0.3 code | 0.19 code (-0.03 at tt, +0.15 at ss_cold) | ff_hot | extracted | system | met |
+| Least-noise code from either rail, 8 samples (own row) | at least 4 codes | 16 codes | ff_hot sample 7 | extracted | system | met |
+| Chained decision null against the fractional least-noise code (own row) | at most 0.3 code | 0.22 code (-0.03 at tt, +0.18 at ff_hot) | ss_cold | extracted | system | met |
 | Code shift from a start at the 1 ms reset wait (own row) | 0 codes | 0 | tt, ss_cold | extracted | system_wait | met |
-| Code error with seeded per-decision errors, 4 seeds (own row) | at most 1 code | 1 code | tt, ff_hot | extracted | system_seeded | met |
-| Detector noise per decision over the 62-to-63 step, estimate from .noise (own row) | at most 0.35 code | 0.30 code (0.08 at ff_hot) | ss_cold | extracted | detector_noise | met |
+| Code error with seeded per-decision errors, 4 seeds (own row) | at most 1 code | 1 code | ff_hot | extracted | system_seeded | met |
+| Detector noise per decision over the 62-to-63 step, estimate from .noise (own row) | at most 0.35 code | 0.30 code (0.08 at ff_hot) | tt | extracted | detector_noise | met |
 | Pre-bias share of the test step (own row) | 0.4 to 0.6 | 0.51 to 0.52 over the corners | ss_cold | extracted | injector | met |
-| DAC DNL over 64 codes (own row) | at least -0.5 LSB | -0.15 LSB | ff_hot | extracted | dac | met |
-| Core gain at 400 MHz, core alone (`signoff/lna_core.toml`) | at least 12 dB | 14.5 dB (15.4 dB capacitance only) | ff_hot | extracted, R and C | core | met |
-| M2's current against the schematic core's, core alone (own row) | at most 2 % | 6.8 % low (4.2 at tt, 2.0 at ff_hot) | ss_cold | extracted, R and C | core | missed, pending |
-| IIP3 at 400 MHz (stretch) | at least -10 dBm | not measured | | | | pending |
-| Model gain against transistors | at most 0.5 dB | not measured | | | | pending |
-| Logic bench, reset test, flow | zero failures, unknowns, violations; no negative slack | not measured | | | | pending |
+| DAC DNL over 64 codes (own row) | at least -0.5 LSB | -0.16 LSB | ff_hot | extracted | dac | met |
+| Model's code from either rail, model's gain (own rows) | at least 4 codes, at least 12 dB | 19 codes, 19.2 dB | ff_hot | model | model | met |
+| Core gain at 400 MHz, core alone (`signoff/lna_core.toml`) | at least 12 dB | 14.6 dB | ff_hot | extracted, R and C | core | met |
+| M2's current against the schematic core's, core alone (own row) | at most 2 % | 3.03 % low (2.71 at tt, 2.48 at ff_hot) | ss_cold | extracted, R and C | core | missed, pending |
 
-Over the 24 mismatch samples the signed null offset of the chained calibration ran from -0.31 to +0.11 code at
-tt, -0.21 to +0.34 at ss_cold and -0.01 to +0.26 at ff_hot (the row itself is judged on the nominal runs).
+The core-alone figures are from `signoff sim signoff/lna_core.toml core` at each corner on the same layout,
+and the model's seven corners from `signoff sim crossings/lna.toml model` run alone (`doc/model.md`).
+Over the 24 mismatch samples the signed null offset of the chained calibration ran from -0.20 to +0.09 code at
+tt, -0.15 to +0.33 at ss_cold and +0.09 to +0.31 at ff_hot (the row itself is judged on the nominal runs).
 
-`signoff/lna.toml` ended in SIGNOFF OPEN, with only the rows of `signoff/pending` open.
-`signoff/lna_core.toml` ended in SIGNOFF OPEN too: zero DRC errors in KLayout and Magic, an LVS match in
-Netgen, the core gain met, and its planted LVS fault caught, while `m2_current` misses and its planted fault
-(the ground via arrays cut to single vias, 22 % and more) cannot count until the row passes on the clean
-layout. The planted circuit fault (the pre-bias sink at the full test current) is caught by the pre_share row.
-The whole `bash .ci/run` took 20 min 22 s of wall time and about 131 CPU-minutes on 8 cores.
-The noise figure is from `.noise` on the transistors, and the detector's noise is an estimate
-from `.noise`, because devices are silent in a transient. `make crossings` judges every row at the four
-crossings too. Its last run, on the design of commit 9efaafe, is recorded in `doc/crossings.md`: every built
-row is met at all seven corners except `null_offset` at ss_hot (1.22 code) and ff_high_passives (0.56) and
-`detector_noise` at ff_high_passives (0.94), which stay in `signoff/pending` under crossings.
+`signoff/lna.toml` ends in SIGNOFF OPEN only if every miss is on `signoff/pending`, and in that run every
+row of it is met. `signoff/lna_core.toml` ends in SIGNOFF OPEN too: zero DRC errors in KLayout and Magic, an LVS
+match in Netgen, the core gain met and its planted LVS fault caught, while `m2_current` misses and its planted
+fault (the ground via arrays cut, 16 % at tt) cannot count until the row passes on the clean layout. The planted
+faults of `signoff/lna.toml` are the pre-bias sink at the full test current (caught by pre_share), the DAC's CS
+replica with twice its fingers (caught by the model's rail margin) and each bit kept on the inverse of dec
+(caught by the logic bench).
+The noise figure is from `.noise` on the transistors, and the detector's noise is an estimate from `.noise`,
+because devices are silent in a transient. At the four crossings every built row is met except `null_offset`
+at ss_hot (1.31 code) and ff_high_passives (0.57) and `detector_noise` at ff_high_passives (1.31), which stay
+in `signoff/pending` under crossings (`doc/crossings.md`). The datasheet is `doc/datasheet.md`.
 
 ## Getting started
 

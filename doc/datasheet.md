@@ -97,7 +97,7 @@ extracted), from `make crossings` on the design of commit ea6b735 (2026-12-24), 
 | Calibrated code | nominal, over the corners | 18 | 27 | 38 | | extracted, system |
 | Code error against the least-noise code | 24 mismatch samples, three corners | 0 | 0 | 1 | codes | extracted, system |
 | Slowest bias settling from the reset state | after a 10 us supply ramp | 19.0 | 26.0 | 34.3 | us | extracted, startup |
-| IIP3 at 400 MHz | tones at 400 and 410 MHz, least-noise code, tt | | 10.9 | | dBm | extracted, `make iip3` on commit 615fb95 |
+| IIP3 at 400 MHz | tones at 400 and 410 MHz, least-noise code, tt | | 10.9 | | dBm | extracted, iip3 (slope 2.97 in `make iip3` on commit 615fb95) |
 
 The calibration was also run on the real-number model over 1,000 draws of mismatch and decision noise a
 corner, with spreads from the transistor samples. No draw landed more than one code from its least-noise
