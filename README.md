@@ -70,8 +70,11 @@ and the model's seven corners from `signoff sim crossings/lna.toml model` run al
 Over the 24 mismatch samples the signed null offset of the chained calibration ran from -0.20 to +0.09 code at
 tt, -0.15 to +0.33 at ss_cold and +0.09 to +0.31 at ff_hot (the row itself is judged on the nominal runs).
 
-`signoff/lna.toml` ends in SIGNOFF OPEN only if every miss is on `signoff/pending`, and in that run every
-row of it is met. `signoff/lna_core.toml` ends in SIGNOFF OPEN too: zero DRC errors in KLayout and Magic, an LVS
+A whole `bash .ci/run` in a clean clone of commit 7ef485f (empty HOME, 8 cores) printed the same figures at
+the three corners, passed `make test` (452 tests) and ended `signoff/lna.toml` in SIGNOFF PASS, with all three
+of its planted faults caught. It took 50 min 7 s of wall time and about 265 CPU-minutes, over the 30 minutes
+that CI aims at: the model bench and its fault rerun, the IIP3 transient and the flow added about 28 minutes of
+wall time to the last run before them. `signoff/lna_core.toml` ends in SIGNOFF OPEN too: zero DRC errors in KLayout and Magic, an LVS
 match in Netgen, the core gain met and its planted LVS fault caught, while `m2_current` misses and its planted
 fault (the ground via arrays cut, 16 % at tt) cannot count until the row passes on the clean layout. The planted
 faults of `signoff/lna.toml` are the pre-bias sink at the full test current (caught by pre_share), the DAC's CS
