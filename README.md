@@ -75,7 +75,7 @@ the three corners, passed `make test` (452 tests) and ended `signoff/lna.toml` i
 of its planted faults caught. It took 50 min 7 s of wall time and about 265 CPU-minutes, over the 30 minutes
 that CI aims at: the model bench and its fault rerun, the IIP3 transient, the flow and M2's 144 separate
 fingers in every whole-circuit bench together added about 28 minutes of
-wall time to the last run before them. `signoff/lna_core.toml` ends in SIGNOFF OPEN too: zero DRC errors in KLayout and Magic, an LVS
+wall time to the last run before them. `signoff/lna_core.toml` ended in SIGNOFF OPEN: zero DRC errors in KLayout and Magic, an LVS
 match in Netgen, the core gain met and its planted LVS fault caught, while `m2_current` misses and its planted
 fault (the ground via arrays cut, 16 % at tt) cannot count until the row passes on the clean layout. The planted
 faults of `signoff/lna.toml` are the pre-bias sink at the full test current (caught by pre_share), the DAC's CS
