@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches harness.tcl]
 source [file join $root scripts model_params.tcl]
+source [file join $root scripts calibration_yield.tcl]
 
 set vdd [spice::env vdd]
 set dir [file normalize [spice::workdir]]
@@ -148,13 +149,7 @@ set detector [dict create offset [expr {-[spice::value $offset_values offset_cod
 # MODEL
 # The first pass reads the parameters that move with the code at the middle code, and the second
 # at the code that the first calibrated to, which the gain is compared at.
-set vvp [file join $dir model_run.vvp]
-if {[catch {
-    exec iverilog -g2012 -o $vvp [file join $root rtl cal_logic.sv] [file join $root model lna_model.sv] \
-        [file join $root model model_run.sv] 2>@1
-} message]} {
-    error "iverilog failed on the model: $message"
-}
+set vvp [calibration_yield::build $dir]
 
 proc model_pass {name code} {
     global session fixed detector gm2 dir vvp noise_seed
