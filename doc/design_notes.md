@@ -744,3 +744,19 @@ The offset's spread over the sources (0.36 code at tt, 0.46 at ff_hot on the dra
 spread over the corners, so the wider devices trade the 45 ohm miss at ff_hot for a 55 ohm miss at tt.
 Made with `signoff sim signoff/lna.toml system --corner ff_hot --samples 0 --at rsource=45` and
 `--corner tt --at rsource=55` on a scratch copy with that core.
+
+## Planted ground fault bypassed by the new strap
+
+With M2 redrawn for two contact columns, the third-metal ground strap's ends touch the ground spines, so the
+planted fault that cuts the via arrays to single vias no longer raised M2's source resistance. The patch now also
+cuts the strap back from the spines and drops two via2 at each end, and reads 16.1 % at tt on a patched copy
+(`signoff sim signoff/lna_core.toml core --corner tt` on that copy).
+
+## Model bench past its time-out in a loaded run
+
+In `make crossings` on commit ea6b735 the `model` bench, which runs the detector benches inside its own, did not
+finish within its 7-minute time-out at six of seven corners while every other bench shared the machine, so its
+rows and the CS replica fault read no value there. It took 8 minutes 22 seconds with seven corners at once, and a
+later run at tt alone took 10 minutes 31 seconds, so the bench sits well inside a 7-minute time-out only on a
+quiet machine, if at all. The time-out is now 20 minutes, and CI's whole run on 7ef485f measured all three
+model rows and caught the fault.
