@@ -18,13 +18,14 @@ layout: $(BUILD)/layout/lna_core.gds
 $(BUILD)/layout/lna_core.gds: layout/lna_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
-# The core's capacitance-only extraction with the fingers of each transistor merged, for the whole-circuit
-# benches. signoff/lna_core.toml extracts resistance too, so a configuration of its own keeps this one.
-extracted: $(BUILD)/extracted/lna_core_merged.spice
+# The core's resistance and capacitance extraction, reduced for the whole-circuit benches: fingers merged,
+# each device group's terminals joined at hubs, and the wiring between hubs and pins replaced by its
+# exact equivalent network.
+extracted: $(BUILD)/extracted/lna_core_reduced.spice
 
-$(BUILD)/extracted/lna_core_merged.spice: $(BUILD)/layout/lna_core.gds layout/merge_fingers.tcl layout/lna_core_c.toml
-	signoff extract layout/lna_core_c.toml lna_core
-	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/lna_core.spice $@
+$(BUILD)/extracted/lna_core_reduced.spice: $(BUILD)/layout/lna_core.gds layout/reduce_extraction.tcl signoff/lna_core.toml
+	signoff extract signoff/lna_core.toml lna_core
+	tclsh layout/reduce_extraction.tcl $(BUILD)/extracted/lna_core.spice $@ $(BUILD)/extracted/reduction
 
 # Picture of the drawn core for doc/layout.md, from KLayout's LayoutView.
 picture: doc/lna_core.png

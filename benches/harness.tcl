@@ -167,7 +167,8 @@ proc harness::probe {session expression} {
 
 # CG NOISE AGAINST CODE
 # The noise vectors of the CG transistor in lna_core: the schematic's xm1, or every finger of an
-# extracted core, which Magic renumbers. Fingers are found by their gate on vbcg.
+# extracted core, which Magic renumbers. Fingers are found by their gate on vbcg or on one of its
+# pieces (vbcg__*).
 proc harness::cg_noise_vectors {text} {
     set text [regsub -all {\n\+} $text " "]
     set inside 0
@@ -181,7 +182,7 @@ proc harness::cg_noise_vectors {text} {
         if {!$inside} { continue }
         if {[lindex $words 0] eq ".ends"} { break }
         if {[string index [lindex $words 0] 0] ne "x" || [lindex $words 5] ne "sky130_fd_pr__nfet_01v8"} { continue }
-        if {[lindex $words 2] eq "vbcg"} {
+        if {[regsub {__.*} [lindex $words 2] ""] eq "vbcg"} {
             lappend vectors onoise.m.xtop.xcore.[lindex $words 0].msky130_fd_pr__nfet_01v8
         }
     }

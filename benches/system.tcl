@@ -77,9 +77,12 @@ switch -- $mode {
         # DECISION NULL
         # The null of the chained calibration, from the test steps at the final code and the next
         # one. The half DAC unit that comes on after done puts the applied current at the null on
-        # average, so the null less half a code is set against the least-noise code.
-        set null [rf::chained_null [dict get $values trials] $code]
-        set null_offset [expr {$null - 0.5 - $fractional_optimum}]
+        # average, so the null less half a code is set against the least-noise code. A search that
+        # ends on the top code has no trial above it, and the null_offset row then stays unmeasured.
+        if {$code < 63} {
+            set null [rf::chained_null [dict get $values trials] $code]
+            set null_offset [expr {$null - 0.5 - $fractional_optimum}]
+        }
 
         # TONE GAIN
         set times {}
@@ -106,9 +109,13 @@ switch -- $mode {
         spice::print code $code
         spice::print code_error [expr {abs($code - $optimum)}]
         spice::print fractional_optimum $fractional_optimum
-        spice::print decision_null $null
-        spice::print null_offset_codes [expr {abs($null_offset)}]
-        spice::print null_offset_signed_codes $null_offset
+        if {[info exists null]} {
+            spice::print decision_null $null
+            spice::print null_offset_codes [expr {abs($null_offset)}]
+            spice::print null_offset_signed_codes $null_offset
+        } else {
+            puts "the search ended on code 63, so no trial brackets the decision null"
+        }
         spice::print cycles [tone::cycles [spice::value $values clock_edge] $period \
             [spice::value $values release_time] [spice::value $values done_time]]
         spice::print release_margin_ns [expr {1e9 * [calibration::release_margin $values]}]

@@ -16,7 +16,7 @@ proc model_params::number {value what} {
 # DEVICES
 # Instances of a model in one subcircuit whose gate is on a given net, as ngspice names them
 # (lower case). The extraction renames devices but keeps the nets, so a transistor is found by
-# its gate; every finger that the extraction left apart is returned.
+# its gate's net (a piece NET__* counts as NET); every finger that the extraction left apart is returned.
 proc model_params::devices {text cell gate model} {
     set text [regsub -all {\n\+} $text " "]
     set inside 0
@@ -32,7 +32,7 @@ proc model_params::devices {text cell gate model} {
         if {!$inside} { continue }
         if {[lindex $words 0] eq ".ends"} { set inside 0; continue }
         if {[string index [lindex $words 0] 0] ne "x" || [lindex $words 5] ne [string tolower $model]} { continue }
-        if {[lindex $words 2] eq [string tolower $gate]} { lappend names [lindex $words 0] }
+        if {[regsub {__.*} [lindex $words 2] ""] eq [string tolower $gate]} { lappend names [lindex $words 0] }
     }
     if {!$found} { error "no subcircuit $cell in the netlist" }
     if {![llength $names]} { error "no $model in $cell with its gate on $gate" }

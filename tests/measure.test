@@ -357,6 +357,12 @@ C1 in vss 1f
 X1 a vbcg b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 .ends"
 } -result {onoise.m.xtop.xcore.x7.msky130_fd_pr__nfet_01v8 onoise.m.xtop.xcore.x9.msky130_fd_pr__nfet_01v8}
+test cg-hub {the reduced extraction's CG device has its gate on a hub of vbcg, and a net named alike is left out} -body {
+    harness::cg_noise_vectors ".subckt lna_core in outp outn vbcg vss
+X24 in__hub2 vbcg__hub1 outp__hub2 vss__hub4 sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36
+X25 a vbcg2 b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends"
+} -result {onoise.m.xtop.xcore.x24.msky130_fd_pr__nfet_01v8}
 test cg-missing {a netlist without the core fails} -body {
     harness::cg_noise_vectors ".subckt bias_gen vbcg vss\n.ends"
 } -returnCodes error -match glob -result {*no lna_core*}

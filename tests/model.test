@@ -31,6 +31,12 @@ test devices-gate {M1 is told from the bypass switch and from another cell's dev
 test devices-model {a device of another model on the same gate is left out} -body {
     model_params::devices [read_case core.spice] lna_core gate2 sky130_fd_pr__nfet_01v8
 } -returnCodes error -match glob -result {*no sky130_fd_pr__nfet_01v8 in lna_core*}
+test devices-piece {a gate on a piece of the net, as the reduced extraction names its hubs, counts} -body {
+    model_params::devices ".subckt lna_core in vbcg__hub1 vss
+X24 in__hub2 vbcg__hub1 outp__hub2 vss__hub4 sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36
+X25 a vbcgx b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends" lna_core vbcg sky130_fd_pr__nfet_01v8
+} -result {x24}
 test devices-cell {a missing subcircuit fails} -body {
     model_params::devices [read_case core.spice] trim_dac vbcs sky130_fd_pr__nfet_01v8_lvt
 } -returnCodes error -match glob -result {*no subcircuit trim_dac*}
