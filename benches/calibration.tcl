@@ -33,7 +33,7 @@ proc calibration::deck {vdd vvp options} {
     set options [dict merge [dict create source "dc 0" rsource 50 extra ""] $options]
     set half [expr {$vdd / 2}]
 
-    set body ".include \"$harness::top\"\n\n* SUPPLY\nvdd vdd 0 dc $vdd\nvss vss 0 dc 0\n\n"
+    set body "[harness::top_text]\n\n* SUPPLY\nvdd vdd 0 dc $vdd\nvss vss 0 dc 0\n\n"
     append body "* SOURCE AND PAD\n"
     append body "vsrc emf 0 [dict get $options source]\n"
     append body "rsrc emf port [dict get $options rsource]\n"
@@ -47,7 +47,7 @@ proc calibration::deck {vdd vvp options} {
     }
     append body "cpad in 0 0.4p\n\n"
     append body "* DEVICE UNDER TEST\n"
-    append body "xtop in outp outn [join $harness::controls] dec vdd vss lna_top\n"
+    append body "xtop in outp outn [join $harness::controls] dec vdd vss tap_drain tap_source lna_top\n"
     append body "cloadp outp 0 200f\ncloadn outn 0 200f\n\n"
     if {[dict exists $options errors]} {
         # Each decision's error is a voltage across the outputs while the test current is on,

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. scripts spice.tcl]
+source [file join [file dirname [info script]] .. layout reduce_extraction.tcl]
 
 set vdd [spice::env vdd]
 set schematic [file normalize [file join [file dirname [info script]] .. circuits lna_core.spice]]
@@ -44,7 +45,7 @@ xcas_foot cas_source cas_source 0 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=2.
 
 * DEVICE UNDER TEST
 * hold is high, as in normal operation after calibration.
-xcore in outp outn vbcg vbcs vbcas core_vdd core_vdd 0 lna_core
+xcore in outp outn tap_drain tap_source vbcg vbcs vbcas core_vdd core_vdd 0 lna_core
 cloadp outp 0 200f
 cloadn outn 0 200f
 }]
@@ -59,6 +60,8 @@ proc control {with_gain} {
         append text "ac lin 1 400meg 400meg\n"
         append text "let gain_db = 20 * log10(mag(v(outp) - v(outn)) / mag(v(in)))\n"
         append text "echo \"gain_db = \$&gain_db\"\n"
+        append text "noise v(outp,outn) vsrc lin 1 800meg 800meg\nsetplot noise1\n"
+        append text "let input_noise = inoise_spectrum\necho \"input_noise = \$&input_noise\"\n"
     }
     append text "alter ics dc=0\nop\n"
     append text "echo \"supply_off = \$&i(vmeter)\"\necho \"vbcs_off = \$&v(vbcs)\"\n"
@@ -78,8 +81,18 @@ proc run {name title netlist with_gain} {
 }
 
 # RUNS
+# The whole-circuit benches simulate layout/reduce_extraction.tcl's reduction of this extraction, so
+# the same deck also runs on a reduction made here from it.
 set drawn [run core_extracted "core bench on the extraction" [spice::env netlist] 1]
 set reference [run core_schematic "core bench on the schematic" $schematic 0]
+set handle [open [spice::env netlist]]
+set extraction [read $handle]
+close $handle
+set reduced [file join [spice::workdir] lna_core_reduced.spice]
+set handle [open $reduced w]
+puts -nonewline $handle [reduce $extraction [file join [spice::workdir] reduction]]
+close $handle
+set lumped [run core_reduced "core bench on the reduced extraction" $reduced 1]
 
 # FIGURES
 set extracted_current [dict get $drawn m2_current]
@@ -90,3 +103,6 @@ spice::print outn_dc_schematic_v [spice::value $reference outn_dc]
 spice::print m2_current_ma [expr {1e3 * $extracted_current}]
 spice::print m2_current_schematic_ma [expr {1e3 * $schematic_current}]
 spice::print m2_current_error_pct [expr {100.0 * abs($extracted_current / $schematic_current - 1.0)}]
+spice::print reduction_gain_error_db [expr {abs([spice::value $lumped gain_db] - [spice::value $drawn gain_db])}]
+spice::print reduction_current_error_pct [expr {100.0 * abs([dict get $lumped m2_current] / $extracted_current - 1.0)}]
+spice::print reduction_noise_error_db [expr {abs(20.0 * log10([spice::value $lumped input_noise] / [spice::value $drawn input_noise]))}]

@@ -5,7 +5,7 @@ source [file join $root benches harness.tcl]
 # DC differences at codes 0, 32 and 63, the common-mode step at injection and the smallest
 # change of the step for one code, all from the whole LNA at this corner and sample.
 set vdd [spice::env vdd]
-set session [spice::open_session lna_levels [spice::deck "detector levels" "[harness::netlist $vdd]\nitest outp in dc 0 ac 0\n"]]
+set session [spice::open_session lna_levels [spice::deck "detector levels" "[harness::netlist $vdd]\nitest tap_drain tap_source dc 0 ac 0\n"]]
 set lna_levels [harness::detector_levels $session $vdd]
 spice::close_session $session
 

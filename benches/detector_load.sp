@@ -28,10 +28,10 @@ vdone done 0 {vdd}
 
 * DEVICE UNDER TEST
 * lna_top's wiring, with a sense source in each detector input.
-xcore in outp outn vbcg vbcs vbcas hold vdd 0 lna_core
+xcore in outp outn tap_drain tap_source vbcg vbcs vbcas hold vdd 0 lna_core
 xbias vbcg vbcas ib_inj ib_det vdd 0 bias_gen
 xdac code0 code1 code2 code3 code4 code5 det_en done vbcs vdd 0 trim_dac
-xinj outp in inj pre done ib_inj vdd 0 injector
+xinj tap_drain tap_source outp in inj pre done ib_inj vdd 0 injector
 vsense_n outn det_inp 0
 vsense_p outp det_inn 0
 xdet det_inp det_inn store store_latch latch det_en ib_det dec vdd 0 detector

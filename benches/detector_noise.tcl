@@ -28,7 +28,7 @@ set sweep "dec 40 10k 10g 1"
 set bench_text [harness::netlist $vdd]
 set lna_text [string map {"rsrc emf port 50 noisy=0" "rsrc emf port 50"} $bench_text]
 if {$lna_text eq $bench_text} { error "no noiseless source resistor found in the bench netlist" }
-set session [spice::open_session lna_noise [spice::deck "lna output noise" "$lna_text\nitest outp in dc 0 ac 0\n"]]
+set session [spice::open_session lna_noise [spice::deck "lna output noise" "$lna_text\nitest tap_drain tap_source dc 0 ac 0\n"]]
 harness::trial $session $vdd
 
 lassign [harness::smallest_step $session $vdd] code_step common_step

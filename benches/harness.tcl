@@ -98,6 +98,20 @@ proc harness::integration {} {
     return ".option method=gear"
 }
 
+# BENCH TOP
+# lna_top with the injector's taps as two more ports, so that a bench's small-signal test current
+# (itest, from the drain tap to the source tap) flows where the injector's does.
+proc harness::top_text {} {
+    variable top
+    set handle [open $top]
+    set text [read $handle]
+    close $handle
+    if {[regsub -line {^(\.subckt lna_top .*\S)\s*$} $text {\1 tap_drain tap_source} text] != 1} {
+        error "no lna_top subcircuit in $top"
+    }
+    return $text
+}
+
 # NETLIST
 # Controls come through 100 ohm from sources whose dc value serves the small-signal runs
 # and whose pwl plays one decision in a transient. With the drive "supply", each source only sets a
@@ -108,14 +122,14 @@ proc harness::netlist {vdd {rsource 50} {drive fixed}} {
     variable sequence
     variable top
     if {$drive ni {fixed supply}} { error "control drive '$drive' is neither fixed nor supply" }
-    set text ".include \"$top\"\n[harness::integration]\n\n* SUPPLY\nvdd vdd 0 dc $vdd ac 0\n\n"
+    set text "[harness::top_text]\n[harness::integration]\n\n* SUPPLY\nvdd vdd 0 dc $vdd ac 0\n\n"
     append text "* SOURCE AND PAD\n"
     append text "vsrc emf 0 dc 0 ac 1\n"
     append text "rsrc emf port $rsource noisy=0\n"
     append text "cblock port in 1u\n"
     append text "cpad in 0 0.4p\n\n"
     append text "* DEVICE UNDER TEST\n"
-    append text "xtop in outp outn [join $controls] dec vdd 0 lna_top\n"
+    append text "xtop in outp outn [join $controls] dec vdd 0 tap_drain tap_source lna_top\n"
     append text "cloadp outp 0 200f\ncloadn outn 0 200f\ncloaddec dec 0 5f\n\n"
     append text "* CONTROLS\n"
     foreach control $controls {
@@ -232,6 +246,32 @@ proc harness::cg_noise_power {session vdd code vectors} {
     return $power
 }
 
+# CS INPUT
+# The CS stage's input is Cc's top plate, a few ohms of wiring from the pad in the extracted core.
+# Returns an expression for the mean voltage of the top plates of every Cc unit in lna_core.
+proc harness::cs_input_expression {text} {
+    set text [regsub -all {\n\+} $text " "]
+    set inside 0
+    set probes {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lrange $words 0 1] eq {.subckt lna_core}} {
+            set inside 1
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {!$inside} { continue }
+        if {[lindex $words 0] eq ".ends"} { break }
+        if {[string index [lindex $words 0] 0] ne "x" || [lindex $words 3] ne "sky130_fd_pr__cap_mim_m3_1"} { continue }
+        set plate [lindex $words 1]
+        if {[regsub {__.*} $plate ""] ne "in"} { continue }
+        lappend probes [expr {$plate in $ports ? "v($plate)" : "v(xtop.xcore.$plate)"}]
+    }
+    if {!$inside} { error "no lna_core subcircuit in the netlist" }
+    if {![llength $probes]} { error "no coupling capacitor with its top plate on in in lna_core" }
+    return "([join $probes +]) / [llength $probes]"
+}
+
 # The change of the CS bias for one code about a given code.
 proc harness::vbcs_step {session vdd code} {
     set neighbour [expr {$code < 63 ? $code + 1 : $code - 1}]
@@ -292,7 +332,7 @@ proc harness::smallest_step {session vdd} {
 
 # The change of the differential step for one code, from code low to the next, by default between
 # codes 62 and 63 where it is smallest. The difference of two transients is lost in their tolerance,
-# so it is taken from a small-signal floating test current (itest, outp to in) and scaled by the
+# so it is taken from a small-signal floating test current (itest, between the taps) and scaled by the
 # transient's common-mode step.
 proc harness::code_step {session vdd common {low 62}} {
     spice::send $session "alter vsrc acmag=0"

@@ -50,7 +50,7 @@ proc admittance {session output frequency} {
 # BLOCK RUNS
 # itest is the floating test source's small-signal twin, the probes drive each output, and
 # cground holds the pad at ac ground while the outputs' loads are read.
-set extra "itest outp in dc 0 ac 0\niprobep 0 outp dc 0 ac 0\niproben 0 outn dc 0 ac 0\ncground in 0 1e-18\n"
+set extra "itest tap_drain tap_source dc 0 ac 0\niprobep 0 outp dc 0 ac 0\niproben 0 outn dc 0 ac 0\ncground in 0 1e-18\n"
 set session [spice::open_session model [spice::deck "model parameters" "[harness::netlist $vdd $rsource]\n$extra"]]
 
 # M1's operating point in normal operation, and Rin from its current and the pad's level.

@@ -50,7 +50,7 @@ proc calibration_only {} {
 # One session gives the noise sweep, the CS bias step at a code, and the transfers that size the
 # decision errors. The floating test source and the probe across the outputs are off in every other run.
 proc system_sweep {vdd rsource} {
-    set extra "itest outp in dc 0 ac 0\niprobe outp outn dc 0 ac 0\nipad 0 in dc 0 ac 0\n"
+    set extra "itest tap_drain tap_source dc 0 ac 0\niprobe outp outn dc 0 ac 0\nipad 0 in dc 0 ac 0\n"
     set session [spice::open_session noise_sweep [spice::deck "code sweep" "[harness::netlist $vdd $rsource]\n$extra"]]
     set powers [harness::noise_sweep $session $vdd]
     return [list $session $powers]

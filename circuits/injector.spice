@@ -1,5 +1,5 @@
 * injector
-.subckt injector outp in inj pre done ib vdd vss
+.subckt injector tap_drain tap_source outp in inj pre done ib vdd vss
 
 * REFERENCE
 xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the 10 uA from bias_gen
@@ -11,9 +11,9 @@ xmrs replica_top gatep vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12 ad=3.48 as
 * The replica's drain sits 1.3 V above vss at ff, so its mirror gets no series resistor, which would
 * starve the replica at 1.7 V and leave the sink larger than half the test current.
 xmren gateinj preb replica_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, for the same headroom
-xmrep gateinj gateinj in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the source, its own source on the pad
+xmrep gateinj gateinj tap_source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the source, its own source on the source tap
 
-xmrpd gateinj preb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the source off while pre is low
+xmrpd gateinj preb tap_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the source off while pre is low
 
 * CASCODE BIAS
 * A second replica holds the cascode gate, because a cascode gate that dipped with the source gate
@@ -21,20 +21,24 @@ xmrpd gateinj preb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xmrs2 cascode_top gatep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 10 uA, on with pre
 xmren2 gatecas preb cascode_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrcas2 gatecas cascode_replica vss sky130_fd_pr__res_high_po_0p35 l=30 $ 0.3 V above a source gate
-xmrep2 cascode_replica cascode_replica in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same replica, its own source on the pad
-xmrpd2 cascode_replica preb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrep2 cascode_replica cascode_replica tap_source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same replica, its own source on the source tap
+xmrpd2 cascode_replica preb tap_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * FLOATING SOURCE
-xmsrc source_drain gatesrc in vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=13.7 ps=15.7 $ 20 replicas at 15 uA, about 250 uA between outp and in after its lower Vds, short for a small gate charge
-xmcas outp gatecas source_drain vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.35 nf=18 ad=13.05 as=14.5 pd=28.44 ps=31.3 $ low threshold leaves headroom below outp
-* The source is switched at its gate, so its drain stays on outp and no charge is shared
+xmsrc source_drain gatesrc tap_source vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=13.7 ps=15.7 $ 20 replicas at 15 uA, about 250 uA between the taps after its lower Vds, short for a small gate charge
+xmcas tap_drain gatecas source_drain vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.35 nf=18 ad=13.05 as=14.5 pd=28.44 ps=31.3 $ low threshold leaves headroom below the drain tap
+* The source is switched at its gate, so its drain stays on the drain tap and no charge is shared
 * with outp when inj rises.
 xmgon gatesrc injb gateinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the replica gate while inj is high
 xmgonn gatesrc inj gateinj vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS half of the pass gate, since the PMOS alone is slow near 1 V at ss and -40 C
-xmgoff gatesrc injb in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the source off while inj is low
+xmgoff gatesrc injb tap_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the source off while inj is low
 
 
 * PRE-BIAS SINK
+* The pre-bias devices load whatever node they drive through their output conductance while they
+* conduct. On the pins that load is part of the network the test current sees. On the taps, a few tens
+* of ohms from M1, it took its own share of the test current and moved the trial null by half a code
+* at ff_hot.
 * The sink is not cancelled at the null, so its gate is filtered to keep the bias generator's noise out of the decision.
 * Through calibration the sink always conducts: from in while pre is high, and from outp, where the matched source
 * feeds it, while pre is low. Neither current is switched off between decisions, so no edge of pre collapses a

@@ -1,5 +1,5 @@
 * lna_core
-.subckt lna_core in outp outn vbcg vbcs vbcas hold vdd vss
+.subckt lna_core in outp outn tap_drain tap_source vbcg vbcs vbcas hold vdd vss
 
 * COMMON GATE
 xm1 outp vbcg in vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=10.44 as=11.02 pd=31.4 ps=33.1 $ gm + gmbs near 20 mS at 2 mA
@@ -11,6 +11,14 @@ xrin1 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1 $ four units, Rin near 250
 xrin2 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrin3 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrin4 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1
+
+* INJECTOR TAPS
+* The test current enters at M1's drain straps and where all of M1's source current meets the input
+* network, over lines of their own. A wide poly net tie near each pin keeps each tap a net of its own,
+* in series with the injector's current sources, and leaves the injector's pre-bias devices a few ohms
+* from M1.
+xtie_drain outp tap_drain sky130_fd_pr__res_generic_po w=12 l=1.65
+xtie_source in tap_source sky130_fd_pr__res_generic_po w=12 l=1.65
 
 * COMMON SOURCE
 xcc1 in gate2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ Cc near 10 pF, eta near 0.86 against M2's gate at tt

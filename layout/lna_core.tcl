@@ -493,9 +493,21 @@ via 4 [expr {-$supply_x + 0.25}] $supply_top 1.18 1.18
 
 # COMMON GATE
 set cg [transistor nfet_01v8 cg 0 $upper_row_y $cg_width $cg_length $cg_fingers]
-foreach x {-3.2 0 3.2} {
-    strap $x [dict get $cg bus_a] $input_wide 0.8
+
+# M1's sources leave on one strap at the middle. A third-metal collector over the source bus, clear of
+# the ground jumpers at either end, carries the outer fingers' current to it. All of M1's source current
+# then meets the input network at the base of that strap, where the injector's source tap lands, so the
+# test current and M1's channel noise see the same network. With a strap at either side as well, part
+# of M1's current bypassed the landing, and the decision null lay 1.45 codes below the noise null at tt.
+set collector_end 7.4
+for {set strip 0} {$strip <= $cg_fingers} {incr strip 2} {
+    set strip_x [expr {[dict get $cg strip_a] + $strip * [dict get $cg pitch]}]
+    if {abs($strip_x) <= $collector_end - 0.2} {
+        via 2 $strip_x [dict get $cg bus_a] 0.28 [expr {[dict get $cg bus_a_high] - [dict get $cg bus_a_low] - 0.1}]
+    }
 }
+rect m3 -$collector_end [dict get $cg bus_a_low] $collector_end [dict get $cg bus_a_high]
+strap 0 [dict get $cg bus_a] $input_wide 1.6
 foreach x {-4.8 -1.6 1.6 4.8} {
     strap $x [dict get $cg bus_b] $outp_wide 0.8
 }
@@ -531,6 +543,41 @@ foreach side {-1 1} {
 }
 wire m4 0.6 [expr {-($half_x - [dict get [lindex $cascodes 0] link])}] $bias_y \
     [expr {$half_x - [dict get [lindex $cascodes 0] link]}] $bias_y
+
+# INJECTOR TAPS
+# The injector drives its test current between M1's drain straps and the base of M1's source strap,
+# where all of M1's source current meets the input network, and not through the pin lines. Each tap
+# runs on a wide fourth-metal line to a wide poly resistor near an edge, the net tie that makes the last
+# stretch and the pin a net of its own. The injector's pre-bias devices, whose output conductance loads
+# the taps while they conduct, then see a few ohms to M1: with 0.4 um lines and 4 um ties they saw about
+# 130 ohm, and the trial-state null moved by two codes at ff_hot. The source tap leaves to the left edge
+# and the drain tap to the right one.
+set source_line_y -15.875
+set drain_line_y -14.275
+set tie_width 12.0
+set tie_length 1.65
+set tie_head 1.9             ;# from the resistor's centre to the middle of each contact head
+proc tap_tie {name tie_x line_y edge_x} {
+    global tie_width tie_length tie_head
+    set pin_y [expr {$line_y - 2 * $tie_head}]
+    place res_generic_po $name $tie_x [expr {$line_y - $tie_head}] w $tie_width l $tie_length guard 0
+    foreach y [list $line_y $pin_y] {
+        foreach level {1 2 3} {
+            via $level $tie_x $y [expr {$tie_width - 1.0}] 1.0
+        }
+        rect m4 [expr {$tie_x - $tie_width / 2.0 + 0.3}] [expr {$y - 0.6}] [expr {$tie_x + $tie_width / 2.0 - 0.3}] [expr {$y + 0.6}]
+    }
+    wire m4 1.2 $edge_x $pin_y $tie_x $pin_y
+    return $pin_y
+}
+via 3 0 [dict get $cg bus_a] 1.4 0.5
+wire m4 1.25 -48.0 $source_line_y 0.8 $source_line_y
+set source_pin_y [tap_tie source_tie -48.0 $source_line_y $left_edge]
+foreach x {-1.6 1.6} {
+    via 3 $x [dict get $cg bus_b] 0.6 0.5
+}
+wire m4 1.35 -1.9 $drain_line_y 48.0 $drain_line_y
+set drain_pin_y [tap_tie drain_tie 48.0 $drain_line_y $output_end]
 
 # COMMON SOURCE HALVES
 # The halves sit either side of the input column and the gate feed, so that both see the
@@ -729,6 +776,8 @@ pin vbcg metal4 $gate_link [expr {$top_edge - $pin_inset}]
 pin vbcas metal4 $bias_pin_x [expr {$top_edge - $pin_inset}]
 pin outp metal2 [expr {$output_end - $pin_inset}] $outp_bus
 pin outn metal2 [expr {$output_end - $pin_inset}] $outn_bus
+pin tap_drain metal4 [expr {$output_end - $pin_inset}] $drain_pin_y
+pin tap_source metal4 [expr {$left_edge + $pin_inset}] $source_pin_y
 edge_pin vdd metal5 $left_edge [expr {$supply_bus - 1.1}] $top_edge
 edge_pin vss metal5 $left_edge $ground_plate_low $ground_plate_top
 pin vbcs metal2 [expr {$left_edge + $pin_inset}] $hold_top

@@ -28,7 +28,7 @@ proc iip3_doc::note {figures date commit} {
     set text "# Two-tone intercept\n\n"
     append text "We measure the input third-order intercept of the whole circuit at 400 MHz with two tones at 400 and\n"
     append text "410 MHz. The bench `iip3` drives the pad through the 50 ohm source and the 1 uF block, with the drawn core\n"
-    append text "from its capacitance-only extraction (fingers merged) and the bias generator, trim DAC, injector and\n"
+    append text "from its reduced resistance and capacitance extraction and the bias generator, trim DAC, injector and\n"
     append text "detector from their schematics. The figures below are therefore from the extracted layout of the core.\n\n"
     append text "## Method\n\n"
     append text "- The code is the least-noise code of the `.noise` sweep of the CG transistor, as in the `system` bench.\n"

@@ -363,6 +363,24 @@ X24 in__hub2 vbcg__hub1 outp__hub2 vss__hub4 sky130_fd_pr__nfet_01v8 w=72 l=0.15
 X25 a vbcg2 b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 .ends"
 } -result {onoise.m.xtop.xcore.x24.msky130_fd_pr__nfet_01v8}
+# CS INPUT
+test cs-input-schematic {the schematic's Cc units have their top plates on the port in} -body {
+    harness::cs_input_expression ".subckt lna_core in outp outn vbcg vss
+xcc1 in gate2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcc2 in gate2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+.ends"
+} -result {(v(in)+v(in)) / 2}
+test cs-input-extracted {the reduced extraction's top plates are hubs inside the core, and other capacitors are left out} -body {
+    harness::cs_input_expression ".subckt lna_core in outp vss
+X21 in__hub1 gate2__hub1 sky130_fd_pr__cap_mim_m3_1 l=35 w=35
+X96 in__hub4 gate2__hub4 sky130_fd_pr__cap_mim_m3_1 l=35 w=35
+X97 outp__hub2 vss sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+Ch1 in__hub1 vss 1f
+.ends"
+} -result {(v(xtop.xcore.in__hub1)+v(xtop.xcore.in__hub4)) / 2}
+test cs-input-none {a core without Cc fails} -body {
+    harness::cs_input_expression ".subckt lna_core in vss\nX1 a b sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n.ends"
+} -returnCodes error -match glob -result {*no coupling capacitor*}
 test cg-missing {a netlist without the core fails} -body {
     harness::cg_noise_vectors ".subckt bias_gen vbcg vss\n.ends"
 } -returnCodes error -match glob -result {*no lna_core*}
