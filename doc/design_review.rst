@@ -320,3 +320,9 @@ which later work brings it, and the item stands in ``signoff/pending``.
      - the row read the switching edge
      - It is read 20 ns later, before the dump switches open.
      - ``system.gate_offset_codes`` (own row final_gate)
+   * - 40
+     - Injector at the pins, 11 to 15 ohm from M1 on the resistance
+       extraction: calibration ran to code 63.
+     - blocks cal_code
+     - Taps at M1's drain straps and single source strap, behind poly net ties.
+     - ``system.code_error`` (cal_code)

@@ -760,3 +760,66 @@ rows and the CS replica fault read no value there. It took 8 minutes 22 seconds 
 later run at tt alone took 10 minutes 31 seconds, so the bench sits well inside a 7-minute time-out only on a
 quiet machine, if at all. The time-out is now 20 minutes, and CI's whole run on 7ef485f measured all three
 model rows and caught the fault.
+
+## Test current entered at the pins
+
+On the core's resistance extraction the calibration ran to code 63 at every corner, against a least-noise
+code near 22 at tt, and drew 29.1 mW there. The injector drove the core's `in` and `outp` pins, which lie
+11.3 ohm and 14.8 ohm of wiring away from M1's sources and drains. M1's channel noise flows between M1's own
+terminals, so its null hardly moved, while the test current also flowed through the pin lines and acted as a
+voltage in series with the input. The capacitance-only extraction, which every whole-circuit bench used,
+shorts every wire and put the pins on M1's terminals.
+
+The whole-circuit benches now simulate the resistance extraction, reduced by `layout/reduce_extraction.tcl`
+(fingers merged, each device group's terminals joined at a hub, the wiring between hubs and pins replaced by
+its exact Kron reduction). The full network ran a 0.6 us slice of the calibration in 1302 s, the reduction in
+39 s. `signoff sim signoff/lna.toml system --corner tt --samples 0` then showed the fault: code 63 against 22.
+
+The core now has two taps, `tap_drain` and `tap_source`, on fourth-metal lines from M1's strap bases to poly
+net ties near the side edges, and `lna_top` drives the floating source through them. A scratch bench on the
+reduced extraction compared the null of a small-signal test current at 1 MHz with the null of M1's own noise
+at 2 MHz, operate state (half unit on), at tt:
+
+| Test current between | Test null, codes | M1 noise null at 2 MHz, codes |
+|---|---|---|
+| the pins (first drawn core) | beyond 63 | 22.3 |
+| the taps, sources on three straps | 20.87 | 22.3 |
+| M1's joined drains and the source tap | 20.87 | 22.3 |
+| the drain tap and M1's joined sources | 22.32 | 22.3 |
+| the outp pin and the source tap, sources on one strap | 28.8 | 22.0 |
+| the taps, sources on one strap | 22.08 | 22.03 |
+
+- The source side sets the null. With a strap either side of the middle, part of M1's source current reached
+  the input bus without passing the landing of the source tap. M1's sources now leave on one 1.6 um strap at
+  the middle, over a third-metal collector along the source bus, so all of M1's source current meets the input
+  network where the tap lands.
+- The drain side moves nothing while the current enters at M1's drain bus, since M1's drain is a current
+  output, but at the outp pin, with the Rcg units spread along the bus between, it moved the null by 7 codes.
+- The trial state moved the null further than operation. The injector's pre-bias sink and source load the
+  node they drive through their output conductance while they conduct (the sink's cascode is in triode when
+  it draws from the pad at ff_hot). At the far end of a tap that load took a share of the test current. Trial
+  null less operate null at ff_hot: 1.96 codes with 0.4 um lines and 4 um ties (about 130 ohm from the
+  injector to M1), 0.91 with 1.3 um lines and 12 um ties (about 30 ohm), 0.47 with the pre-bias devices on
+  the pins and 0.37 with the whole injector on M1's joined terminals. The pre-bias devices now stay on the
+  pins. Kit metal resistors would make a shorter tie, but Magic's resistance extraction crashes on them.
+
+Moving the sink to the pin added its drop in the pin line to the pad's own step, so the injector bench now
+reads the pre-bias share at Cc's top plate, the CS stage's input: 0.51 at tt against 0.61 at the pin.
+
+Nominal `system` runs on this design (`signoff sim crossings/lna.toml system --corner C --samples 0`):
+
+| Corner | Code | Least-noise code | Signed null offset, codes | Power, mW |
+|---|---|---|---|---|
+| tt | 22 | 22 | +0.01 | 17.65 |
+| ss_cold | 32 | 32 | +0.27 | 12.71 |
+| ff_hot | 14 | 13 | +0.51 | 23.99 |
+| ss_hot | 28 | 26 | +1.38 | 18.20 |
+| ff_low_supply | 16 | 15 | +0.53 | 20.87 |
+| ss_low_passives | 21 | 20 | -0.17 | 15.47 |
+| ff_high_passives | 24 | 23 | +0.90 | 19.33 |
+
+The offset follows the fall of M1's noise null with frequency, as in "Band optimum below the test step's null
+when hot". On this extraction M1's noise is left nearly uncancelled at 400 and 800 MHz (the same density at
+every code within 1 % at tt), so the band's optimum follows the lower frequencies and lies below the
+low-frequency null that the test step reads: at ss_hot the operate-state null is 27.67 against a band
+optimum of 26.15. The wiring that leaves the high band uncancelled is also what raises the noise figure.

@@ -35,6 +35,8 @@ From top to bottom:
   (6000 um in all).
 - The bypass switch, its dummy and the driver inverter are placed left of Cc, beside the hold element's
   bias end.
+- The injector's taps leave M1 on fourth-metal lines to a poly net tie near each side edge, the source
+  tap to the left and the drain tap to the right (see the injector taps below).
 
 Every gate of M1, M2 and M3 is contacted at both ends. The generator's interleaved poly heads are joined
 by a poly bar along each end of the fingers, a first-metal bar runs over the heads, and second-metal
@@ -99,7 +101,9 @@ array is placed wherever such a current changes layer.
   upper row, on 1.2 um third-metal risers (six per cascode half).
 - M2's drain bus lies under a third-metal strap, and six 1.2 um jumpers per half join it to the cascode
   source bus.
-- M1 reaches the widened outp and input buses (1.2 um of second metal each) on 0.8 um jumpers.
+- M1's drains reach the widened outp bus (1.2 um of second metal) on four 0.8 um third-metal straps.
+  Its sources reach the widened input bus on one 1.6 um strap at the middle, fed by a third-metal
+  collector 0.7 um tall over the source bus.
 
 | Path | Current | Narrowest wire | Density (mA/um) |
 |---|---|---|---|
@@ -108,6 +112,9 @@ array is placed wherever such a current changes layer.
 | ground spine | up to 2 mA | metal3, 1.6 um | 1.25 |
 | outn strap, largest run | 1.2 mA | metal4, 2 um | 0.6 |
 | outn riser, cascode jumper | 0.7 mA | metal3, 1.2 um | 0.6 |
+| M1's source strap | 2 mA | metal3, 1.6 um | 1.25 |
+| M1's source collector, either half | 1 mA | metal3, 0.7 um, over a 0.7 um metal2 bus | 0.71 |
+| M1's drain straps | 0.5 mA | metal3, 0.8 um | 0.63 |
 | M1 jumpers | 0.67 mA | metal3, 0.8 um | 0.84 |
 | outp and input buses, largest run | 0.5 mA | metal2, 1.2 um | 0.42 |
 
@@ -134,10 +141,30 @@ from third to fourth metal below the ground strap over the array.
 | vbcas | metal4 | top | bar joining the cascode gates over M1, over the array |
 | outp | metal2 | right | end of the outp bus |
 | outn | metal2 | right | end of the outn bus |
+| tap_drain | metal4 | right | M1's two middle drain straps, through the drain tie |
+| tap_source | metal4 | left | base of M1's source strap, through the source tie |
 | vdd | metal5 | left | supply strap over the array, labelled over its whole 7.5 um |
 | vss | metal5 | left | ground plate over M2, labelled over its whole 16.6 um |
 | vbcs | metal2 | left | wire from the hold element's bias end to the switch |
 | hold | metal4 | left | track beside the switch |
+
+## Injector taps
+
+The injector drives its test current between M1's drains and sources, where it stands for M1's channel
+noise, over lines of its own rather than through the pin lines. The source tap lands with a via3 array
+on the base of M1's only source strap. All of M1's source current meets the input network there, so a
+current entering there sees the same network as M1's noise. The drain tap lands on the two drain straps
+either side of the middle; the drain side does not move the null as long as the current enters at M1's
+drain bus, because M1's drain is a current output. Each tap runs on fourth metal (1.25 and 1.35 um
+wide, in the band between the cascode bars) to a `res_generic_po` resistor 12 um wide and 1.65 um long,
+about 7 ohm of body, near the side edge. That resistor is the net tie that makes the line beyond it and
+the pin a net of their own, so LVS and the extraction keep the taps apart from `in` and `outp`. It lies
+in series with the injector's current sources. Kit metal resistors would make a shorter tie, but
+Magic's resistance extraction crashes on them.
+
+The injector's pre-bias sink and source stay on the pins. They load the node they drive through their
+output conductance while they conduct, and at the far end of a tap line that load took its own share of
+the test current.
 
 ## Results
 
@@ -195,8 +222,8 @@ The 144 separate fingers on the continuous models come within 0.1 % of the discr
 0.3 % at ff, and the nf=144 device is 2.3 to 2.5 % away. The per-finger description is therefore the
 one that the kit simulates correctly for fingers drawn as separate gates, and `circuits/lna_core.spice`
 now describes M2 as it is drawn, 144 instances of w=5 l=0.25 with the drawn junction areas (no `m=`).
-Netgen merges the parallel fingers on both sides and still reports a match. `layout/merge_fingers.tcl`
-leaves M2's fingers as single devices in the merged extraction for the same reason, so the
+Netgen merges the parallel fingers on both sides and still reports a match. `layout/reduce_extraction.tcl`
+leaves M2's fingers as single devices in the reduced extraction for the same reason, so the
 whole-circuit benches see the same corner shift. M1 and M3 (`sky130_fd_pr__nfet_01v8`) use the same
 form of `delvto` and are still described with nf.
 
@@ -233,7 +260,7 @@ The third attempt is the present layout and schematic:
 - The third-metal strap and fourth-metal rail under the source buses are 5.75 um tall instead of
   3.95 um, with via3 on every source strip, and the strap ends meet the ground spines. The fifth-metal
   plate rises to 16.6 um outside M1.
-- M2 is described finger by finger in the schematic and in the merged extraction.
+- M2 is described finger by finger in the schematic and in the reduced extraction.
 
 | m2_current error (%) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -271,77 +298,32 @@ terminal now sits 1.64 mV above the pin at tt, 1.05 mV of it within the strips a
   about half their remaining resistance, which neither a third contact column (see the floorplan) nor
   more metal gives.
 
-The capacitance-only extraction replaces the schematic in `signoff/lna.toml` (`[[cell]]` with
-`parasitics = "c"`). `make extracted` takes it from `layout/lna_core_c.toml`, since the core's own
-configuration extracts resistance.
-Magic writes each finger as its own device, 267 transistors where the schematic has seven, and the
-whole-circuit benches ran about three times slower on it. The `rf` bench took 4 min against 1.5 min at
-ff_hot, and the `system` bench had not finished after its 10 min time-out at tt. `make extracted`
-therefore runs `signoff extract` and `layout/merge_fingers.tcl`, which writes every transistor's
-parallel fingers back as one device with the total width, nf and summed junction areas, and the
-configuration points `extracted` at that file. Every wiring capacitance is kept. M2's low-threshold
-fingers are the exception and stay one device each, as in the schematic (see M2's description above),
-so the merged netlist holds 144 fingers of M2 among its 259 subcircuit instances.
+## Extraction for the whole-circuit benches
 
-The `rf` bench calibrates the whole circuit and reads gain, noise figure and S11 from 100 to 800 MHz
-with the 0.4 pF pad. Each row below is one `signoff sim signoff/lna.toml rf --corner CORNER` run.
-These runs, and the `system` runs further down, were made on the first drawn version, with the padding
-capacitor and without the supply balance. The README gives the figures of the last whole run.
+The whole-circuit benches of `signoff/lna.toml` simulate the resistance and capacitance extraction that
+`signoff/lna_core.toml` judges, reduced by `layout/reduce_extraction.tcl` (`make extracted`; the
+`[[cell]]` entry points `extracted` at the result). Magic writes each finger as its own device, and the
+extraction's node elimination leaves about 34,700 wire resistors in dense networks. A 0.6 us slice of
+the calibration transient took 1302 s on it, against 39 s on the reduction. The reduction:
 
-| Corner | Code | Gain, least (dB) | NF, greatest (dB) | S11, greatest (dB) |
-|---|---|---|---|---|
-| tt | 30 | 19.74 | 3.56 | -10.60 |
-| ss_cold | 50 | 20.12 | 2.81 | -10.57 |
-| ff_hot | 16 | 19.07 | 4.18 | -10.37 |
+- writes each transistor's parallel fingers back as one device with the total width, nf and summed
+  junction areas, except M2's low-threshold fingers, which stay one device each (see M2's description
+  above);
+- joins the terminals of each device group at one hub for each terminal, for example all of M1's
+  sources, and the substrate terminals of all resistors of one kind at one hub;
+- replaces the wiring between the hubs and the pins by its Kron reduction, which ngspice solves and
+  which is exact for the joined terminals;
+- moves each wiring capacitor end to the hub whose voltage its node follows most closely.
 
-The limits are at least 12 dB, at most 4.5 dB and at most -8 dB. On the present layout, with M2
-described finger by finger, one run at ff_hot (`signoff sim signoff/lna.toml rf --corner ff_hot
---samples 0`, after `make extracted`) gave code 18, 18.75 dB, 4.21 dB and -10.29 dB. The second
-attempt's wiring gave code 19, 18.78 dB, 4.26 dB and -10.36 dB, and the wiring before it code 20,
-18.82 dB, 4.26 dB and -10.37 dB. One nominal run of the `system` bench at tt (`signoff sim
-signoff/lna.toml system --corner tt --samples 0`) on the present layout gave code 27 at an optimum of
-27 (fractional 27.00), a signed null offset of -0.025 code, 62 cycles, 19.58 mW, a gate offset of
-0.056 code and 19.79 dB of tone gain, so every row of that bench is met at tt. The other corners and
-the mismatch samples were not run on this layout. The same run on Magic's per-finger
-netlist at ff_hot gave code 16, 19.12 dB, 4.09 dB and -10.35 dB, so the merged netlist reads the
-noise figure 0.09 dB higher. On the schematic, at the commit
-before the layout, the same bench gave code 29, 19.87 dB, 3.52 dB and -11.50 dB at tt. S11 is about
-0.9 dB worse on the layout because of the input node's wiring.
+The reduced core holds about 700 resistors. Joining the fingers' terminals is the approximation, so the
+core bench also runs its deck on a reduction that it makes from the judged extraction, and three rows
+of `signoff/lna_core.toml` hold the two together: gain at 400 MHz within 0.05 dB, M2's current within
+0.3 % and the input noise at 800 MHz within 0.05 dB.
 
-The layout also moves the calibration. One nominal run of the `system` bench at each corner
-(`--samples 0`) gave:
-
-| Corner | Schematic: code, optimum, power, gate offset | Layout: code, optimum, power, gate offset |
-|---|---|---|
-| tt | 29, 28, 19.55 mW, 0.10 code | 30, 29, 19.86 mW, 0.19 code |
-| ss_cold | 48, 47, 13.87 mW, 0.29 code | 50, 49, 14.20 mW, 0.49 code |
-| ff_hot | 16, 14, 27.19 mW, 0.08 code | 16, 15, 27.21 mW, 0.15 code |
-
-The schematic is already two codes from the optimum at ff_hot in this run. Before the source and drain
-straps were split, the layout calibrated to code 32 at tt, two codes from the optimum and 20.05 mW, so
-both `cal_code` and `power_tt` failed there. The tt power keeps only 0.14 mW of margin, and the CS
-gate offset at done (`final_gate`, at most 0.5 code) only 0.01 code at ss_cold. The gate offset grows
-from -0.29 mV to -0.48 mV there, and we have not found which parasitic moves it. The eight mismatch samples of `cal_code` and `psrr` have not been run on the layout.
-
-The largest extracted wiring capacitances are listed below. Wire resistance is not extracted
-(`parasitics = "c"`), so neither gate resistance nor strap resistance enters the noise figure.
-
-| Between | Capacitance (fF) | Mostly from |
-|---|---|---|
-| in and gate2 | 435 | Cc's fourth-metal top plate over its third-metal bottom plate (see below) |
-| gate2 and vss | 155 | bottom plate of Cc |
-| cascode and vss | 64 | M2's drain strips and buses |
-| cascode and outn | 31 | M3's strips |
-| outp and outn | 22 | the parallel output buses |
-| outn and vss | 21 | |
-| in and vss | 17 | input bus and column |
-| outp and vss | 15 | |
-| in and outn, in and outp | 13, 12 | |
-
-The 435 fF between in and gate2 is Magic's metal4-to-metal3 overlap rule (84 aF/um2) applied across
-the 4790 um2 where the top-plate metal covers the MIM plate. The MIM plate lies between those metals at
-the top plate's potential, so this capacitance appears to be counted on top of the MIM device. It adds
-about 4 % to Cc in every simulation of the extracted core.
+Magic's extraction counts its metal4-to-metal3 overlap capacitance (84 aF/um2) across the 4790 um2 where
+Cc's top-plate metal covers the MIM plate, about 435 fF between in and gate2. The MIM plate lies between
+those metals at the top plate's potential, so this capacitance appears to be counted on top of the MIM
+device. It adds about 4 % to Cc in every simulation of the extracted core.
 
 ## Planted fault
 
