@@ -72,13 +72,16 @@ crossings:
 		$(BUILD)/signoff/lna-crossings/spec/values.csv doc/crossings.md
 
 # Calibration on the real-number model over 1,000 mismatch draws a corner, outside CI; the record goes to
-# doc/calibration_yield.md. The spreads come from CI's 8 mismatch samples of the system and detector benches and
-# the parameters from the nominal model bench. signoff sim exits non-zero when a row misses, which these runs
-# may record, so its status is ignored here; the script fails on any run that printed no figures. YIELD_JOBS sets
-# how many simulations run at once.
+# doc/calibration_yield.md. The spreads come from 8 mismatch samples of the system and detector benches and
+# the parameters from the nominal model bench. By default both are simulated here; RUN=FOLDER takes them from
+# the folder of a whole `signoff run signoff/lna.toml` instead (build/signoff/lna after CI). signoff sim exits
+# non-zero when a row misses, which these runs may record, so its status is ignored here; the script fails on
+# any run that printed no figures. YIELD_JOBS sets how many simulations run at once.
 YIELD_JOBS ?= 1
+RUN ?=
 
 calibration-yield: extracted
+ifeq ($(RUN),)
 	mkdir -p $(BUILD)/calibration_yield
 	-signoff sim $(CONFIG) detector system --corner tt,ss_cold,ff_hot --samples 8 -j $(YIELD_JOBS) \
 		--out $(BUILD)/calibration_yield/samples
@@ -86,6 +89,9 @@ calibration-yield: extracted
 		--out $(BUILD)/calibration_yield/model
 	tclsh scripts/calibration_yield.tcl $(BUILD)/calibration_yield/samples $(BUILD)/calibration_yield/model \
 		doc/calibration_yield.md
+else
+	tclsh scripts/calibration_yield.tcl $(RUN) $(RUN) doc/calibration_yield.md
+endif
 
 clean:
 	rm -rf $(BUILD)

@@ -10,7 +10,7 @@ file mkdir $dir
 # can place the null anywhere by shifting the codes. The checks rest on the model's own
 # residual, never on these values.
 set scalars [dict create gm1 19e-3 gmbs1 2.1e-3 gds1 1.3e-3 rin 250 rsource 50 rcg 244 rcg_step 240 pole_p 2.2e9 \
-    rcs 70 pole_n 3.1e9 eta 0.85 eta_step 0.85 itest 280e-6 offset 0 noise 0 half_unit 0.5]
+    rcs 70 pole_n 3.1e9 eta 0.85 eta_step 0.85 itest 280e-6 offset 0 noise 0 half_unit 0.5 line 0.9 rline 10 rs1 8 rs2 0.3]
 set gm2 {}
 for {set code 0} {$code < 64} {incr code} {
     lappend gm2 [expr {58e-3 + 1.2e-3 * $code}]

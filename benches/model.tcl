@@ -53,7 +53,8 @@ proc admittance {session output frequency} {
 set extra "itest tap_drain tap_source dc 0 ac 0\niprobep 0 outp dc 0 ac 0\niproben 0 outn dc 0 ac 0\ncground in 0 1e-18\n"
 set session [spice::open_session model [spice::deck "model parameters" "[harness::netlist $vdd $rsource]\n$extra"]]
 
-# M1's operating point in normal operation, and Rin from its current and the pad's level.
+# M1's operating point in normal operation, and Rin from its current and the pad's level, which is the
+# input node's at DC.
 harness::operate $session $vdd
 harness::set_code $session $middle_code $vdd
 spice::send $session "op"
@@ -91,10 +92,24 @@ proc code_parameters {session code} {
     set off [lindex $gm2 $code]
     set step [expr {[lindex $gm2 [expr {$low + 1}]] - [lindex $gm2 $low]}]
     dict set values half_unit [model_params::half_unit $off [expr {$off + $step}] $gm2_on]
+    # The input node, where M1's sources meet Rin, Cc and the pad's line, is read at the source tap,
+    # which carries no current while the injector is off.
     foreach {name at} [list eta_step $low_frequency eta $frequency] {
         spice::send $session "ac lin 1 $at $at"
-        dict set values $name [harness::probe $session "mag(v(xtop.xcore.gate2) / v(in))"]
+        dict set values $name [harness::probe $session "mag(v(xtop.xcore.gate2) / v(tap_source))"]
+        if {$name eq "eta"} {
+            dict set values line [harness::probe $session "mag(v(tap_source) / v(in))"]
+        } else {
+            dict set values rline [model_params::line_resistance [harness::probe $session "real(v(emf))"] \
+                [harness::probe $session "real(v(in))"] [harness::probe $session "real(v(tap_source))"] $rsource]
+        }
     }
+
+    # The CG stage from the input node and the CS stage from M2's gate at low frequency, for the source
+    # resistances that the extraction's wiring puts under M1 and M2.
+    spice::send $session "ac lin 1 $low_frequency $low_frequency"
+    set cg_gain [harness::probe $session "real(v(outp) / v(tap_source))"]
+    set cs_gain [harness::probe $session "real(v(outn) / v(xtop.xcore.gate2))"]
 
     spice::send $session "alter vsrc acmag=0"
     spice::send $session "alter cground = 1"
@@ -107,13 +122,21 @@ proc code_parameters {session code} {
         dict set values $pole [dict get $fit pole]
     }
     spice::send $session "alter cground = 1e-18"
+    set g1 [expr {[dict get $fixed gm1] + [dict get $fixed gmbs1] + [dict get $fixed gds1]}]
+    dict set values rs1 [model_params::source_resistance $cg_gain \
+        [expr {1.0 / (1.0 / [dict get $values rcg] + [dict get $fixed gds1])}] $g1]
+    dict set values rs2 [model_params::source_resistance $cs_gain [dict get $values rcs] $gm2_on]
 
     harness::trial $session $vdd
     harness::set_levels $session [dict create hold $vdd pre $vdd]
     spice::send $session "alter itest acmag=1"
     spice::send $session "ac lin 1 $low_frequency $low_frequency"
-    dict set values rcg_step [model_params::step_load [harness::probe $session "real(v(outp))"] \
-        [harness::probe $session "real(v(in))"] [expr {1.0 / $rsource + 1.0 / [dict get $fixed rin]}]]
+    # The test current passes the source tap's net tie, so the input node's step is taken from the
+    # pad's, which the source's current through the line sets.
+    set rline [dict get $values rline]
+    set input [expr {[harness::probe $session "real(v(in))"] * ($rsource + $rline) / $rsource}]
+    dict set values rcg_step [model_params::step_load [harness::probe $session "real(v(outp))"] $input \
+        [expr {1.0 / ($rsource + $rline) + 1.0 / [dict get $fixed rin]}]]
     spice::send $session "alter itest acmag=0"
     spice::send $session "alter vsrc acmag=1"
     harness::set_levels $session [dict create inj $vdd]
@@ -161,7 +184,7 @@ proc model_pass {name code} {
     set handle [open [file join $dir $name.log] w]
     puts -nonewline $handle $output
     close $handle
-    set figures [model_params::figures $output {code null_code residual_uv pad_step_mv gain_db}]
+    set figures [model_params::figures $output {code null_code residual_uv input_step_mv gain_db}]
     set code [dict get $figures code]
     if {![string is integer -strict $code] || $code < 0 || $code > 63} { error "the model calibrated to code '$code'" }
     return [list $scalars $figures]

@@ -10,28 +10,33 @@ module lna_model (
 
     localparam real PI = 3.14159265358979;
     localparam int  CODES = 64;
-    localparam int  SCALARS = 16;
+    localparam int  SCALARS = 20;
     string scalar_names [SCALARS] = '{"gm1", "gmbs1", "gds1", "rin", "rsource", "rcg", "rcg_step",
-        "pole_p", "rcs", "pole_n", "eta", "eta_step", "itest", "offset", "noise", "half_unit"};
+        "pole_p", "rcs", "pole_n", "eta", "eta_step", "itest", "offset", "noise", "half_unit", "line", "rline",
+        "rs1", "rs2"};
 
     // PARAMETERS
     // Every value is in SI units and comes from block runs at one corner.
     real gm1;              // M1 gate transconductance
     real gmbs1;            // M1 body transconductance
     real gds1;             // M1 output conductance
-    real rin;              // Rin, pad to vss
+    real rin;              // Rin, input node to vss
     real rsource;          // source resistance during calibration
     real rcg;              // outp to ac ground without M1: Rcg, the balance resistor, the injector's drain
     real rcg_step;         // outp to ac ground without M1 as the test step sees it in a trial
     real pole_p;           // outp pole with its whole load, M1 included
     real rcs;              // outn to ac ground: Rcs and the cascode's output
     real pole_n;           // outn pole with its load
-    real eta;              // M2's gate against the pad at 400 MHz
+    real eta;              // M2's gate against the input node at 400 MHz
     real eta_step;         // the same at 1 MHz, for the test step
     real itest;            // floating test current
     real offset;           // detector offset, added to the step at the latch
     real noise;            // detector noise per decision, rms
     real half_unit;        // the half DAC unit that comes on after done, in codes
+    real line_ratio;       // input node against the pad at 400 MHz, through the pad's line (line)
+    real rline;            // the pad's line at low frequency, pad to input node
+    real rs1;              // M1's source resistance to the input node: contacts, strips and bus
+    real rs2;              // M2's source resistance to vss, and what else degenerates the CS stage
     real gm2 [0:CODES-1];  // CS stage through its cascode at each trial code, half unit off
 
     // DRAW
@@ -82,6 +87,10 @@ module lna_model (
                 14: offset = value;
                 15: noise = value;
                 16: half_unit = value;
+                17: line_ratio = value;
+                18: rline = value;
+                19: rs1 = value;
+                20: rs2 = value;
                 default: $fatal(1, "lna_model: %s: unknown parameter %s", path, name);
             endcase
             seen_scalar[slot] = 1'b1;
@@ -93,8 +102,8 @@ module lna_model (
         foreach (seen_code[i])
             if (!seen_code[i]) $fatal(1, "lna_model: %s has no gm2_%0d", path, i);
         if (gm1 <= 0.0 || rin <= 0.0 || rsource <= 0.0 || rcg <= 0.0 || rcg_step <= 0.0 || rcs <= 0.0 || pole_p <= 0.0
-            || pole_n <= 0.0 || itest <= 0.0 || noise < 0.0)
-            $fatal(1, "lna_model: %s: a conductance, resistance, pole, current or noise is not positive", path);
+            || pole_n <= 0.0 || itest <= 0.0 || noise < 0.0 || line_ratio <= 0.0 || rline < 0.0)
+            $fatal(1, "lna_model: %s: a conductance, resistance, pole, current, ratio or noise is not positive", path);
     endtask
 
     // CS TRANSCONDUCTANCE
@@ -109,24 +118,38 @@ module lna_model (
         return gm2[low] + fraction * (gm2[low + 1] - gm2[low]);
     endfunction
 
-    // TEST STEP
-    // The floating current enters the pad and leaves outp. The pad's conductance is
-    // G = 1/Rs + 1/Rin, and outp moves by -G v_pad Rcg, while outn moves by -eta gm2 Rcs v_pad,
-    // with the load on outp in a trial (rcg_step) and the coupling at low frequency (eta_step).
-    function automatic real pad_conductance();
-        return 1.0 / rsource + 1.0 / rin;
+    // M1 from the input node, and the CS stage, each through its source resistance
+    function automatic real cg_conductance();
+        real g;
+        g = gm1 + gmbs1 + gds1;
+        return g / (1.0 + g * rs1);
     endfunction
 
-    function automatic real pad_step();
+    function automatic real cs_transconductance(input real position);
         real g;
-        g = pad_conductance();
-        return itest / (gm1 + gmbs1 + gds1 + g + gds1 * g * rcg_step);
+        g = gm2_at(position);
+        return g / (1.0 + g * rs2);
+    endfunction
+
+    // TEST STEP
+    // The floating current enters the input node, where M1's sources meet Rin, Cc and the pad's line,
+    // and leaves outp. The input node's conductance is G = 1/(Rs + Rline) + 1/Rin, and outp moves by
+    // -G v_in Rcg, while outn moves by -eta gm2 Rcs v_in, with the load on outp in a trial (rcg_step)
+    // and the coupling at low frequency (eta_step).
+    function automatic real input_conductance();
+        return 1.0 / (rsource + rline) + 1.0 / rin;
+    endfunction
+
+    function automatic real input_step();
+        real g;
+        g = input_conductance();
+        return itest / (cg_conductance() + g + gds1 * g * rcg_step);
     endfunction
 
     // The step at the detector, outn less outp, for a trial code. It is positive while the
     // CS gain is short of the null.
     function automatic real residual(input real position);
-        return pad_step() * (pad_conductance() * rcg_step - eta_step * gm2_at(position + null_shift) * rcs);
+        return input_step() * (input_conductance() * rcg_step - eta_step * cs_transconductance(position + null_shift) * rcs);
     endfunction
 
     // The fractional trial code at which the residual crosses zero, or the end of the range
@@ -143,18 +166,18 @@ module lna_model (
     endfunction
 
     // GAIN
-    // Pad to differential output in normal operation, half unit on:
-    //   outp / v_pad = (gm1 + gmbs1 + gds1) / ((1/Rcg + gds1) (1 + j f/pole_p))
-    //   outn / v_pad = -eta gm2 Rcs / (1 + j f/pole_n)
+    // Pad to differential output in normal operation, half unit on, with v_in = line_ratio v_pad:
+    //   outp / v_in = g1 / ((1/Rcg + gds1) (1 + j f/pole_p)), g1 = (gm1 + gmbs1 + gds1) through rs1
+    //   outn / v_in = -eta g2 Rcs / (1 + j f/pole_n), g2 = gm2 through rs2
     function automatic real gain(input real frequency, input real position);
         real cg, cs, cg_angle, cs_angle, real_part, imaginary_part;
-        cg = (gm1 + gmbs1 + gds1) / (1.0 / rcg + gds1) / $sqrt(1.0 + (frequency / pole_p) ** 2);
-        cs = eta * gm2_at(position + half_unit + null_shift) * rcs / $sqrt(1.0 + (frequency / pole_n) ** 2);
+        cg = cg_conductance() / (1.0 / rcg + gds1) / $sqrt(1.0 + (frequency / pole_p) ** 2);
+        cs = eta * cs_transconductance(position + half_unit + null_shift) * rcs / $sqrt(1.0 + (frequency / pole_n) ** 2);
         cg_angle = -$atan2(frequency, pole_p);
         cs_angle = -$atan2(frequency, pole_n);
         real_part = cg * $cos(cg_angle) + cs * $cos(cs_angle);
         imaginary_part = cg * $sin(cg_angle) + cs * $sin(cs_angle);
-        return $hypot(real_part, imaginary_part);
+        return line_ratio * $hypot(real_part, imaginary_part);
     endfunction
 
     function automatic real gain_db(input real frequency, input real position);

@@ -97,7 +97,7 @@ module model_run;
         $display("code = %0d", code);
         $display("null_code = %0.4f", null_code);
         $display("residual_uv = %0.4f", 1e6 * model.residual(code));
-        $display("pad_step_mv = %0.5f", 1e3 * model.pad_step());
+        $display("input_step_mv = %0.5f", 1e3 * model.input_step());
         $display("gain_db = %0.4f", model.gain_db(FREQUENCY, code));
         $finish;
     end

@@ -128,15 +128,15 @@ proc calibration_yield::error_counts {errors} {
     return [join $parts ", "]
 }
 
-proc calibration_yield::document {rows date commit} {
+proc calibration_yield::document {rows date commit samples models} {
     variable draws
     variable seed
     set text "# Calibration yield on the model\n\n"
     append text "Every figure here comes from the real-number model (`model/lna_model.sv` with `rtl/cal_logic.sv` in\n"
-    append text "Icarus), not from the transistors. The last step of `make calibration-yield` wrote this record on\n"
-    append text "$date at $commit, from the runs of its first two steps. Each corner's model takes its parameters\n"
-    append text "from the nominal `model` bench at that corner, and its spreads from CI's 8 mismatch samples (seeds\n"
-    append text "1 to 8) of the `system` and `detector` benches. $draws draws a corner start from seed $seed.\n\n"
+    append text "Icarus), not from the transistors. `make calibration-yield` wrote this record on $date at $commit,\n"
+    append text "from the sample runs in `$samples` and the model runs in `$models`. Each corner's model takes its\n"
+    append text "parameters from the nominal `model` bench at that corner, and its spreads from the 8 mismatch samples\n"
+    append text "(seeds 1 to 8) of the `system` and `detector` benches. $draws draws a corner start from seed $seed.\n\n"
     append text "Each draw moves the decision null by a Gaussian number of codes, gives the detector a Gaussian\n"
     append text "offset, and adds the model's Gaussian detector noise to every decision. The least-noise code of a draw\n"
     append text "is the code nearest its null once the half unit is on, less a Gaussian distance between the\n"
@@ -198,7 +198,7 @@ proc calibration_yield::main {samples models record} {
     } else {
         set commit "commit $commit"
     }
-    puts -nonewline $handle [calibration_yield::document $rows [clock format [clock seconds] -format %Y-%m-%d -gmt 1] $commit]
+    puts -nonewline $handle [calibration_yield::document $rows [clock format [clock seconds] -format %Y-%m-%d -gmt 1] $commit $samples $models]
     close $handle
 }
 

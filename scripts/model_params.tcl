@@ -1,7 +1,7 @@
 # Parameters of the LNA model from block runs: device lookup, load fits and the parameter file.
 
 namespace eval model_params {
-    variable scalars {gm1 gmbs1 gds1 rin rsource rcg rcg_step pole_p rcs pole_n eta eta_step itest offset noise half_unit}
+    variable scalars {gm1 gmbs1 gds1 rin rsource rcg rcg_step pole_p rcs pole_n eta eta_step itest offset noise half_unit line rline rs1 rs2}
     variable codes 64
     variable pi [expr {acos(-1)}]
 }
@@ -73,15 +73,38 @@ proc model_params::load_fit {low_frequency low_real low_imaginary high_frequency
         pole [expr {$low_real / (2.0 * $pi * $capacitance)}]]
 }
 
-# outp's load as a test current between outp and the pad sees it: outp falls by the current
-# G v_pad that the pad's conductance G takes, through the load.
-proc model_params::step_load {outp pad conductance} {
-    foreach {name value} [list "outp's step" $outp "the pad's step" $pad "the pad's conductance" $conductance] {
+# outp's load as a test current between outp and the input node sees it: outp falls by the current
+# G v_in that the input node's conductance G takes, through the load.
+proc model_params::step_load {outp input conductance} {
+    foreach {name value} [list "outp's step" $outp "the input node's step" $input "the input node's conductance" $conductance] {
         model_params::number $value $name
     }
-    if {$pad <= 0 || $conductance <= 0} { error "the pad's step $pad and conductance $conductance must be positive" }
+    if {$input <= 0 || $conductance <= 0} { error "the input node's step $input and conductance $conductance must be positive" }
     if {$outp >= 0} { error "outp rises by $outp with the test current, where it must fall" }
-    return [expr {-double($outp) / ($conductance * $pad)}]
+    return [expr {-double($outp) / ($conductance * $input)}]
+}
+
+# The pad's line from the source's emf, the pad and the input node, all real parts at a low
+# frequency with the source driving: the line carries the source's current (emf - pad) / Rs.
+proc model_params::line_resistance {emf pad input rsource} {
+    foreach {name value} [list "the emf" $emf "the pad" $pad "the input node" $input "the source resistance" $rsource] {
+        model_params::number $value $name
+    }
+    if {$emf <= $pad || $rsource <= 0} { error "the source delivers no current: emf $emf, pad $pad, Rs $rsource" }
+    if {$input > $pad} { error "the input node at $input lies above the pad at $pad with the source driving" }
+    return [expr {double($rsource) * ($pad - $input) / ($emf - $pad)}]
+}
+
+# The source resistance that brings a device's conductance down to the one that a measured gain
+# shows, from the gain, the load that turns conductance into gain, and the device's own conductance.
+proc model_params::source_resistance {gain load conductance} {
+    foreach {name value} [list "the gain" $gain "the load" $load "the conductance" $conductance] {
+        model_params::number $value $name
+    }
+    if {$gain == 0 || $load <= 0 || $conductance <= 0} {
+        error "a source resistance needs a gain, a positive load and a positive conductance, got $gain, $load and $conductance"
+    }
+    return [expr {double($load) / abs($gain) - 1.0 / $conductance}]
 }
 
 # The half unit in codes, from the CS transconductance with it on and off at one code and off

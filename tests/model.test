@@ -97,6 +97,28 @@ test half-flat {a code step that does not rise fails} -body {
     model_params::half_unit 0.100 0.100 0.101
 } -returnCodes error -match glob -result {*does not rise*}
 
+# LINE
+test line-known {the line's resistance is the pad's drop over the source's current} -body {
+    near [model_params::line_resistance 1.0 0.55 0.45 50.0] [expr {50.0 * 0.1 / 0.45}] 1e-12
+} -result 1
+test line-order {an input node above the pad fails} -body {
+    model_params::line_resistance 1.0 0.45 0.55 50.0
+} -returnCodes error -match glob -result {*lies above the pad*}
+test line-no-current {a source that delivers no current fails} -body {
+    model_params::line_resistance 0.5 0.55 0.45 50.0
+} -returnCodes error -match glob -result {*delivers no current*}
+
+# SOURCE RESISTANCE
+test source-known {a stage whose gain falls to 3.8 over a 204.6 ohm load from 21.99 mS has 8.4 ohm under it} -body {
+    near [model_params::source_resistance 3.797 204.6 0.021987] [expr {204.6 / 3.797 - 1.0 / 0.021987}] 1e-9
+} -result 1
+test source-sign {an inverting stage gives the same resistance} -body {
+    near [model_params::source_resistance -5.713 77.1 0.081] [model_params::source_resistance 5.713 77.1 0.081] 1e-12
+} -result 1
+test source-load {a load that is not positive fails} -body {
+    model_params::source_resistance 3.8 0 0.022
+} -returnCodes error -match glob -result {*positive load*}
+
 # PARAMETER FILE
 test file-roundtrip {a written file reads back} -body {
     lassign [model_params::load [file join $cases known.txt]] scalars gm2
@@ -155,19 +177,37 @@ proc run_model {arguments} {
 
 test model-known {the model calibrates to the code short of the null and gives its gain} -body {
     set values [model_params::figures [run_model [list +params=[file join $cases known.txt]]] \
-        {code null_code residual_uv pad_step_mv gain_db}]
+        {code null_code residual_uv input_step_mv gain_db}]
     list [dict get $values code] [near [dict get $values null_code] 40.8403 1e-3] \
-        [near [dict get $values pad_step_mv] 5.28302 1e-4] [near [dict get $values residual_uv] 264.151 1e-2] \
+        [near [dict get $values input_step_mv] 5.28302 1e-4] [near [dict get $values residual_uv] 264.151 1e-2] \
         [near [dict get $values gain_db] 20.3678 1e-3]
 } -result {40 1 1 1 1}
 # The same case with the load on outp 4 % lower in a trial: the null falls to where
 # 0.85 gm2 70 ohm = 0.024 * 240, code 36.81, and the gain keeps the normal load.
 test model-trial-load {the step takes the load on outp of a trial} -body {
     set values [model_params::figures [run_model [list +params=[file join $cases trial_load.txt]]] \
-        {code null_code pad_step_mv gain_db}]
+        {code null_code input_step_mv gain_db}]
     list [dict get $values code] [near [dict get $values null_code] 36.8067 1e-3] \
-        [near [dict get $values pad_step_mv] 5.30705 1e-4]
+        [near [dict get $values input_step_mv] 5.30705 1e-4]
 } -result {36 1 1}
+# The known case behind a pad's line of 10 ohm that passes 0.9 of the pad at 400 MHz: G = 1/60 +
+# 1/250 S = 20.67 mS, so the null lies where 0.85 gm2 70 ohm = 5.167, at code 26.84, and the input
+# node steps by 280 uA / 48.83 mS. The gain at code 26 is 0.9 times the input node's, 18.74 dB.
+test model-line {the pad's line lowers the input node's conductance and the gain} -body {
+    set values [model_params::figures [run_model [list +params=[file join $cases line.txt]]] \
+        {code null_code input_step_mv gain_db}]
+    list [dict get $values code] [near [dict get $values null_code] 26.835 1e-3] \
+        [near [dict get $values input_step_mv] 5.7338 1e-3] [near [dict get $values gain_db] 18.737 1e-2]
+} -result {26 1 1 1}
+# The known case with 10 ohm under M1 and 0.5 ohm under M2: M1 conducts 23 mS / 1.23 = 18.70 mS, so
+# the input node steps by 280 uA / 48.70 mS, and the null needs gm2 / (1 + 0.5 gm2) = 100.84 mS, gm2 =
+# 106.20 mS at code 46.20.
+test model-degenerated {source resistances bring both stages' conductances down} -body {
+    set values [model_params::figures [run_model [list +params=[file join $cases degenerated.txt]]] \
+        {code null_code input_step_mv}]
+    list [dict get $values code] [near [dict get $values null_code] 46.195 1e-3] \
+        [near [dict get $values input_step_mv] 5.7496 1e-3]
+} -result {46 1 1}
 test model-draws {mismatch draws move the null and the code follows it} -body {
     set output [run_model [list +params=[file join $cases known.txt] +draws=20 +seed=3 +null_sigma=4]]
     set lines [regexp -all -inline -line {^draw \d+ code (\d+) ideal (\d+) null \S+} $output]

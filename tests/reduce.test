@@ -53,15 +53,15 @@ Rw2 vss vss__t2 2
     list [lines_like $text {^X}] [format %.6f [resistor_between $text vss vss__hub1]]
 } -result {{{X1 d g vss__hub1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.5 as=0.7 pd=4.5 ps=5.7}} 1.000000}
 
-test reduce-low-threshold {low-threshold fingers stay one device each, on shared hubs} -body {
+test reduce-low-threshold {low-threshold fingers become one finger with m and mult for their count, on shared hubs} -body {
     set text [reduce ".subckt core d g vss
 X1 d g vss__t1 vss sky130_fd_pr__nfet_01v8_lvt ad=0.7 as=1.6 pd=5.3 ps=5.6 w=5 l=0.25
-X2 d g vss__t2 vss sky130_fd_pr__nfet_01v8_lvt ad=0.7 as=1.6 pd=5.3 ps=5.6 w=5 l=0.25
+X2 vss__t2 g d vss sky130_fd_pr__nfet_01v8_lvt ad=1.6 as=0.7 pd=5.6 ps=5.3 w=5 l=0.25
 Rw1 vss vss__t1 1
 Rw2 vss__t1 vss__t2 1
 .ends" $workdir]
     lines_like $text {^X}
-} -result {{X1 d g vss__hub1 vss sky130_fd_pr__nfet_01v8_lvt ad=0.7 as=1.6 pd=5.3 ps=5.6 w=5 l=0.25} {X2 d g vss__hub1 vss sky130_fd_pr__nfet_01v8_lvt ad=0.7 as=1.6 pd=5.3 ps=5.6 w=5 l=0.25}}
+} -result {{X1 d g vss__hub1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 ad=0.7 as=1.6 pd=5.3 ps=5.6 mult=2 m=2}}
 
 test reduce-apart {fingers on other gates, lengths or widths stay apart} -body {
     set text [reduce ".subckt core a b g h vss
