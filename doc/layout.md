@@ -223,8 +223,8 @@ The 144 separate fingers on the continuous models come within 0.1 % of the discr
 one that the kit simulates correctly for fingers drawn as separate gates, and `circuits/lna_core.spice`
 now describes M2 as it is drawn, 144 instances of w=5 l=0.25 with the drawn junction areas (no `m=`).
 Netgen merges the parallel fingers on both sides and still reports a match. `layout/reduce_extraction.tcl`
-leaves M2's fingers as single devices in the reduced extraction for the same reason, so the
-whole-circuit benches see the same corner shift. M1 and M3 (`sky130_fd_pr__nfet_01v8`) use the same
+writes M2's fingers as one 5 um finger with m=144 for the same reason, so the whole-circuit benches see
+the same corner shift; the kit's mult=144 scales its mismatch draw as the mean of 144 fingers' draws. M1 and M3 (`sky130_fd_pr__nfet_01v8`) use the same
 form of `delvto` and are still described with nf.
 
 On the second attempt's layout the new description alone took the row from 4.16 %, 6.82 % and 1.97 %
@@ -304,11 +304,13 @@ The whole-circuit benches of `signoff/lna.toml` simulate the resistance and capa
 `signoff/lna_core.toml` judges, reduced by `layout/reduce_extraction.tcl` (`make extracted`; the
 `[[cell]]` entry points `extracted` at the result). Magic writes each finger as its own device, and the
 extraction's node elimination leaves about 34,700 wire resistors in dense networks. A 0.6 us slice of
-the calibration transient took 1302 s on it, against 39 s on the reduction. The reduction:
+the calibration transient took 1302 s on it and 39 s on the reduction with M2's fingers apart, and
+writing those as one m=144 device halved the time again (40 s against 80 s, both on a loaded machine).
+The reduction:
 
 - writes each transistor's parallel fingers back as one device with the total width, nf and summed
-  junction areas, except M2's low-threshold fingers, which stay one device each (see M2's description
-  above);
+  junction areas, except M2's low-threshold fingers, which become one 5 um finger with m and mult for
+  their count (see M2's description above);
 - joins the terminals of each device group at one hub for each terminal, for example all of M1's
   sources, and the substrate terminals of all resistors of one kind at one hub;
 - replaces the wiring between the hubs and the pins by its Kron reduction, which ngspice solves and
