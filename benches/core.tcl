@@ -33,15 +33,15 @@ xcg_r8 cg_7 cg_8 0 sky130_fd_pr__res_high_po w=4 l=11.1
 xcg_r9 cg_8 0 0 sky130_fd_pr__res_high_po w=4 l=11.1
 
 * CS BIAS
-* One finger of M2 at M2's current over 144, about 8 mA in M2.
-ics vdd vbcs dc 55.6u
-xcs_replica vbcs vbcs 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* One finger of M2 at M2's current over 144, about 7.2 mA in M2.
+ics vdd vbcs dc 50u
+xcs_replica vbcs vbcs 0 0 sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.25 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
 
 * CASCODE BIAS
 * One finger of M3 over a widened M2 finger, both at the core's current density.
-icas vdd vbcas 100u
+icas vdd vbcas 90u
 xcas_replica vbcas vbcas cas_source 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcas_foot cas_source cas_source 0 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xcas_foot cas_source cas_source 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.25 l=0.25 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
 
 * DEVICE UNDER TEST
 * hold is high, as in normal operation after calibration.

@@ -26,7 +26,7 @@ xmst_sense start ref_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 
 xmst_kick gatep start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BASE CURRENT
-xmbase vbcs gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 20 units, puts the tt null near code 28
+xmbase vbcs gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 20 units, puts the tt null near code 23
 
 * BINARY UNITS
 * Each bit's steering pair is scaled with its weight, so every unit sees the same drop.
@@ -151,7 +151,7 @@ xmin5 codeb5 code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xmip5 codeb5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * CS REPLICA
-xmrep vbcs vbcs vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ four fingers of M2, 1/36 of its width, sized for matching
+xmrep vbcs vbcs vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.25 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24 $ four fingers of M2, 1/36 of its width, sized for matching
 
 * WIRE LOADS
 cwvbcs vbcs vss 20f

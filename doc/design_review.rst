@@ -324,5 +324,6 @@ which later work brings it, and the item stands in ``signoff/pending``.
      - Injector at the pins, 11 to 15 ohm from M1 on the resistance
        extraction: calibration ran to code 63.
      - blocks cal_code
-     - Taps at M1's drain straps and single source strap, behind poly net ties.
+     - Taps on M1's drain straps and source strap; wide input and gate wiring;
+       M2 at 900 um.
      - ``system.code_error`` (cal_code)

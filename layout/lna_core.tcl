@@ -6,7 +6,7 @@ file mkdir $output
 set cg_width 2.0            ;# one finger of M1
 set cg_length 0.15
 set cg_fingers 36
-set cs_width 5.0            ;# one finger of M2, drawn as two halves
+set cs_width 6.25           ;# one finger of M2, drawn as two halves, 900 um in all
 set cs_length 0.25
 set cs_half_fingers 72
 set cs_source_columns 2     ;# diffusion contact columns in each source strip of M2
@@ -527,6 +527,16 @@ foreach side {-1 1} name {cascode_left cascode_right} {
     wire m2 0.36 [expr {$x + $side * ([dict get $device half] + 0.4)}] [dict get $device ring] \
         [expr {$side * $spine_x}] [dict get $device ring]
     via 2 [expr {$side * $spine_x}] [dict get $device ring]
+
+    # Gate bus under the lower gate bar, with a via1 at every drain strip, where the drain's first
+    # metal does not reach, so that the cascode's gates are held along the whole half.
+    set bar [expr {$upper_row_y - $cascode_width / 2.0 - 0.275}]
+    set high [expr {[dict get $device bus_a_low] - 0.16}]
+    rect m2 [expr {$x - [dict get $device link] - 0.13}] [expr {$high - 1.0}] \
+        [expr {$x + [dict get $device link] + 0.13}] $high
+    for {set strip 1} {$strip < $cascode_half_fingers} {incr strip 2} {
+        via 1 [expr {[dict get $device strip_a] + $strip * [dict get $device pitch]}] $bar
+    }
 }
 
 # Cascode nodes and gates of both halves joined over M1 on the fourth metal
@@ -536,13 +546,22 @@ foreach side {-1 1} {
 }
 wire m4 0.6 [expr {-($half_x - 9.2)}] $cascode_y [expr {$half_x - 9.2}] $cascode_y
 
+# The cascode's gate is held at signal ground by the bias block's decoupling beyond the pin, so its
+# line to the pin is wide, with via arrays; about 15 ohm remain from the pin to the gates, most of it
+# in the gate bars.
 set bias_y [expr {$upper_row_y + 2.0}]
+set bias_line_low [expr {$bias_y - 0.3}]
+set bias_line_high [expr {$bias_y + 1.0}]
 foreach side {-1 1} {
     set x [expr {$side * ($half_x - [dict get [lindex $cascodes 0] link])}]
-    stack $x $bias_y
+    set stack_y [expr {$bias_y + 0.35}]
+    rect m2 [expr {$x - 0.3}] [expr {$stack_y - 0.5}] [expr {$x + 0.3}] [expr {$stack_y + 0.5}]
+    via 2 $x $stack_y 0.5 0.6
+    rect m3 [expr {$x - 0.35}] [expr {$stack_y - 0.5}] [expr {$x + 0.35}] [expr {$stack_y + 0.5}]
+    via 3 $x $stack_y 0.5 0.6
 }
-wire m4 0.6 [expr {-($half_x - [dict get [lindex $cascodes 0] link])}] $bias_y \
-    [expr {$half_x - [dict get [lindex $cascodes 0] link]}] $bias_y
+rect m4 [expr {-($half_x - [dict get [lindex $cascodes 0] link]) - 0.4}] $bias_line_low \
+    [expr {$half_x - [dict get [lindex $cascodes 0] link] + 0.4}] $bias_line_high
 
 # INJECTOR TAPS
 # The injector drives its test current between M1's drain straps and the base of M1's source strap,
@@ -582,6 +601,7 @@ set drain_pin_y [tap_tie drain_tie 48.0 $drain_line_y $output_end]
 # COMMON SOURCE HALVES
 # The halves sit either side of the input column and the gate feed, so that both see the
 # same wiring to the coupling capacitor.
+set cs_drains {}
 foreach side {-1 1} name {common_source_left common_source_right} cascode $cascodes {
     set x [expr {$side * $half_x}]
     set device [cs_device $name $x $lower_row_y $cs_width $cs_length $cs_half_fingers $cs_source_columns \
@@ -620,9 +640,25 @@ foreach side {-1 1} name {common_source_left common_source_right} cascode $casco
         [expr {$side * $spine_x}] [dict get $device ring]
     via 2 [expr {$side * $spine_x}] [dict get $device ring]
     set cs_link [dict get $device link]
+    set cs_bus_low [dict get $device bus_a_low]
+    lappend cs_drains $drains
 }
 set gate_x [expr {$half_x - $cs_link}]
 wire m2 0.4 -$gate_x $lower_row_y $gate_x $lower_row_y
+
+# Gate bus under the lower gate bars of both halves, with a via1 at every drain strip, so that M2's
+# gates are fed along the whole row and not from the inner links alone. Below the source bus the
+# second metal is free down to the coupling capacitor, whose bottom plate rises to the bus on
+# third-metal risers under the ground rail, so the bus is fed at eight points besides the centre.
+set gate_bus_high [expr {$cs_bus_low - 0.16}]
+set gate_bus_low [expr {$gate_bus_high - 2.9}]     ;# under 3 um, the wide-metal spacing rule's width
+set gate_bus_y [expr {($gate_bus_low + $gate_bus_high) / 2.0}]
+rect m2 -[expr {$half_x + $cs_link + 0.18}] $gate_bus_low [expr {$half_x + $cs_link + 0.18}] $gate_bus_high
+foreach drains $cs_drains {
+    foreach strip $drains {
+        via 1 $strip [expr {$lower_row_y - $cs_width / 2.0 - 0.275}]
+    }
+}
 
 # Ground rail and plate across the core, down to both spines
 rect m4 $left_edge $ground_rail_low [expr {$spine_x + 0.8}] $ground_rail_high
@@ -643,14 +679,23 @@ rect m3 -0.6 [expr {$coupling_y - 36.0}] 0.6 [expr {$coupling_y + 36.0}]
 foreach x {-19.76 18.3} {
     wire m4 0.52 $x [expr {$coupling_y + 36.0}] $x [expr {$coupling_y + 38.0}]
 }
-rect m4 -20.02 [expr {$coupling_y + 37.0}] 18.56 [expr {$coupling_y + 38.0}]
+rect m4 -20.02 [expr {$coupling_y + 37.0}] 18.56 [expr {$coupling_y + 39.1}]
 
 # Input column and gate feed
-wire m3 0.4 0 $input_bus 0 [expr {$coupling_y + 37.5}]
-via 3 0 [expr {$coupling_y + 37.5}]
+# Both lie in series with the CS stage's input, where their noise is not cancelled and their
+# resistance against M2's gate capacitance delays outn against outp, so they are wide, with via
+# arrays: about 3 ohm from the pin to Cc's top plates and 3.5 ohm from its bottom plates to M2's gates.
+wire m3 1.2 0 $input_bus 0 [expr {$coupling_y + 37.5}]
+via 3 0 [expr {$coupling_y + 38.15}] 1.0 1.5
 foreach x {-1.6 1.6} {
-    wire m3 0.4 $x $lower_row_y $x [expr {$plate_top - 0.5}]
-    via 2 $x $lower_row_y
+    wire m3 1.2 $x $lower_row_y $x [expr {$plate_top - 0.5}]
+    via 2 $x $lower_row_y 1.0 0.4
+    via 2 $x $gate_bus_y 1.0 [expr {$gate_bus_high - $gate_bus_low - 0.1}]
+}
+set riser_top [expr {$ground_rail_low - 0.45}]     ;# the rail is wide metal, 0.4 um apart
+foreach x {-32.0 -24.0 -16.0 -8.0 8.0 16.0 24.0 32.0} {
+    wire m3 1.2 $x [expr {$plate_top - 0.5}] $x $riser_top
+    via 2 $x [expr {($gate_bus_low + $riser_top) / 2.0}] 1.0 [expr {$riser_top - $gate_bus_low - 0.2}]
 }
 
 # SUPPLY BALANCE
@@ -757,13 +802,22 @@ proc to_top {x y} {
     rect m3 [expr {$x - 0.28}] [expr {$pin_change_y - 0.28}] [expr {$x + 0.28}] [expr {$pin_change_y + 0.28}]
     wire m4 0.4 $x $pin_change_y $x $top_edge
 }
-to_top 0 $input_bus
+# The input's line to its pin lies in series with the source, so it is wide and doubled in fourth
+# metal, with via arrays.
+set input_line 1.6
+wire m3 $input_line 0 $input_bus 0 $pin_change_y
+wire m4 $input_line 0 $input_wide 0 $top_edge
+foreach y [list $input_wide [expr {$pin_change_y - 0.3}]] {
+    via 3 0 $y [expr {$input_line - 0.2}] 0.6
+}
 set gate_link [dict get $cg link]
 via 2 $gate_link $upper_row_y
 to_top $gate_link $upper_row_y
-via 3 $bias_pin_x $bias_y
-rect m3 [expr {$bias_pin_x - 0.28}] [expr {$bias_y - 0.28}] [expr {$bias_pin_x + 0.28}] [expr {$bias_y + 0.28}]
-to_top $bias_pin_x $bias_y
+set bias_line 1.6
+wire m3 $bias_line $bias_pin_x $bias_line_low $bias_pin_x $pin_change_y
+wire m4 $bias_line $bias_pin_x [expr {$pin_change_y - 0.6}] $bias_pin_x $top_edge
+via 3 $bias_pin_x [expr {($bias_line_low + $bias_line_high) / 2.0}] [expr {$bias_line - 0.2}] 1.1
+via 3 $bias_pin_x [expr {$pin_change_y - 0.3}] [expr {$bias_line - 0.2}] 0.6
 wire m2 0.6 $left_edge $hold_top $bias_track $hold_top
 set hold_pin_y -64.0
 via 3 $hold_track $hold_pin_y

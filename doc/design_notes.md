@@ -819,7 +819,99 @@ Nominal `system` runs on this design (`signoff sim crossings/lna.toml system --c
 | ff_high_passives | 24 | 23 | +0.90 | 19.33 |
 
 The offset follows the fall of M1's noise null with frequency, as in "Band optimum below the test step's null
-when hot". On this extraction M1's noise is left nearly uncancelled at 400 and 800 MHz (the same density at
-every code within 1 % at tt), so the band's optimum follows the lower frequencies and lies below the
-low-frequency null that the test step reads: at ss_hot the operate-state null is 27.67 against a band
-optimum of 26.15. The wiring that leaves the high band uncancelled is also what raises the noise figure.
+when hot": at ss_hot the operate-state null was 27.67 against a band optimum of 26.15. The next section
+takes it up.
+
+## Null against frequency on the resistance extraction
+
+With the injector taps in place, the calibration landed 2 codes from the least-noise code at ss_hot (28
+against 26) and the noise figure read 5.07 dB at tt and 5.79 dB at ff_hot. A scratch command bench on
+`signoff sim` read the summed `.noise` of M1's fingers at five codes about the band optimum, at 2, 100, 200,
+400, 600 and 800 MHz in the operate state, and took the null at each frequency from a parabola through the
+five. The decision null less half a code follows the 2 MHz null within a few tenths of a code, so the
+2 MHz null less the band optimum stands for `null_offset`. The same bench could short the wire resistors of
+chosen nets in a copy of the reduced extraction, or edit a device line.
+
+### The wiring in series with the input
+
+The first step widened the lines that lie in series with the source or with the CS stage's input. The pin
+line, a 0.4 um third- and fourth-metal line with one via3, became 1.6 um wide and doubled in fourth metal
+with via arrays. The input column from M1's source strap to Cc and the gate feeds from Cc to M2 became
+1.2 um wide with via arrays, and a second-metal gate bus under each CS half's lower gate bar now takes a
+via1 at every drain strip. In the reduced extraction the pin lies 4.5 ohm from M1's joined sources
+(9.2 before), 3.0 ohm from Cc's top plates (12.2) and Cc's bottom plates 3.8 ohm from M2's joined gates
+(8.2). The noise figure fell to 4.19 dB at tt and 4.77 dB at ff_hot, but every code rose (tt 22 to 29),
+the supply at tt rose from 17.65 to 19.67 mW, and the null offsets grew (nominal `system` runs):
+
+| Corner | Taps alone: code, least-noise code, offset | Wide input wiring | The same, M2 at 900 um (present) |
+|---|---|---|---|
+| tt | 22, 22, +0.01 | 29, 28, +0.36 | 23, 23, +0.04 |
+| ss_cold | 32, 32, +0.27 | 40, 39, +0.68 | 34, 33, +0.07 |
+| ff_hot | 14, 13, +0.51 | 20, 19, +0.88 | 16, 15, +0.44 |
+| ss_hot | 28, 26, +1.38 | 36, 34, +2.76 | 29, 28, +1.17 |
+| ff_low_supply | 16, 15, +0.53 | 22, 21, +1.23 | 18, 17, +0.63 |
+| ss_low_passives | 21, 20, -0.17 | 26, 26, +0.15 | 22, 22, -0.13 |
+| ff_high_passives | 24, 23, +0.90 | 32, 30, +1.59 | 26, 25, +0.71 |
+| Supply at tt | 17.65 mW | 19.67 mW | 18.00 mW |
+
+The pin line's resistance had added to the source's. The CS gain that cancels M1's noise goes with
+Rcg (1/(Rs + Rline) + 1/Rin), so with less line resistance M2 needs more current. At the higher current
+the CS output lags more when hot (see "Band optimum below the test step's null when hot"), and the null
+falls faster with frequency: at ss_hot on the wide wiring the scratch bench read 36.40 at 2 MHz, 34.09 at
+400 MHz and 29.53 at 800 MHz, against a band optimum of 33.61.
+
+### Which wiring moves the offset
+
+Shorting one net's wire resistors at a time on the wide wiring at ss_hot gave these offsets (2 MHz null
+less band optimum, scratch bench):
+
+| Shorted | none | in | vbcg | vdd | gate2 | outp | outn | cascode | vbcas | vss | every net |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Offset, codes | 2.79 | 3.31 | 2.79 | 2.72 | 2.69 | 2.60 | 2.56 | 2.49 | 2.38 | 2.25 | 1.88 |
+
+With every wire shorted the offset is that of the capacitance-only extraction (1.88 there too), so wiring
+cannot bring ss_hot within a code by itself. The cascode's gate line from its pin (vbcas, 24 ohm with
+single cuts) and M2's ground path (the `m2_current` row) take the most. The vbcas line is now 1.6 um wide
+with via arrays (14.8 ohm from the pin to the joined gates, most of it in the gate bars), each cascode half
+has a gate bus under its lower gate bar with a via1 at every drain strip, and eight third-metal risers
+from Cc's bottom plate feed M2's gate bus along the row.
+
+### M2's width
+
+Device lines edited in the scratch bench's copy of the wide-wiring extraction (offsets in codes):
+
+| Version | tt | ss_cold | ss_hot | ff_high_passives |
+|---|---|---|---|---|
+| Wide wiring | 0.80 | 1.16 | 2.79 | 2.11 |
+| M3 at 600 um | 0.85 | 1.11 | 2.48 | 2.10 |
+| M2 at 900 um, the DAC's CS replica with it | 0.44 | 0.68 | 1.47 | 1.41 |
+| Both | 0.55 | 0.71 | 1.45 | 1.55 |
+
+A wider M2 gives the same gm at less current, so the codes, the supply and the hot corners' CS lag all fall,
+as on the capacitance-only extraction. M3 stays at 400 um. M2's fingers are now 6.25 um long (144 of them,
+900 um), which keeps the floorplan's width, and the DAC's CS replica keeps four of them. The right-hand
+column of the first table is this design. Against the wide wiring with the vbcas line and the gate buses
+(`rf`, nominal), the longer fingers cost 0.14 dB of noise figure when hot (4.72 to 4.86 dB at ff_hot,
+4.46 to 4.61 dB at ss_hot) and about 0.7 dB of S11 (-10.49 to -9.78 dB at ff_hot).
+
+Noise figure at the calibrated code (`rf`, nominal, dB):
+
+| Version | tt | ss_cold | ff_hot | ss_hot | ff_low_supply | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|---|---|
+| Taps alone | 5.07 | | 5.79 | | | | |
+| Wide input wiring | 4.19 | 3.29 | 4.77 | 4.51 | 4.76 | 3.62 | 4.42 |
+| Present | 4.19 | 3.34 | 4.86 | 4.61 | 4.86 | 3.67 | 4.53 |
+
+At ff_hot and code 20 on the wide wiring with the vbcas line, before the longer fingers, M2 made 48 % of the
+output noise at 800 MHz, the Rcg and Rin units 14 % each, the gate2 wiring 8 % and the `in` wiring 5 %
+(scratch breakdown of the per-device `.noise` list).
+
+The figures were made with
+
+```
+signoff sim signoff/lna.toml system --corner tt --samples 0       # and ss_cold, ff_hot
+signoff sim crossings/lna.toml system --corner ss_hot --samples 0 # and the other crossings
+signoff sim signoff/lna.toml rf --corner tt --samples 0           # and crossings/lna.toml at the crossings
+```
+
+and with scratch command benches on `signoff sim` that are not kept.

@@ -27,7 +27,8 @@ From top to bottom:
   same wiring. Each cascode half stands over its own M2 half, joined by six third-metal jumpers.
   M2 is not drawn by the generator but by the script's own procedure, so that its source strips can be
   0.66 um wide with two columns of diffusion contacts while its drain strips keep the generator's
-  0.29 um. Each half is 52.9 um long, and the halves are centred 29.7 um either side of the centre line.
+  0.29 um. Its fingers are 6.25 um long (900 um in all). Each half is 52.9 um long, and the halves are
+  centred 29.7 um either side of the centre line.
 - Cc is four 35 x 35 um MIM units in a 2 x 2 array under the transistors. Its top plate is the input,
   its bottom plate the CS gate.
 - The hold element fills the bottom: 80 segments of `res_high_po_0p35`, 75 um each, in series. LVS
@@ -40,7 +41,10 @@ From top to bottom:
 
 Every gate of M1, M2 and M3 is contacted at both ends. The generator's interleaved poly heads are joined
 by a poly bar along each end of the fingers, a first-metal bar runs over the heads, and second-metal
-links just outside the guard ring join the two bars.
+links just outside the guard ring join the two bars. M2 and each cascode half also have a second-metal
+gate bus under the lower bar, with a via1 at every drain strip, where the drains' first metal does not
+reach. M2's bus runs under both halves and is fed from Cc's bottom plate by the two gate feeds at the
+centre and by eight third-metal risers along the row, under the ground rail.
 
 Drains are strapped in first metal over the upper 40 % of the finger and sources over the lower 40 %,
 and a narrow second-metal bus runs across each end. Strips of the two nets therefore run side by side
@@ -81,8 +85,9 @@ carries vdd down to the driver.
 
 ## Supply, ground and output wiring
 
-The core draws about 10 mA from vdd, of which M2 takes 8 mA through Rcs and the cascode and M1 2 mA
-through Rcg and Rin. Each milliampere path is sized against the published estimates for the kit's
+The core draws about 9 mA from vdd at tt, of which M2 takes 7.2 mA through Rcs and the cascode and M1
+about 2 mA through Rcg and Rin (the table's currents are the larger ones of an earlier sizing with M2 at
+8 mA, so its densities are upper bounds). Each milliampere path is sized against the published estimates for the kit's
 layers (0.65 mA/um on metals 1 and 2, 1.5 mA/um on metals 3 and 4, 2.3 mA/um on metal 5), and a via
 array is placed wherever such a current changes layer.
 
@@ -104,6 +109,13 @@ array is placed wherever such a current changes layer.
 - M1's drains reach the widened outp bus (1.2 um of second metal) on four 0.8 um third-metal straps.
   Its sources reach the widened input bus on one 1.6 um strap at the middle, fed by a third-metal
   collector 0.7 um tall over the source bus.
+- The lines in series with the source or with the CS stage's input carry no direct current but their
+  noise is not cancelled, so they are wide with via arrays: the pin line (1.6 um of third metal, doubled
+  in fourth metal), the input column to Cc (1.2 um of third metal, a via3 array into a 2.1 um fourth-metal
+  bar over the top plates) and the gate feeds (1.2 um). In the reduced extraction the in pin lies 4.5 ohm
+  from M1's joined sources and 3.0 ohm from Cc's top plates, and Cc's bottom plates 3.5 ohm from M2's
+  joined gates. The cascode's gate line to the vbcas pin is 1.6 um wide with via arrays, 14.8 ohm from
+  the pin to the joined gates.
 
 | Path | Current | Narrowest wire | Density (mA/um) |
 |---|---|---|---|
@@ -136,9 +148,9 @@ from third to fourth metal below the ground strap over the array.
 
 | Port | Layer | Edge | Reached from |
 |---|---|---|---|
-| in | metal4 | top | input bus, by a line over the resistor array |
+| in | metal4 | top | input bus, by a 1.6 um line over the resistor array |
 | vbcg | metal4 | top | M1's right gate link, over the array |
-| vbcas | metal4 | top | bar joining the cascode gates over M1, over the array |
+| vbcas | metal4 | top | bar joining the cascode gates over M1, by a 1.6 um line over the array |
 | outp | metal2 | right | end of the outp bus |
 | outn | metal2 | right | end of the outn bus |
 | tap_drain | metal4 | right | M1's two middle drain straps, through the drain tie |
@@ -169,27 +181,29 @@ the test current.
 ## Results
 
 `signoff run signoff/lna_core.toml` checks the drawn core alone on its resistance extraction
-(`parasitics = "rc"`, about 32,000 resistors) in about 3 min. The core bench (`benches/core.tcl`)
+(`parasitics = "rc"`, about 37,600 resistors) in about 7 min. The core bench (`benches/core.tcl`)
 biases the core with one-finger replicas of M1, M2 and M3 fed from ideal currents, and reads the gain
 from the pad to the differential output at 400 MHz into 200 fF loads. It then runs the same deck on
 the schematic core, and takes M2's current in each as the core's supply current with the CS replica
 on, less the same with vbcs at 0 V. The `m2_current` row holds the two within 2 %.
 
-Each column below is one `signoff sim signoff/lna_core.toml core --corner CORNER` run on the present
-layout and schematic (extracted layout against schematic).
+Each column below is from one `signoff run signoff/lna_core.toml` on the present layout and schematic
+(extracted layout against schematic). The bench's CS replica is one 6.25 um finger of M2 at 50 uA, which
+puts about 7.2 mA in M2.
 
 | Check | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Core gain, rc extraction (dB), at least 12 | 16.32 | 18.10 | 14.58 |
-| M2 current, rc extraction (mA) | 7.742 | 7.706 | 7.777 |
-| M2 current, schematic (mA) | 7.958 | 7.947 | 7.975 |
-| M2 current error, rc extraction (%), at most 2 | 2.71 | 3.03 | 2.48 |
+| Core gain, rc extraction (dB), at least 12 | 16.63 | 18.46 | 14.83 |
+| M2 current, rc extraction (mA) | 6.992 | 6.956 | 7.031 |
+| M2 current, schematic (mA) | 7.169 | 7.154 | 7.190 |
+| M2 current error, rc extraction (%), at most 2 | 2.46 | 2.77 | 2.22 |
 
 The area is 25,276 um2, DRC is clean in the KLayout deck and in Magic's full rules, and Netgen
 reports a match (`signoff run signoff/lna_core.toml --only drc,lvs`).
 
-The `m2_current` row misses at every corner, by 0.7 % at tt, 1.0 % at ss_cold and 0.5 % at ff_hot. It
-stands in `signoff/pending`, so the run ends in SIGNOFF OPEN.
+The `m2_current` row misses at every corner, by 0.46 % at tt, 0.77 % at ss_cold and 0.22 % at ff_hot. It
+stands in `signoff/pending`, so the run ends in SIGNOFF OPEN. The tables of the attempts below were made
+with M2's 5 um fingers and the bench's replica at 55.6 uA (about 8 mA in M2).
 
 ### M2's description in the schematic
 
@@ -221,9 +235,10 @@ descriptions in a one-point deck with the core bench's bias (a diode-connected 5
 The 144 separate fingers on the continuous models come within 0.1 % of the discrete models at ss and
 0.3 % at ff, and the nf=144 device is 2.3 to 2.5 % away. The per-finger description is therefore the
 one that the kit simulates correctly for fingers drawn as separate gates, and `circuits/lna_core.spice`
-now describes M2 as it is drawn, 144 instances of w=5 l=0.25 with the drawn junction areas (no `m=`).
+describes M2 as it is drawn, 144 instances of w=6.25 l=0.25 with the drawn junction areas (no `m=`).
+The comparison above was made with the 5 um fingers of that time.
 Netgen merges the parallel fingers on both sides and still reports a match. `layout/reduce_extraction.tcl`
-writes M2's fingers as one 5 um finger with m=144 for the same reason, so the whole-circuit benches see
+writes M2's fingers as one finger with m=144 for the same reason, so the whole-circuit benches see
 the same corner shift; the kit's mult=144 scales its mismatch draw as the mean of 144 fingers' draws. M1 and M3 (`sky130_fd_pr__nfet_01v8`) use the same
 form of `delvto` and are still described with nf.
 
@@ -303,13 +318,13 @@ terminal now sits 1.64 mV above the pin at tt, 1.05 mV of it within the strips a
 The whole-circuit benches of `signoff/lna.toml` simulate the resistance and capacitance extraction that
 `signoff/lna_core.toml` judges, reduced by `layout/reduce_extraction.tcl` (`make extracted`; the
 `[[cell]]` entry points `extracted` at the result). Magic writes each finger as its own device, and the
-extraction's node elimination leaves about 34,700 wire resistors in dense networks. A 0.6 us slice of
+extraction's node elimination leaves about 37,600 wire resistors in dense networks. A 0.6 us slice of
 the calibration transient took 1302 s on it and 39 s on the reduction with M2's fingers apart, and
 writing those as one m=144 device halved the time again (40 s against 80 s, both on a loaded machine).
 The reduction:
 
 - writes each transistor's parallel fingers back as one device with the total width, nf and summed
-  junction areas, except M2's low-threshold fingers, which become one 5 um finger with m and mult for
+  junction areas, except M2's low-threshold fingers, which become one finger with m and mult for
   their count (see M2's description above);
 - joins the terminals of each device group at one hub for each terminal, for example all of M1's
   sources, and the substrate terminals of all resistors of one kind at one hub;
@@ -335,7 +350,8 @@ catches it, because Rcs is then 52 um wide against 56 um in the schematic.
 `tests/faults/ground_vias_cut.patch` cuts the via3 array between each CS half's source strap and the
 ground rail to a single via, and cuts the strap back from the ground spines that its ends meet
 (dropping the two via2 arrays at each end of the source bus with it), so that the single via carries
-each half's current. It is meant for the `m2_current` row. On a scratch
-copy with the patch applied, DRC stays clean, LVS matches, and one `signoff sim signoff/lna_core.toml
-core --corner tt` run read 16.1 % (6.68 mA against 7.96 mA), against 2.71 % without it. It stands in
+each half's current. It is meant for the `m2_current` row. On a scratch copy of the present layout with
+the patch applied, one `signoff sim signoff/lna_core.toml core --corner tt` run read 16.1 % (6.02 mA
+against 7.17 mA), against 2.46 % without it. DRC and LVS of the patched copy were last run on the layout
+with 5 um fingers, where DRC stayed clean and LVS matched. It stands in
 `signoff/pending` until that row passes on the clean layout.
