@@ -60,49 +60,59 @@ its level until the next reset.
 ## Calibration
 
 Each decision applies a trial code, leaves the CS gate on its hold element, lets the detector store its
-offsets, and then steps a floating test current of about 280 uA (170 to 450 uA over the corners) from outp into
-the input. At the cancellation point that step leaves both outputs alike, so the detector's decision says
+offsets, and then steps a floating test current of about 280 uA (170 to 450 uA over the corners) from the CG
+transistor's drains into its sources, through taps that reach them where its own channel noise flows. At the cancellation point that step leaves both outputs alike, so the detector's decision says
 whether the CS gain is short of or past the point. The search keeps the largest code short of the null. A half
 DAC unit that is off during the trials and on after done puts the applied current within half a unit of the
 null, so the result is the nearest code. The calibration reaches the code of least output noise, or one next to
-it, in every mismatch sample simulated (24 samples over three corners).
+it, at all seven corners in the nominal runs of the table below; CI judges it over 8 mismatch samples at
+each of its three corners.
 
 The cancellation point depends on the source resistance, so the calibration tunes for the source that
 terminates the input while it runs. With a 45 or a 55 ohm source during calibration, the calibrated code
-moves by about +9 or -7 codes, and the applied current then lies +0.52 and +0.06 code from the band's least
-noise for that source at ff_hot (+0.13 and -0.23 at tt), against 0.3 code for 50 ohm (`system` with
-`--at rsource=45,55`, nominal, on the design of commit 9efaafe, before M2 was described finger by finger). The source should therefore present its running impedance
-during the calibration. A recalibration is needed after a change of source, or of supply or temperature large
-enough to move the cancellation point.
+moves by +8 or -5 codes at tt (+7 or -5 at ff_hot), and the applied current then lies +0.94 and +0.33
+code from the band's least noise for that source at ff_hot (+0.24 and -0.24 at tt), against 0.3 code for
+50 ohm (`system` with `--at rsource=45,55`, nominal, the same design as the table below). The source should
+therefore present its running impedance during the calibration. A recalibration is needed after a change of
+source, or of supply or temperature large enough to move the cancellation point.
 
 ## Electrical characteristics
 
 From 100 to 800 MHz, 50 ohm source, 0.4 pF pad, 200 fF loads, after calibration. Min and max are taken
 over seven corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ff_hot (1.9 V, 85 C), ss_hot (ss, 1.7 V, 85 C),
 ff_low_supply (ff, 1.7 V, 85 C), ss_low_passives and ff_high_passives. Typ is tt. Every figure is from the
-transistors with the drawn core's capacitance-only extraction and the other blocks as schematics (marked
-extracted), from `make crossings` on the design of commit ea6b735 (2026-12-24), unless the source column says otherwise.
+transistors, with the drawn core from its resistance and capacitance extraction, reduced for the whole-circuit
+benches, and the other blocks as schematics (marked extracted). They come from nominal runs of one bench at one
+corner, `signoff sim signoff/lna.toml BENCH --corner C --samples 0` at the three corners of CI and
+`signoff sim crossings/lna.toml BENCH ...` at the crossings, on the design of commit 6e0d871, unless the
+conditions or the source column say otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Voltage gain, pad to differential output | least over the band | 18.6 | 19.4 | 20.1 | dB | extracted, rf |
-| Gain of a 400 MHz tone after the whole calibration | | 18.6 | 19.8 | 20.4 | dB | extracted, system |
-| Noise figure | greatest over the band, from .noise | 2.82 | 3.58 | 4.21 | dB | extracted, rf |
-| Noise figure at 400 MHz | | 2.64 | 3.39 | 4.03 | dB | extracted, rf |
-| Input reflection S11 | greatest over the band | -10.88 | -10.52 | -9.76 | dB | extracted, rf |
-| Supply rejection at 20 MHz | three corners, 8 mismatch samples each | 36.0 | 44.3 | | dB | extracted, psrr |
-| Supply power after calibration | | 14.1 | 19.6 | 26.5 | mW | extracted, system |
+| Voltage gain, pad to differential output | least over the band | 18.0 | 18.8 | 19.5 | dB | extracted, rf |
+| Gain of a 400 MHz tone after the whole calibration | | 18.1 | 19.2 | 19.9 | dB | extracted, system |
+| Noise figure | greatest over the band, from .noise | 3.34 | 4.19 | 4.86 | dB | extracted, rf |
+| Noise figure at 400 MHz | | 3.07 | 3.90 | 4.58 | dB | extracted, rf |
+| Input reflection S11 | greatest over the band | -10.53 | -9.88 | -9.09 | dB | extracted, rf |
+| Supply rejection at 20 MHz | nominal | 32.3 | 43.4 | | dB | extracted, psrr |
+| Supply rejection at 20 MHz | 8 mismatch samples at ff_hot and at ff_low_supply | 31.4 | | | dB | extracted, psrr with `--samples 8` |
+| Supply power after calibration | | 13.1 | 18.0 | 25.0 | mW | extracted, system |
 | Calibration time | clock edges from the release of rst_n to done | | 62 | 63 | edges | extracted, system; RTL test |
-| Model gain against the transistors at 400 MHz | seven corners | 0.10 | 0.15 | 0.18 | dB | model, `model` bench on commit ea6b735 |
-| Calibrated code | nominal, over the corners | 18 | 27 | 38 | | extracted, system |
-| Code error against the least-noise code | 24 mismatch samples, three corners | 0 | 0 | 1 | codes | extracted, system |
-| Slowest bias settling from the reset state | after a 10 us supply ramp | 19.0 | 26.0 | 34.3 | us | extracted, startup |
-| IIP3 at 400 MHz | tones at 400 and 410 MHz, least-noise code, tt | | 10.9 | | dBm | extracted, iip3 (slope 2.97 in `make iip3` on commit 615fb95) |
+| Model gain against the transistors at 400 MHz | | 0.023 | 0.028 | 0.032 | dB | model, `model` bench |
+| Calibrated code | | 16 | 23 | 34 | | extracted, system |
+| Code error against the least-noise code | | 0 | 0 | 1 | codes | extracted, system |
+| Slowest bias settling from the reset state | after a 10 us supply ramp | 19.0 | 25.9 | 34.4 | us | extracted, startup |
+| IIP3 at 400 MHz | tones at 400 and 410 MHz, least-noise code, tt | | 10.9 | | dBm | capacitance-only extraction of an earlier design, iip3 (slope 2.97 in `make iip3` on commit 615fb95), not rerun |
 
-The calibration was also run on the real-number model over 1,000 draws of mismatch and decision noise a
-corner, with spreads from the transistor samples. No draw landed more than one code from its least-noise
-code at tt, ss_cold or ff_hot (model figures, *Calibration yield on the model*). The model's gain at
-400 MHz lies within 0.15 dB of the transistors' at the three corners of CI (*Real-number model*).
+The supply rejection's worst nominal corner is ff_low_supply; its 8 samples read 31.4 to 33.7 dB and those
+of ff_hot 35.5 to 37.7 dB. CI judges the rejection, the code error and the detector's offset over 8 mismatch
+samples at each of its three corners.
+
+On an earlier design (commit 18b7141, capacitance-only extraction) the calibration was also run on the
+real-number model over 1,000 draws of mismatch and decision noise a corner, with spreads from the transistor
+samples, and no draw landed more than one code from its least-noise code at tt, ss_cold or ff_hot (model
+figures, *Calibration yield on the model*); that record has not been rerun on this design. The model's gain
+at 400 MHz lies within 0.032 dB of the transistors' at all seven corners (*Real-number model*).
 
 The noise figure is read from ngspice's `.noise` on the transistors. The detector's own noise per decision is an
 estimate from `.noise` as well, because devices are silent in a transient.
@@ -130,13 +140,21 @@ transistors, logic in co-simulation):
 ![Calibration](plots/calibration.png)
 
 The plots are generated by `scripts/datasheet_plots.py` (`make plots`) from the run folders of the whole
-`signoff run signoff/lna.toml` in CI's run on commit 7ef485f, and each says so at its foot.
+`signoff run signoff/lna.toml` in CI's run on commit 7ef485f, and each says so at its foot. That run simulated
+an earlier design on its capacitance-only extraction, so the curves show that design's noise figure, about
+0.6 dB below this design's on the resistance extraction; they have not been redrawn.
 
 ## Limitations
 
-- At two crossings outside the corners of CI the applied current lies more than 0.3 code from the band's least
-  noise: +1.31 code at ss_hot and +0.57 code at ff_high_passives. The noise figure is still met there (3.97 and
-  3.87 dB at most). At ff_high_passives the detector's noise per decision, an estimate from `.noise`, is also
-  1.3 codes over the smallest code step (between codes 62 and 63), against 0.35.
-- The drawn core's M2 current on the resistance extraction lies 2.5 to 3.0 % below the schematic's under the
+- On the core's resistance extraction the noise figure misses the specification's 4.5 dB when hot with fast
+  or high-resistance devices: 4.86 dB at ff_hot and at ff_low_supply, 4.61 dB at ss_hot and 4.53 dB at
+  ff_high_passives (4.19 dB at tt). M2's own noise makes about half of the output noise there.
+- The applied current lies more than 0.3 code above the band's least noise when hot: +0.44 code at ff_hot,
+  +1.17 at ss_hot, +0.63 at ff_low_supply and +0.71 at ff_high_passives, because the cancellation null falls
+  with frequency at those corners while the test step reads it at low frequency. The calibrated code is
+  still within one code of the least-noise code at all seven corners.
+- The drawn core's M2 current on the resistance extraction lies 2.2 to 2.8 % below the schematic's under the
   same bias (`signoff/lna_core.toml`), which the calibration absorbs in its code.
+- At ff_high_passives the detector's noise per decision, an estimate from `.noise`, was 1.3 codes over the
+  smallest code step (between codes 62 and 63) on the capacitance-only extraction, against 0.35; that
+  record has not been rerun on the resistance extraction.
