@@ -72,7 +72,9 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     close $handle
     set root [file dirname [file dirname [file normalize [info script]]]]
     set date [clock format [file mtime $log] -format %Y-%m-%d -gmt 1]
+    # The commit is read before the record is opened, since opening it empties a tracked file.
+    set commit [iip3_doc::commit $root]
     set handle [open $output w]
-    puts -nonewline $handle [iip3_doc::note $figures $date [iip3_doc::commit $root]]
+    puts -nonewline $handle [iip3_doc::note $figures $date $commit]
     close $handle
 }
