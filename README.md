@@ -26,42 +26,64 @@ the differential output. It runs from 1.7 to 1.9 V over -40 to 85 C with a 20 MH
 
 `signoff/lna.toml` simulates the drawn core from its resistance and capacitance extraction, reduced for the
 whole-circuit benches (marked extracted), and the other blocks as schematics. `signoff/lna_core.toml` judges
-the core alone on the full extraction. The figures below are from nominal runs of one bench at one corner
-(`signoff sim signoff/lna.toml BENCH --corner C --samples 0`, and `crossings/lna.toml` at the crossings) on
-the design of commit 6e0d871, unless the row says otherwise. The corners of CI are tt (1.8 V, 27 C),
-ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C); CI repeats these runs and
-adds the 8 fixed-seed mismatch samples where a row asks for them.
+the core alone on the full extraction. Every figure below is from the whole `bash .ci/run` in a clean clone
+of commit c84f108 (the design of 6e0d871) on 2026-12-25, at the three corners of CI, with the same 8
+fixed-seed mismatch samples where a row asks for them. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.7 V, -40 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C).
 
-| Row | Limit | Worst figure at the corners of CI | Where | Source | Bench | Status |
+| Row | Limit | Worst figure | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|
 | Gain, pad to differential output, 100 to 800 MHz | at least 12 dB | 18.15 dB (18.79 at tt) | ff_hot | extracted | rf | met |
 | Noise figure, 0.4 pF pad, 100 to 800 MHz | at most 4.5 dB | 4.86 dB (4.19 at tt, 3.34 at ss_cold) | ff_hot | extracted | rf | missed, pending |
 | S11, 0.4 pF pad, 100 to 800 MHz | at most -8 dB | -9.69 dB | ss_cold | extracted | rf | met |
-| Supply rejection at 20 MHz, controls on the supply | at least 30 dB | 36.0 dB nominal (43.4 at tt); 35.5 dB over 8 samples at ff_hot | ff_hot | extracted | psrr | met |
+| Supply rejection at 20 MHz, 8 samples, controls on the supply | at least 30 dB | 35.5 dB (43.4 at tt, nominal) | ff_hot sample 3 | extracted | psrr | met |
 | Calibration cycles | at most 64 | 62 | every corner | extracted | system | met |
-| Calibrated code from the .noise optimum | at most 1 code | 1 code (0 at tt) | ss_cold, ff_hot | extracted | system | met |
-| Supply power after calibration | at most 20 mW | 18.00 mW | tt | extracted | system | met |
-| Tone gain at 400 MHz after calibration | at least 12 dB | 18.25 dB (19.24 at tt) | ff_hot | extracted | system | met |
-| Model gain against transistors at 400 MHz | at most 0.5 dB | 0.028 dB (0.023 to 0.032 dB at all seven corners) | tt, ss_cold | model | model | met |
+| Calibrated code from the .noise optimum, 8 samples | at most 1 code | 1 code (in 8 of 24 samples, 0 in the rest) | tt, ss_cold, ff_hot | extracted | system | met |
+| Supply power after calibration | at most 20 mW | 17.99 mW | tt | extracted | system | met |
+| Detector offset over one code's step, 8 samples | at most 0.5 | 0.17 | ff_hot sample 3 | extracted | detector | met |
+| Tone gain at 400 MHz after calibration | at least 12 dB | 19.2 dB at tt, 18.2 dB over all | ff_hot | extracted | system | met |
+| Bias settling after a 10 us ramp | at most 2 us | 0 us | every corner | extracted | startup | met |
+| Model gain against transistors at 400 MHz | at most 0.5 dB | 0.028 dB (0.023 to 0.032 at all seven corners, run alone) | ss_cold | model | model | met |
+| Logic bench failures around the model | 0 | 0 of 16,499 checks | | RTL | logic | met |
+| Outputs unknown after reset | 0 | 0 of 177 checks | | RTL | logic | met |
+| Flow: routing and antenna violations | 0 | 0 | | flow | flow | met |
+| Flow: worst slack at the slow corner, 5 % derate | at least 0 ns | 0.85 ns (hold; setup 4.75 ns) | ss, 1.60 V, -40 C | flow | flow | met |
+| Flow: worst slack at the fast corner, 5 % derate | at least 0 ns | 0.20 ns (hold) | ff, 1.95 V, -40 C | flow | flow | met |
+| IIP3 at 400 MHz (stretch) | at least -10 dBm | 11.6 dBm | tt | extracted | iip3 | met |
+| Slowest bias from the reset state (own row) | at most 250 us | 31.9 us (vbcas) | ss_cold | extracted | startup | met |
 | Last detector release before the test current (own row) | at least 10 ns | 49.85 ns | ss_cold | extracted | system | met |
 | CS gate against the DAC replica after done (own row) | at most 0.5 code | 0.17 code | ff_hot | extracted | system | met |
-| Least-noise code from either rail (own row) | at least 4 codes | 15 codes | ff_hot | extracted | system | met |
+| Least-noise code from either rail, 8 samples (own row) | at least 4 codes | 14 codes | ff_hot sample 6 | extracted | system | met |
 | Chained decision null against the fractional least-noise code (own row) | at most 0.3 code | +0.44 code (+0.04 at tt, +0.07 at ss_cold) | ff_hot | extracted | system | missed, pending |
-| Slowest bias from the reset state (own row) | at most 250 us | 31.9 us | ss_cold | extracted | startup | met |
-| Bias settling after a 10 us ramp | at most 2 us | 0 us | every corner | extracted | startup | met |
-| Pre-bias share of the test step (own row) | 0.4 to 0.6 | 0.51 at tt | tt | extracted | injector | met |
-| DAC DNL over 64 codes (own row) | at least -0.5 LSB | -0.06 LSB at tt | tt | extracted | dac | met |
-| Core gain at 400 MHz, core alone (`signoff/lna_core.toml`) | at least 12 dB | 14.83 dB (16.63 at tt) | ff_hot | extracted, R and C | core | met |
+| Code shift from a start at the 1 ms reset wait (own row) | 0 codes | 0 | tt, ss_cold | extracted | system_wait | met |
+| Code error with seeded per-decision errors, 4 seeds (own row) | at most 1 code | 1 code | tt, ff_hot | extracted | system_seeded | met |
+| Detector noise per decision over the 62-to-63 step, estimate from .noise (own row) | at most 0.35 code | 0.26 code (0.07 at ff_hot) | ss_cold | extracted | detector_noise | met |
+| Pre-bias share of the test step (own row) | 0.4 to 0.6 | 0.51 to 0.52 over the corners | ff_hot | extracted | injector | met |
+| DAC DNL over 64 codes (own row) | at least -0.5 LSB | -0.17 LSB | ff_hot | extracted | dac | met |
+| Model's code from either rail, model's gain (own rows) | at least 4 codes, at least 12 dB | 16 codes, 18.5 dB | ff_hot | model | model | met |
+| Core gain at 400 MHz, core alone (`signoff/lna_core.toml`) | at least 12 dB | 14.8 dB (16.6 at tt) | ff_hot | extracted, R and C | core | met |
 | M2's current against the schematic core's, core alone (own row) | at most 2 % | 2.77 % low (2.46 at tt, 2.22 at ff_hot) | ss_cold | extracted, R and C | core | missed, pending |
 
-The rows of the detector, its noise, the start at the reset wait, the seeded decision errors, IIP3, the logic
-bench and the flow were not run one by one on this design; CI runs them. At the four crossings (ss_hot,
-ff_low_supply, ss_low_passives, ff_high_passives) the calibrated code is within one code of the least-noise
-code, the supply power, gain, S11, supply rejection and bias settling are met, and the noise figure (4.53 to
-4.86 dB at three of them) and `null_offset` (+0.63 to +1.17 code at the same three) miss, as
-`signoff/pending` lists under crossings. The noise figure is from `.noise` on the transistors, and the
-detector's noise is an estimate from `.noise`, because devices are silent in a transient. The datasheet is
-`doc/datasheet.md`.
+Over the 24 mismatch samples the signed null offset of the chained calibration ran from -0.17 to +0.08 code at
+tt, -0.19 to +0.23 at ss_cold and +0.29 to +0.60 at ff_hot (the row itself is judged on the nominal runs).
+The model's seven corners are from `signoff sim crossings/lna.toml model` run one corner at a time
+(`doc/model.md`).
+
+That run (empty HOME, 8 cores) passed `make test` (471 tests) and ended `signoff/lna.toml` in SIGNOFF OPEN:
+every row is met except `nf` and `null_offset` at ff_hot, which stand in `signoff/pending`, and its three
+planted faults are caught (the pre-bias sink at the full test current by pre_share, the DAC's CS replica
+with twice its fingers by the model's rail margin, each bit kept on the inverse of dec by the logic bench).
+`signoff/lna_core.toml` ended in SIGNOFF OPEN: zero DRC errors in KLayout and Magic, an LVS match in Netgen,
+the core gain and the three reduction rows met and its planted LVS fault caught, while `m2_current` misses
+and its planted fault (the ground via arrays cut, 16 % at tt) cannot count until the row passes on the clean
+layout. It took 53 min 3 s of wall time and about 311 CPU-minutes, over the 30 minutes that CI aims at.
+
+At the four crossings (ss_hot, ff_low_supply, ss_low_passives, ff_high_passives), nominal runs of one bench
+at a time on the same design put the calibrated code within one code of the least-noise code and meet the
+supply power, gain, S11, supply rejection and bias settling, while the noise figure (4.53 to 4.86 dB at three
+of them) and `null_offset` (+0.63 to +1.17 code at the same three) miss, as `signoff/pending` lists under
+crossings. The noise figure is from `.noise` on the transistors, and the detector's noise is an estimate from
+`.noise`, because devices are silent in a transient. The datasheet is `doc/datasheet.md`.
 
 ## Getting started
 

@@ -1,10 +1,10 @@
 # Calibration yield on the model
 
 Every figure here comes from the real-number model (`model/lna_model.sv` with `rtl/cal_logic.sv` in
-Icarus), not from the transistors. The last step of `make calibration-yield` wrote this record on
-2026-12-24 at commit 18b7141, from the runs of its first two steps. Each corner's model takes its parameters
-from the nominal `model` bench at that corner, and its spreads from CI's 8 mismatch samples (seeds
-1 to 8) of the `system` and `detector` benches. 1000 draws a corner start from seed 1.
+Icarus), not from the transistors. `make calibration-yield` wrote this record on 2026-12-25 at commit c84f108,
+from the sample runs in `build/signoff/lna` and the model runs in `build/signoff/lna`. Each corner's model takes its
+parameters from the nominal `model` bench at that corner, and its spreads from the 8 mismatch samples
+(seeds 1 to 8) of the `system` and `detector` benches. 1000 draws a corner start from seed 1.
 
 Each draw moves the decision null by a Gaussian number of codes, gives the detector a Gaussian
 offset, and adds the model's Gaussian detector noise to every decision. The least-noise code of a draw
@@ -14,9 +14,9 @@ code from that least-noise code.
 
 | Corner | Null spread, codes | Offset spread, uV | Noise, uV | Null offset, codes | P(\|code error\| > 1) | Code errors | Codes, mean and sigma | Codes, range |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.44 | 12.7 | 39.7 | -0.09, sigma 0.12 | 0 of 1000 | -1: 128, +0: 840, +1: 32 | 26.2, 2.40 | 18 to 33 |
-| ss_cold | 3.90 | 14.3 | 40.6 | +0.08, sigma 0.18 | 0 of 1000 | -1: 75, +0: 777, +1: 148 | 35.8, 3.85 | 24 to 47 |
-| ff_hot | 1.63 | 35.5 | 43.2 | +0.16, sigma 0.08 | 0 of 1000 | -1: 2, +0: 787, +1: 211 | 18.8, 1.62 | 14 to 24 |
+| tt | 2.70 | 12.9 | 40.4 | -0.06, sigma 0.08 | 0 of 1000 | -1: 71, +0: 904, +1: 25 | 23.4, 2.67 | 15 to 31 |
+| ss_cold | 4.56 | 14.3 | 41.1 | +0.08, sigma 0.13 | 0 of 1000 | -1: 52, +0: 822, +1: 126 | 34.0, 4.49 | 20 to 48 |
+| ff_hot | 1.76 | 37.2 | 44.2 | +0.45, sigma 0.09 | 0 of 1000 | +0: 477, +1: 523 | 16.1, 1.75 | 10 to 21 |
 
 ## Where the spreads come from
 

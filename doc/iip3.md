@@ -2,7 +2,7 @@
 
 We measure the input third-order intercept of the whole circuit at 400 MHz with two tones at 400 and
 410 MHz. The bench `iip3` drives the pad through the 50 ohm source and the 1 uF block, with the drawn core
-from its capacitance-only extraction (fingers merged) and the bias generator, trim DAC, injector and
+from its reduced resistance and capacitance extraction and the bias generator, trim DAC, injector and
 detector from their schematics. The figures below are therefore from the extracted layout of the core.
 
 ## Method
@@ -21,11 +21,11 @@ detector from their schematics. The figures below are therefore from the extract
 
 | Figure | Value |
 |---|---|
-| IIP3 at 400 MHz, input-referred at the source | 10.9 dBm |
-| Slope of the third-order products | 2.97 dB/dB |
-| Code | 27 |
-| Gain, pad to differential output | 19.8 dB |
-| Fundamental and third-order level at -35 dBm | -25.5 dBV, -117.3 dBV |
-| Fundamental and third-order level at -30 dBm | -20.5 dBV, -102.5 dBV |
+| IIP3 at 400 MHz, input-referred at the source | 11.6 dBm |
+| Slope of the third-order products | 2.98 dB/dB |
+| Code | 23 |
+| Gain, pad to differential output | 19.2 dB |
+| Fundamental and third-order level at -35 dBm | -25.8 dBV, -118.9 dBV |
+| Fundamental and third-order level at -30 dBm | -20.8 dBV, -104.1 dBV |
 
-The limit is at least -10 dBm at tt (a stretch row). These figures are from `make iip3` on 2026-12-24 at commit 615fb95, at tt without mismatch.
+The limit is at least -10 dBm at tt (a stretch row). These figures are from `make iip3` on 2026-12-25 at commit c84f108, at tt without mismatch.
