@@ -217,6 +217,7 @@ proc transistor {device name x y width length fingers {links {-1 1}}} {
     }
 
     return [dict create x $x y $y top $top half $half link $link ring $ring pitch $pitch \
+        bar_low [expr {$y - $top - 0.275}] \
         bus_a [expr {($low_a + $high_a) / 2.0}] bus_b [expr {($low_b + $high_b) / 2.0}] \
         bus_a_low [expr {$low_a - 0.05}] bus_a_high [expr {$high_a + 0.05}] \
         bus_b_low [expr {$low_b - 0.05}] bus_b_high [expr {$high_b + 0.05}] \
@@ -368,6 +369,7 @@ proc cs_device {name x y width length fingers columns source_band} {
 
     return [dict create x $x y $y top $top half $half link $link ring $ring \
         sources $sources drains $drain_list \
+        bar_low [expr {$y - $top - 0.275}] \
         bus_a [expr {($low_a + $high_a) / 2.0}] bus_b [expr {($low_b + $high_b) / 2.0}] \
         bus_a_low [expr {$low_a - 0.05}] bus_a_high [expr {$high_a + 0.05}] \
         bus_b_low [expr {$low_b - 0.05}] bus_b_high [expr {$high_b + 0.05}]]
@@ -530,12 +532,11 @@ foreach side {-1 1} name {cascode_left cascode_right} {
 
     # Gate bus under the lower gate bar, with a via1 at every drain strip, where the drain's first
     # metal does not reach, so that the cascode's gates are held along the whole half.
-    set bar [expr {$upper_row_y - $cascode_width / 2.0 - 0.275}]
     set high [expr {[dict get $device bus_a_low] - 0.16}]
     rect m2 [expr {$x - [dict get $device link] - 0.13}] [expr {$high - 1.0}] \
         [expr {$x + [dict get $device link] + 0.13}] $high
     for {set strip 1} {$strip < $cascode_half_fingers} {incr strip 2} {
-        via 1 [expr {[dict get $device strip_a] + $strip * [dict get $device pitch]}] $bar
+        via 1 [expr {[dict get $device strip_a] + $strip * [dict get $device pitch]}] [dict get $device bar_low]
     }
 }
 
@@ -552,9 +553,9 @@ wire m4 0.6 [expr {-($half_x - 9.2)}] $cascode_y [expr {$half_x - 9.2}] $cascode
 set bias_y [expr {$upper_row_y + 2.0}]
 set bias_line_low [expr {$bias_y - 0.3}]
 set bias_line_high [expr {$bias_y + 1.0}]
+set stack_y [expr {$bias_y + 0.35}]
 foreach side {-1 1} {
     set x [expr {$side * ($half_x - [dict get [lindex $cascodes 0] link])}]
-    set stack_y [expr {$bias_y + 0.35}]
     rect m2 [expr {$x - 0.3}] [expr {$stack_y - 0.5}] [expr {$x + 0.3}] [expr {$stack_y + 0.5}]
     via 2 $x $stack_y 0.5 0.6
     rect m3 [expr {$x - 0.35}] [expr {$stack_y - 0.5}] [expr {$x + 0.35}] [expr {$stack_y + 0.5}]
@@ -641,6 +642,7 @@ foreach side {-1 1} name {common_source_left common_source_right} cascode $casco
     via 2 [expr {$side * $spine_x}] [dict get $device ring]
     set cs_link [dict get $device link]
     set cs_bus_low [dict get $device bus_a_low]
+    set cs_bar_low [dict get $device bar_low]
     lappend cs_drains $drains
 }
 set gate_x [expr {$half_x - $cs_link}]
@@ -656,7 +658,7 @@ set gate_bus_y [expr {($gate_bus_low + $gate_bus_high) / 2.0}]
 rect m2 -[expr {$half_x + $cs_link + 0.18}] $gate_bus_low [expr {$half_x + $cs_link + 0.18}] $gate_bus_high
 foreach drains $cs_drains {
     foreach strip $drains {
-        via 1 $strip [expr {$lower_row_y - $cs_width / 2.0 - 0.275}]
+        via 1 $strip $cs_bar_low
     }
 }
 
