@@ -915,3 +915,86 @@ signoff sim signoff/lna.toml rf --corner tt --samples 0           # and crossing
 ```
 
 and with scratch command benches on `signoff sim` that are not kept.
+
+## Noise figure left on the resistance extraction
+
+At ff_hot and its calibrated code 16 the present design reads 4.86 dB at 800 MHz, 4.58 dB at 400 MHz and
+4.49 dB at 100 MHz (`rf`, nominal). A scratch breakdown of the per-device `.noise` list at 800 MHz gives
+F - 1 = 2.06, shared as M2 0.99, the four Rcg units 0.29, the four Rin units 0.28, the `gate2` wiring 0.14,
+the `in` wiring 0.10, the Rcs units 0.10 and M1 0.07. The source resistor of the bench is noiseless, so
+these shares add to F - 1. The three large terms follow the textbook forms of this topology: Rcg adds
+about Rs/Rcg and Rin about Rs/Rin (each times 358/290 when hot), and M2 adds
+gamma (1 + Rs/Rin)^2 / (gm2 eta^2 Rs), with gm2 near 110 mS and M1 at 3.0 mA at ff_hot.
+
+### What the wiring still holds
+
+A scratch `rf` run on a copy of the reduced extraction with one net's wire resistors shorted gave, at ff_hot:
+
+| Shorted | none | `in` | `gate2` | `in` and `gate2` | `vss` and `vdd` |
+|---|---|---|---|---|---|
+| NF (dB) | 4.86 | 4.62 | 4.62 | 4.36 | 4.87 |
+
+A DC solve of the full resistance extraction, with current entering at Cc's four bottom-plate terminals and
+leaving at M2's 144 gate terminals, gives 3.49 ohm. About 2.3 ohm of it lies between each finger's gate
+terminal and the gate bars: the extraction joins each finger's gate at one terminal and puts about 340 ohm
+between that terminal and the rest of the net. That is of the order of a quarter of the finger's 1.2 kohm
+of poly over the channel, which is what joining the gate at one point between its two contacted ends
+gives, with the poly contacts on top. A gate contacted at both ends
+behaves in noise and delay as about a twelfth of its poly, so this part of the extraction reads about three
+times the distributed figure. The metal and vias from the bottom plates to the gate bars make the rest.
+From the `in` pin to Cc's top plates the same solve gives 2.66 ohm, about 40 % of it in the pin line and
+its via3 arrays and the rest in the input column and the fourth-metal bar over Cc. These lie in series with the 50 ohm
+source, so widening them further is worth a few hundredths of a dB. What the short of the `in` net gains
+beyond that comes from M1's source path, whose resistance lowers the CG gain and moves the code.
+
+### Circuit changes tried on scratch copies
+
+Device lines were edited in a copy of the reduced extraction and of the bias generator's schematic (not
+kept): Rcg or Rin of three units (333 ohm) instead of four, with M1's replica current cut to 1.5 mA at tt
+(replica PMOS 148 um, replica resistor six units) so that the drops across Rcg and Rin stay near 0.5 V,
+and Rcs of 11 to 16 units. Nominal `rf` and `system` runs (offset is the signed `null_offset`, codes):
+
+| Version | NF ff_hot | NF tt | NF ss_hot | offset tt | offset ff_hot | supply tt (mW) |
+|---|---|---|---|---|---|---|
+| Present | 4.86 | 4.19 | 4.61 | +0.04 | +0.44 | 18.00 |
+| Rcg 3, Rcs 11, M1 at 2 mA | 4.62 | | | | | |
+| Rcg 3, Rin 3, Rcs 11, M1 1.5 mA | 4.44 | | 4.27 | +0.66 | +1.00 | 17.32 |
+| the same with Rcs 12, M1 108 um | 4.30 | 3.71 | 3.99 (code 63) | +1.08 | | 19.29 |
+| Rcg 3, Rin 3, Rcs 11, 1.2 pF on outn | 4.70 | | 4.55 | -0.09 | +1.00 | 17.32 |
+| Rin 3, Rcs 14, M1 1.5 mA | 4.69 | | | -0.39 | +0.12 | 16.24 |
+| Rin 3, Rcs 15, M1 1.5 mA | 4.58 | 3.93 | 4.35 | -0.44 | +0.10 | 17.70 |
+| Rin 3, Rcs 16, M1 1.5 mA | 4.48 | | | -0.49 | +0.14 | 19.16 |
+| Rin 3, Rcs 15, `in` and `gate2` shorted | 4.09 | | | | | |
+
+Rcg of three units gains the most, but outp's pole (about 105 ps at tt, 134 ps with three units) then
+falls against outn's, M1's noise null falls with frequency (at tt from 27.7 at 2 MHz to 24.0 at 800 MHz
+with Rcg of three units and Rcs of 11, against 23.5 to 23.1 now) and the band optimum drops below the decision null.
+Slowing outn by a capacitor brings tt back but not ff_hot, and costs noise figure. With Rcg kept, Rin of
+three units at 1.5 mA and Rcs of 15 keeps the null flat over frequency and improves supply rejection
+(`psrr` 37.6 dB at ff_hot and 34.7 dB at ff_low_supply), with the noise figure at 4.60 dB at ff_low_supply,
+4.27 dB at ff_high_passives and 3.13 dB at ss_cold, but it moves the decision null about 0.4 code below the
+optimum at tt (-0.24 at ss_cold). The test current shifts the decision null at every corner alike: the
+injector's floating source at 15 of its 20 fingers gave -0.03 at tt and +0.49 at ff_hot on that version,
+and the injector's whole bias cut to 7/9 moved tt by only +0.08. With 15 Rcs units and the floating source at
+17 fingers (`system`, nominal, every corner and crossing):
+
+| Corner | tt | ss_cold | ff_hot | ss_hot | ff_low_supply | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|---|---|
+| Offset, present | +0.04 | +0.07 | +0.44 | +1.17 | +0.63 | -0.13 | +0.71 |
+| Offset, this version | -0.19 | +0.04 | +0.34 | +1.10 | +0.23 | -0.20 | +0.55 |
+| Code error, this version | 0 | 0 | 0 | 2 | 1 | 0 | 1 |
+| NF (dB), this version | 3.93 * | 3.13 * | 4.58 | 4.34 | 4.58 | not run | 4.27 * |
+
+(* on the same version with the source at 20 fingers, which moved the noise figure at ff_hot by
+0.003 dB.) It moves every signed offset down but lands two codes from the optimum at ss_hot (32 against 30.49), where the
+present design lands one, and the noise figure still misses at ff_hot and ff_low_supply, so the design is
+unchanged and `nf` stays pending. Sixteen Rcs units (without the shorter source) read 4.48 dB at ff_hot, with no margin; they need a
+25th slot in the resistor array and raise the supply at tt to 19.2 mW. M1 at 108 um instead of 72 um
+moved the noise figure by 0.01 dB on the versions with Rcg of three units. Other single changes on the
+version with the shorter source, at ff_hot: M2's drain 25 % lower
+(eleven cascode-bias resistors instead of eight) 4.60 dB; M2 at L = 0.35 um 4.81 dB and at 0.18 um
+4.69 dB, against 4.58 dB at 0.25 um.
+
+The figures were made with scratch command benches on `signoff sim` that edit or short lines of a copy of
+the cells' netlist and then run `benches/rf.tcl`, `benches/system.tcl` or `benches/psrr.tcl`, with a
+scratch per-device noise breakdown and a numpy solve of the full extraction's resistors; none is kept.
