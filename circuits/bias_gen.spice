@@ -31,14 +31,17 @@ xc_gate1 mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to vdd, t
 
 * CG REPLICA
 * One eighteenth of M1 on eighteen times Rin, so vbcg carries M1's body effect and M1 runs at 18 times this current.
-xmp_replica replica mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=100 ad=29.29 as=29.29 pd=231.3 ps=231.3 $ 5 x reference, about 113 uA
-xmn_replica replica replica replica_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ M1 / 18, same finger width
-xr_replica1 replica_source replica1 vss sky130_fd_pr__res_high_po w=4 l=11.1 $ 4.5 units of the core's Rin unit, 18 x Rin
+xmp_replica replica mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=75 ad=21.97 as=21.97 pd=173.5 ps=173.5 $ 3.75 x reference, about 85 uA
+xmn_replica replica replica replica_source vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=8.87 ps=8.87 $ M1 / 18, same finger width
+xr_replica1 replica_source replica1 vss sky130_fd_pr__res_high_po w=4 l=11.1 $ nine units of the core's Rin unit in series, 18 x Rin
 xr_replica2 replica1 replica2 vss sky130_fd_pr__res_high_po w=4 l=11.1
 xr_replica3 replica2 replica3 vss sky130_fd_pr__res_high_po w=4 l=11.1
 xr_replica4 replica3 replica4 vss sky130_fd_pr__res_high_po w=4 l=11.1
-xr_replica5 replica4 vss vss sky130_fd_pr__res_high_po w=4 l=11.1
-xr_replica6 replica4 vss vss sky130_fd_pr__res_high_po w=4 l=11.1
+xr_replica5 replica4 replica5 vss sky130_fd_pr__res_high_po w=4 l=11.1
+xr_replica6 replica5 replica6 vss sky130_fd_pr__res_high_po w=4 l=11.1
+xr_replica7 replica6 replica7 vss sky130_fd_pr__res_high_po w=4 l=11.1
+xr_replica8 replica7 replica8 vss sky130_fd_pr__res_high_po w=4 l=11.1
+xr_replica9 replica8 vss vss sky130_fd_pr__res_high_po w=4 l=11.1
 * The replica PMOS nears triode at ff_hot, so its drain follows vdd, and the filter carries M1's supply rejection.
 xr_vbcg replica vbcg vss sky130_fd_pr__res_high_po w=1 l=90 $ 30 kohm
 xc_vbcg1 vbcg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 10 pF to vss in two plates, tau near 300 ns
@@ -69,14 +72,13 @@ xc_cas_gate4 cas_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * reached the detector in the 1 to 3 MHz band, below the vbcas filter's corner.
 xmp_cascode cascode cas_gate vdd vdd sky130_fd_pr__pfet_01v8 w=352 l=1 nf=176 ad=53.36 as=53.36 pd=421.36 ps=421.36 $ 8.8 x reference, about 200 uA
 xmn_cascode cascode cascode cascode_source vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ cascode replica at about its current density
-xr_cascode1 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50 $ eight 16 kohm in parallel, sets M2's drain
+xr_cascode1 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50 $ seven 16 kohm in parallel, sets M2's drain
 xr_cascode2 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
 xr_cascode3 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
 xr_cascode4 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
 xr_cascode5 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
 xr_cascode6 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
 xr_cascode7 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
-xr_cascode8 cascode_source vss vss sky130_fd_pr__res_high_po w=1 l=50
 * The filter's corner near 1.7 MHz keeps the bias noise out of the detector's band. A kick from the cascode at a
 * new trial code is four times smaller than with the earlier 5 pF and settles within the decision (about 5 time constants).
 xr_vbcas cascode vbcas vss sky130_fd_pr__res_high_po w=1 l=12 $ 4.6 kohm

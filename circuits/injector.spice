@@ -25,8 +25,8 @@ xmrep2 cascode_replica cascode_replica tap_source vss sky130_fd_pr__nfet_01v8_lv
 xmrpd2 cascode_replica preb tap_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * FLOATING SOURCE
-xmsrc source_drain gatesrc tap_source vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=13.7 ps=15.7 $ 20 replicas at 15 uA, about 250 uA between the taps after its lower Vds, short for a small gate charge
-xmcas tap_drain gatecas source_drain vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.35 nf=18 ad=13.05 as=14.5 pd=28.44 ps=31.3 $ low threshold leaves headroom below the drain tap
+xmsrc source_drain gatesrc tap_source vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=18 ad=5.22 as=5.74 pd=12.33 ps=14.13 $ 18 replicas at 15 uA, about 240 uA between the taps at tt after its lower Vds, short for a small gate charge; 16 left the null 0.3 code high at ff_hot and 20 about 0.3 code low at tt
+xmcas tap_drain gatecas source_drain vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=36 ad=26.1 as=29.0 pd=56.88 ps=62.6 $ wide, short and of low threshold, so that its Vgs leaves the source enough drain voltage at ff with the pad near 0.9 V
 * The source is switched at its gate, so its drain stays on the drain tap and no charge is shared
 * with outp when inj rises.
 xmgon gatesrc injb gateinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the replica gate while inj is high
@@ -46,7 +46,7 @@ xmgoff gatesrc injb tap_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 * null by 0.6 to 1.2 codes.
 xrpre ib pre_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm
 xcpre pre_gate vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pF, corner near 230 kHz
-xmpre pre_source pre_gate vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 nf=19 ad=5.51 as=5.51 pd=43.51 ps=43.51 $ 19 times ib, sets the pre-bias share of the step near 0.5 at every corner
+xmpre pre_source pre_gate vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=15 ad=4.35 as=4.35 pd=34.35 ps=34.35 $ 15 times ib, sets the pre-bias share of the step near 0.5 at every corner
 xmprec pre_drain biascas pre_source vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ holds the sink's drain while its own drain moves between in and outp
 xmpsw in pre pre_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ connects the sink to the pad while pre is high
 xmpsd outp idle pre_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ and to outp while pre is low
@@ -58,7 +58,7 @@ xmpsd outp idle pre_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as
 * and only the sink is steered, so nothing in this path switches between decisions.
 xrpfs gatep pfs_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm, keeps the mirror's noise out of outp
 xcpfs vdd pfs_gate sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pF to vdd
-xmpfs pfs_source pfs_gate vdd vdd sky130_fd_pr__pfet_01v8 w=124 l=0.5 nf=31 ad=17.98 as=17.98 pd=133.16 ps=133.16 $ near the sink's current, so the loop through outp leaves outp where it is
+xmpfs pfs_source pfs_gate vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=13.92 pd=103.1 ps=103.1 $ near the sink's current, so the loop through outp leaves outp where it is
 xmpfsw outp done pfs_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ on until done, small so outp gains little junction
 xmcb biascas biascas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode bias from the replica current
 xmcbs biascas gatep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9

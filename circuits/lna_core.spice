@@ -2,15 +2,13 @@
 .subckt lna_core in outp outn tap_drain tap_source vbcg vbcs vbcas hold vdd vss
 
 * COMMON GATE
-xm1 outp vbcg in vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=10.44 as=11.02 pd=31.4 ps=33.1 $ gm + gmbs near 20 mS at 2 mA
+xm1 outp vbcg in vss sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=36 ad=15.66 as=16.53 pd=43.4 ps=45.8 $ 3 um fingers, gm + gmbs near 18 mS at 1.5 mA, so that Rin || 1/gm stays near 50 ohm
 xrcg1 vdd outp vss sky130_fd_pr__res_high_po w=4 l=11.1 $ four 1 kohm units, Rcg near 250 ohm
 xrcg2 vdd outp vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrcg3 vdd outp vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrcg4 vdd outp vss sky130_fd_pr__res_high_po w=4 l=11.1
-xrin1 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1 $ four units, Rin near 250 ohm, sets the pad near 0.5 V
+xrin1 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1 $ two units, Rin near 500 ohm: its own noise and its share in M2's noise fall with Rs/Rin; sets the pad near 0.75 V
 xrin2 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1
-xrin3 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1
-xrin4 in vss vss sky130_fd_pr__res_high_po w=4 l=11.1
 
 * INJECTOR TAPS
 * The test current enters at M1's drain straps and where all of M1's source current meets the input
@@ -172,7 +170,7 @@ xm2_142 cascode gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.25 ad=0.906
 xm2_143 cascode gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.25 ad=0.90625 as=2.0625 pd=6.54 ps=6.91
 xm2_144 cascode gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.25 ad=0.90625 as=2.0625 pd=6.54 ps=6.91
 xm3 outn vbcas cascode vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.5 pd=103 ps=108 $ cascode, wide enough to stay saturated at the top codes at ff_hot
-xrcs1 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1 $ fourteen units, Rcs near 72 ohm
+xrcs1 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1 $ sixteen units, Rcs near 62 ohm, so that the null takes more gm2 and M2's noise falls against the gain
 xrcs2 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrcs3 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrcs4 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
@@ -186,6 +184,8 @@ xrcs11 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrcs12 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrcs13 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrcs14 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs15 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
+xrcs16 vdd outn vss sky130_fd_pr__res_high_po w=4 l=11.1
 
 * SUPPLY BALANCE
 * outn follows the supply about 3 % less than outp, through M2's drain, so outp is given a matching

@@ -3,7 +3,7 @@ set output [file join $root build layout]
 file mkdir $output
 
 # SIZES
-set cg_width 2.0            ;# one finger of M1
+set cg_width 3.0            ;# one finger of M1
 set cg_length 0.15
 set cg_fingers 36
 set cs_width 6.25           ;# one finger of M2, drawn as two halves, 900 um in all
@@ -58,7 +58,7 @@ set hold_track -51.0
 set inverted_track -44.0
 
 # Resistor units from left to right: D dummy, G Rcg, S Rcs, I Rin.
-set unit_order {D S S G S S I S S G S I I S G S S I S S G S S D}
+set unit_order {D S S G S S S S S G S I I S G S S S S S G S S D}
 
 # DRAWING HELPERS
 proc rect {layer x1 y1 x2 y2} {
@@ -459,7 +459,7 @@ foreach kind $unit_order {
     incr index
 }
 wire m2 0.7 -$spine_x $ground_bus $spine_x $ground_bus
-rect m2 [unit_x 6] [expr {$input_bus - 0.3}] [unit_x 17] [expr {$input_wide + 0.6}]
+rect m2 [expr {[unit_x 11] - 1.6}] [expr {$input_bus - 0.3}] [expr {[unit_x 12] + 1.6}] [expr {$input_wide + 0.6}]
 wire m2 0.5 [unit_x 1] $outn_bus $output_end $outn_bus
 wire m2 0.5 [unit_x 3] $outp_bus $output_end $outp_bus
 rect m2 [unit_x 3] [expr {$outp_wide - 0.6}] [unit_x 20] [expr {$outp_bus + 0.25}]

@@ -843,7 +843,7 @@ via1 at every drain strip. In the reduced extraction the pin lies 4.5 ohm from M
 (8.2). The noise figure fell to 4.19 dB at tt and 4.77 dB at ff_hot, but every code rose (tt 22 to 29),
 the supply at tt rose from 17.65 to 19.67 mW, and the null offsets grew (nominal `system` runs):
 
-| Corner | Taps alone: code, least-noise code, offset | Wide input wiring | The same, M2 at 900 um (present) |
+| Corner | Taps alone: code, least-noise code, offset | Wide input wiring | The same, M2 at 900 um (four Rin units) |
 |---|---|---|---|
 | tt | 22, 22, +0.01 | 29, 28, +0.36 | 23, 23, +0.04 |
 | ss_cold | 32, 32, +0.27 | 40, 39, +0.68 | 34, 33, +0.07 |
@@ -900,7 +900,7 @@ Noise figure at the calibrated code (`rf`, nominal, dB):
 |---|---|---|---|---|---|---|---|
 | Taps alone | 5.07 | | 5.79 | | | | |
 | Wide input wiring | 4.19 | 3.29 | 4.77 | 4.51 | 4.76 | 3.62 | 4.42 |
-| Present | 4.19 | 3.34 | 4.86 | 4.61 | 4.86 | 3.67 | 4.53 |
+| M2 at 900 um | 4.19 | 3.34 | 4.86 | 4.61 | 4.86 | 3.67 | 4.53 |
 
 At ff_hot and code 20 on the wide wiring with the vbcas line, before the longer fingers, M2 made 48 % of the
 output noise at 800 MHz, the Rcg and Rin units 14 % each, the gate2 wiring 8 % and the `in` wiring 5 %
@@ -916,9 +916,9 @@ signoff sim signoff/lna.toml rf --corner tt --samples 0           # and crossing
 
 and with scratch command benches on `signoff sim` that are not kept.
 
-## Noise figure left on the resistance extraction
+## Noise figure on the resistance extraction
 
-At ff_hot and its calibrated code 16 the present design reads 4.86 dB at 800 MHz, 4.58 dB at 400 MHz and
+At ff_hot and its calibrated code 16 the design with four Rin units read 4.86 dB at 800 MHz, 4.58 dB at 400 MHz and
 4.49 dB at 100 MHz (`rf`, nominal). A scratch breakdown of the per-device `.noise` list at 800 MHz gives
 F - 1 = 2.06, shared as M2 0.99, the four Rcg units 0.29, the four Rin units 0.28, the `gate2` wiring 0.14,
 the `in` wiring 0.10, the Rcs units 0.10 and M1 0.07. The source resistor of the bench is noiseless, so
@@ -956,7 +956,7 @@ and Rcs of 11 to 16 units. Nominal `rf` and `system` runs (offset is the signed 
 
 | Version | NF ff_hot | NF tt | NF ss_hot | offset tt | offset ff_hot | supply tt (mW) |
 |---|---|---|---|---|---|---|
-| Present | 4.86 | 4.19 | 4.61 | +0.04 | +0.44 | 18.00 |
+| Four Rin units | 4.86 | 4.19 | 4.61 | +0.04 | +0.44 | 18.00 |
 | Rcg 3, Rcs 11, M1 at 2 mA | 4.62 | | | | | |
 | Rcg 3, Rin 3, Rcs 11, M1 1.5 mA | 4.44 | | 4.27 | +0.66 | +1.00 | 17.32 |
 | the same with Rcs 12, M1 108 um | 4.30 | 3.71 | 3.99 (code 63) | +1.08 | | 19.29 |
@@ -980,15 +980,15 @@ and the injector's whole bias cut to 7/9 moved tt by only +0.08. With 15 Rcs uni
 
 | Corner | tt | ss_cold | ff_hot | ss_hot | ff_low_supply | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|---|---|---|
-| Offset, present | +0.04 | +0.07 | +0.44 | +1.17 | +0.63 | -0.13 | +0.71 |
+| Offset, four Rin units | +0.04 | +0.07 | +0.44 | +1.17 | +0.63 | -0.13 | +0.71 |
 | Offset, this version | -0.19 | +0.04 | +0.34 | +1.10 | +0.23 | -0.20 | +0.55 |
 | Code error, this version | 0 | 0 | 0 | 2 | 1 | 0 | 1 |
 | NF (dB), this version | 3.93 * | 3.13 * | 4.58 | 4.34 | 4.58 | not run | 4.27 * |
 
 (* on the same version with the source at 20 fingers, which moved the noise figure at ff_hot by
 0.003 dB.) It moves every signed offset down but lands two codes from the optimum at ss_hot (32 against 30.49), where the
-present design lands one, and the noise figure still misses at ff_hot and ff_low_supply, so the design is
-unchanged and `nf` stays pending. Sixteen Rcs units (without the shorter source) read 4.48 dB at ff_hot, with no margin; they need a
+design of that time landed one, and the noise figure still missed at ff_hot and ff_low_supply, so that version
+was not kept. Sixteen Rcs units (without the shorter source) read 4.48 dB at ff_hot, with no margin; they need a
 25th slot in the resistor array and raise the supply at tt to 19.2 mW. M1 at 108 um instead of 72 um
 moved the noise figure by 0.01 dB on the versions with Rcg of three units. Other single changes on the
 version with the shorter source, at ff_hot: M2's drain 25 % lower
@@ -998,3 +998,51 @@ version with the shorter source, at ff_hot: M2's drain 25 % lower
 The figures were made with scratch command benches on `signoff sim` that edit or short lines of a copy of
 the cells' netlist and then run `benches/rf.tcl`, `benches/system.tcl` or `benches/psrr.tcl`, with a
 scratch per-device noise breakdown and a numpy solve of the full extraction's resistors; none is kept.
+
+### Rin of two units
+
+Rin of two units (500 ohm) takes the Rin term from about 0.28 to 0.14 of F - 1 at ff_hot and M2's factor
+(1 + Rs/Rin)^2 from 1.44 to 1.21. The two freed slots of the resistor array take two more Rcs units (16, near
+62 ohm), so the null needs more gm2 and M2's share falls further. M1 became 36 fingers of 3 um (108 um),
+which fit the row without moving its taps, and runs at 1.5 mA through a replica of one eighteenth of M1 on
+nine units in series, so that Rin || 1/gm stays near 50 ohm. A scratch `rf` run on copies of the reduced
+extraction read 4.31 dB at ff_hot with M1 at 1.0 mA and 4.28 dB at 1.5 mA.
+
+The price is the pad's level: 0.73 V at tt, 0.52 V at ss_cold and 0.89 V at ff_hot (0.5 V at tt before),
+and every bias stacked on it lost that much headroom. Four failures followed, each found with nominal
+`system`, `injector` or `detector_noise` runs at the seven corners:
+
+- With M1 at 1.0 mA, which keeps the pad at 0.5 V, the decision null lay 1.7 codes below the least-noise
+  code at tt and ff_hot (code error 2). Halving the test current brought tt to -0.44 code but raised the
+  detector's noise to 0.43 code at ss_cold, and 1.2 to 1.3 mA left tt at -0.5 to -0.8 code. M1 runs at
+  1.5 mA.
+- At ff the injector's cascode left the floating source about 0.2 V of drain voltage with the pad near 0.9 V,
+  and the test current fell 23 to 28 % short of its replicas (8 % at tt), so the pre-bias share read 0.64
+  at ff_hot and 0.70 at ff_low_supply. Without the cascode the share held (0.43 to 0.59), but the decision
+  null fell to -0.59 code at tt. The cascode is now 180 um at L = 0.15 um, whose lower Vgs leaves the source
+  more drain voltage, and the pre-bias sink and its source into outp shrank with the test current.
+- The test current sets the decision null: 19 replicas left tt at -0.30 code, 16 left ff_hot at +0.30.
+  It has 18.
+- The detector's noise estimate over the step between codes 62 and 63 read 0.63 to 1.29 code at ff_hot. Its
+  1 MHz transfer from the test current changed by 0.17 ohm between those codes, against 1.36 ohm on the
+  design with four Rin units, because the CS gain peaked near code 62 there. Ten cascode-bias resistors,
+  which lower M2's drain, made it worse; seven instead of eight raise it, and the estimate reads 0.14 code.
+
+Nominal runs of the design (`system`, `rf`, `injector`, `psrr`, `detector_noise`):
+
+| Corner | tt | ss_cold | ff_hot | ss_hot | ff_low_supply | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|---|---|
+| NF (dB) | 3.67 | 2.91 | 4.27 | 4.09 | 4.28 | 3.16 | 4.00 |
+| NF, four Rin units (dB) | 4.19 | 3.34 | 4.86 | 4.61 | 4.86 | 3.67 | 4.53 |
+| Code, least-noise code | 25, 26 | 37, 37 | 17, 17 | 32, 31 | 19, 19 | 23, 23 | 30, 29 |
+| Signed null offset (codes) | -0.19 | +0.08 | +0.23 | +1.33 | +0.02 | -0.47 | +0.86 |
+| Offset, four Rin units | +0.04 | +0.07 | +0.44 | +1.17 | +0.63 | -0.13 | +0.71 |
+| Pre-bias share | 0.47 | 0.45 | 0.54 | 0.52 | 0.58 | 0.49 | 0.44 |
+| S11 (dB) | -9.55 | -9.10 | -9.65 | -8.72 | -9.53 | -10.47 | -8.50 |
+| Supply rejection (dB) | | | 37.3 | 37.8 | 32.6 | 37.8 | 35.8 |
+| Detector noise (codes) | 0.24 | 0.26 | 0.14 | | | | |
+
+The noise figure now meets 4.5 dB at every corner with at least 0.22 dB to spare, and the offset meets 0.3
+code at the three corners of CI. At the crossings the offset moved: ff_low_supply now meets it, while
+ss_low_passives, which met it before, misses by 0.17 code, and ss_hot and ff_high_passives miss by more
+than before. The supply at tt is 17.87 mW.
