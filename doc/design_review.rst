@@ -327,3 +327,10 @@ which later work brings it, and the item stands in ``signoff/pending``.
      - Taps on M1's drain straps and source strap; wide input and gate wiring;
        M2 at 900 um.
      - ``system.code_error`` (cal_code)
+   * - 41
+     - Uncancelled wiring and resistor noise on the resistance extraction: NF
+       4.86 dB at ff_hot.
+     - blocks nf
+     - Wide input wiring; Rin of two units, Rcs of 16, M1 at 1.5 mA; injector
+       resized for the higher pad.
+     - ``rf.nf_max_db`` (nf)

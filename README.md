@@ -27,63 +27,63 @@ the differential output. It runs from 1.7 to 1.9 V over -40 to 85 C with a 20 MH
 `signoff/lna.toml` simulates the drawn core from its resistance and capacitance extraction, reduced for the
 whole-circuit benches (marked extracted), and the other blocks as schematics. `signoff/lna_core.toml` judges
 the core alone on the full extraction. Every figure below is from the whole `bash .ci/run` in a clean clone
-of commit c84f108 (the design of 6e0d871) on 2026-12-25, at the three corners of CI, with the same 8
-fixed-seed mismatch samples where a row asks for them. The corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.7 V, -40 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C).
+of commit 9f4b0c0 on 2026-12-25, at the three corners of CI, with the same 8 fixed-seed mismatch samples
+where a row asks for them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and
+ff_hot (ff, 1.9 V, 85 C, low R and C).
 
 | Row | Limit | Worst figure | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain, pad to differential output, 100 to 800 MHz | at least 12 dB | 18.15 dB (18.79 at tt) | ff_hot | extracted | rf | met |
-| Noise figure, 0.4 pF pad, 100 to 800 MHz | at most 4.5 dB | 4.86 dB (4.19 at tt, 3.34 at ss_cold) | ff_hot | extracted | rf | missed, pending |
-| S11, 0.4 pF pad, 100 to 800 MHz | at most -8 dB | -9.69 dB | ss_cold | extracted | rf | met |
-| Supply rejection at 20 MHz, 8 samples, controls on the supply | at least 30 dB | 35.5 dB (43.4 at tt, nominal) | ff_hot sample 3 | extracted | psrr | met |
+| Gain, pad to differential output, 100 to 800 MHz | at least 12 dB | 17.63 dB (18.23 at tt) | ff_hot | extracted | rf | met |
+| Noise figure, 0.4 pF pad, 100 to 800 MHz | at most 4.5 dB | 4.27 dB (3.67 at tt, 2.91 at ss_cold) | ff_hot | extracted | rf | met |
+| S11, 0.4 pF pad, 100 to 800 MHz | at most -8 dB | -9.10 dB | ss_cold | extracted | rf | met |
+| Supply rejection at 20 MHz, 8 samples, controls on the supply | at least 30 dB | 35.5 dB (40.3 to 40.9 at tt) | ff_hot sample 3 | extracted | psrr | met |
 | Calibration cycles | at most 64 | 62 | every corner | extracted | system | met |
-| Calibrated code from the .noise optimum, 8 samples | at most 1 code | 1 code (in 8 of 24 samples, 0 in the rest) | tt, ss_cold, ff_hot | extracted | system | met |
-| Supply power after calibration | at most 20 mW | 17.99 mW | tt | extracted | system | met |
-| Detector offset over one code's step, 8 samples | at most 0.5 | 0.17 | ff_hot sample 3 | extracted | detector | met |
-| Tone gain at 400 MHz after calibration | at least 12 dB | 19.2 dB at tt, 18.2 dB over all | ff_hot | extracted | system | met |
+| Calibrated code from the .noise optimum, 8 samples | at most 1 code | 1 code (in 5 of 24 samples, 0 in the rest) | ss_cold, ff_hot | extracted | system | met |
+| Supply power after calibration | at most 20 mW | 17.87 mW | tt | extracted | system | met |
+| Detector offset over one code's step, 8 samples | at most 0.5 | 0.23 | ss_cold sample 2 | extracted | detector | met |
+| Tone gain at 400 MHz after calibration | at least 12 dB | 18.7 dB at tt, 17.7 dB over all | ff_hot | extracted | system | met |
 | Bias settling after a 10 us ramp | at most 2 us | 0 us | every corner | extracted | startup | met |
-| Model gain against transistors at 400 MHz | at most 0.5 dB | 0.028 dB (0.023 to 0.032 at all seven corners, run alone) | ss_cold | model | model | met |
+| Model gain against transistors at 400 MHz | at most 0.5 dB | 0.035 dB (0.027 at tt) | ff_hot | model | model | met |
 | Logic bench failures around the model | 0 | 0 of 16,499 checks | | RTL | logic | met |
 | Outputs unknown after reset | 0 | 0 of 177 checks | | RTL | logic | met |
 | Flow: routing and antenna violations | 0 | 0 | | flow | flow | met |
-| Flow: worst slack at the slow corner, 5 % derate | at least 0 ns | 0.85 ns (hold; setup 4.75 ns) | ss, 1.60 V, -40 C | flow | flow | met |
+| Flow: worst slack at the slow corner, 5 % derate | at least 0 ns | 0.85 ns (hold) | ss, 1.60 V, -40 C | flow | flow | met |
 | Flow: worst slack at the fast corner, 5 % derate | at least 0 ns | 0.20 ns (hold) | ff, 1.95 V, -40 C | flow | flow | met |
-| IIP3 at 400 MHz (stretch) | at least -10 dBm | 11.6 dBm | tt | extracted | iip3 | met |
-| Slowest bias from the reset state (own row) | at most 250 us | 31.9 us (vbcas) | ss_cold | extracted | startup | met |
+| IIP3 at 400 MHz (stretch) | at least -10 dBm | 8.55 dBm | tt | extracted | iip3 | met |
+| Slowest bias from the reset state (own row) | at most 250 us | 32.5 us | ss_cold | extracted | startup | met |
 | Last detector release before the test current (own row) | at least 10 ns | 49.85 ns | ss_cold | extracted | system | met |
-| CS gate against the DAC replica after done (own row) | at most 0.5 code | 0.17 code | ff_hot | extracted | system | met |
-| Least-noise code from either rail, 8 samples (own row) | at least 4 codes | 14 codes | ff_hot sample 6 | extracted | system | met |
-| Chained decision null against the fractional least-noise code (own row) | at most 0.3 code | +0.44 code (+0.04 at tt, +0.07 at ss_cold) | ff_hot | extracted | system | missed, pending |
+| CS gate against the DAC replica after done (own row) | at most 0.5 code | 0.13 code | ff_hot | extracted | system | met |
+| Least-noise code from either rail, 8 samples (own row) | at least 4 codes | 15 codes | ff_hot samples 1 and 3 | extracted | system | met |
+| Chained decision null against the fractional least-noise code (own row) | at most 0.3 code | 0.23 code (-0.19 at tt, +0.08 at ss_cold) | ff_hot | extracted | system | met |
 | Code shift from a start at the 1 ms reset wait (own row) | 0 codes | 0 | tt, ss_cold | extracted | system_wait | met |
-| Code error with seeded per-decision errors, 4 seeds (own row) | at most 1 code | 1 code | tt, ff_hot | extracted | system_seeded | met |
-| Detector noise per decision over the 62-to-63 step, estimate from .noise (own row) | at most 0.35 code | 0.26 code (0.07 at ff_hot) | ss_cold | extracted | detector_noise | met |
-| Pre-bias share of the test step (own row) | 0.4 to 0.6 | 0.51 to 0.52 over the corners | ff_hot | extracted | injector | met |
-| DAC DNL over 64 codes (own row) | at least -0.5 LSB | -0.17 LSB | ff_hot | extracted | dac | met |
-| Model's code from either rail, model's gain (own rows) | at least 4 codes, at least 12 dB | 16 codes, 18.5 dB | ff_hot | model | model | met |
-| Core gain at 400 MHz, core alone (`signoff/lna_core.toml`) | at least 12 dB | 14.8 dB (16.6 at tt) | ff_hot | extracted, R and C | core | met |
-| M2's current against the schematic core's, core alone (own row) | at most 2 % | 2.77 % low (2.46 at tt, 2.22 at ff_hot) | ss_cold | extracted, R and C | core | missed, pending |
+| Code error with seeded per-decision errors, 4 seeds (own row) | at most 1 code | 1 code (0 at ff_hot) | tt | extracted | system_seeded | met |
+| Detector noise per decision over the 62-to-63 step, estimate from .noise (own row) | at most 0.35 code | 0.26 code (0.14 at ff_hot) | ss_cold | extracted | detector_noise | met |
+| Pre-bias share of the test step (own row) | 0.4 to 0.6 | 0.45 to 0.54 over the corners | ss_cold, ff_hot | extracted | injector | met |
+| DAC DNL over 64 codes (own row) | at least -0.5 LSB | -0.12 LSB | ff_hot | extracted | dac | met |
+| Model's code from either rail, model's gain (own rows) | at least 4 codes, at least 12 dB | 17 codes, 18.0 dB | ff_hot | model | model | met |
+| Core gain at 400 MHz, core alone (`signoff/lna_core.toml`) | at least 12 dB | 13.7 dB (15.5 at tt) | ff_hot | extracted, R and C | core | met |
+| M2's current against the schematic core's, core alone (own row) | at most 2 % | 2.74 % low (2.43 at tt, 2.16 at ff_hot) | ss_cold | extracted, R and C | core | missed, pending |
 
-Over the 24 mismatch samples the signed null offset of the chained calibration ran from -0.17 to +0.08 code at
-tt, -0.19 to +0.23 at ss_cold and +0.29 to +0.60 at ff_hot (the row itself is judged on the nominal runs).
-The model's seven corners are from `signoff sim crossings/lna.toml model` run one corner at a time
-(`doc/model.md`).
+Over the 24 mismatch samples the signed null offset of the chained calibration ran from -0.25 to +0.09 code at
+tt, -0.04 to +0.32 at ss_cold and +0.02 to +0.32 at ff_hot (the row itself is judged on the nominal runs).
 
-That run (empty HOME, 8 cores) passed `make test` (471 tests) and ended `signoff/lna.toml` in SIGNOFF OPEN:
-every row is met except `nf` and `null_offset` at ff_hot, which stand in `signoff/pending`, and its three
-planted faults are caught (the pre-bias sink at the full test current by pre_share, the DAC's CS replica
-with twice its fingers by the model's rail margin, each bit kept on the inverse of dec by the logic bench).
-`signoff/lna_core.toml` ended in SIGNOFF OPEN: zero DRC errors in KLayout and Magic, an LVS match in Netgen,
-the core gain and the three reduction rows met and its planted LVS fault caught, while `m2_current` misses
-and its planted fault (the ground via arrays cut, 16 % at tt) cannot count until the row passes on the clean
-layout. It took 53 min 3 s of wall time and about 311 CPU-minutes, over the 30 minutes that CI aims at.
+That run (empty HOME, 8 cores) passed `make test` (471 tests) and ended `signoff/lna.toml` in SIGNOFF PASS:
+every row is met, and its three planted faults are caught (the pre-bias sink at the full test current by
+pre_share, the DAC's CS replica with twice its fingers by the model's rail margin, each bit kept on the
+inverse of dec by the logic bench). `signoff/lna_core.toml` ended in SIGNOFF OPEN: zero DRC errors in
+KLayout and Magic, an LVS match in Netgen, the core gain and the three reduction rows met and its planted
+LVS fault caught, while `m2_current` misses and its planted fault (the ground via arrays cut, 16 % at tt on
+the layout with four Rin units) cannot count until the row passes on the clean layout. It took 40 min 48 s
+of wall time, over the 30 minutes that CI aims at.
 
 At the four crossings (ss_hot, ff_low_supply, ss_low_passives, ff_high_passives), nominal runs of one bench
 at a time on the same design put the calibrated code within one code of the least-noise code and meet the
-supply power, gain, S11, supply rejection and bias settling, while the noise figure (4.53 to 4.86 dB at three
-of them) and `null_offset` (+0.63 to +1.17 code at the same three) miss, as `signoff/pending` lists under
-crossings. The noise figure is from `.noise` on the transistors, and the detector's noise is an estimate from
-`.noise`, because devices are silent in a transient. The datasheet is `doc/datasheet.md`.
+noise figure (at most 4.28 dB), gain, S11, supply rejection and pre-bias share, while
+`null_offset` misses at three of them (+1.33 code at ss_hot, -0.47 at ss_low_passives, +0.86 at
+ff_high_passives), as `signoff/pending` lists under crossings. The records `doc/crossings.md`, `doc/iip3.md`,
+`doc/model.md` and `doc/calibration_yield.md` come from earlier designs and were not rerun on this one. The
+noise figure is from `.noise` on the transistors, and the detector's noise is an estimate from `.noise`,
+because devices are silent in a transient. The datasheet is `doc/datasheet.md`.
 
 ## Getting started
 
@@ -122,7 +122,7 @@ judges the full extraction and holds the reduction to it. Longer records run out
 
 | Port | Direction | Notes |
 |---|---|---|
-| in | analog in | RF pad, DC near 0.5 V, AC coupled by an external 1 uF block |
+| in | analog in | RF pad, DC near 0.73 V at tt (0.52 to 0.89 V over the corners), AC coupled by an external 1 uF block |
 | outp, outn | analog out | to the mixer, 200 fF each |
 | clk | digital in | 20 MHz |
 | rst_n | digital in | must stay low for 1 ms after vdd reaches 1.7 V, so that the input block has charged; its rise starts calibration |
@@ -151,7 +151,7 @@ after reset is released, or the 63rd when the synchroniser takes the release an 
 | 7 | settle |
 | 8 | latch |
 
-The test current is near 280 uA at tt (170 to 450 uA over the corners). It flows between two taps of the
+The test current is near 245 uA at tt (150 to 360 uA over the corners). It flows between two taps of the
 core, one on M1's drain straps and one where all of M1's source current meets the input network, so it sees
 the network that M1's channel noise sees and not the pin lines. The pre-bias is a floating current of about
 half of it (a sink from the pad and a matched source into outp), so the CS stage's input steps from about
@@ -160,9 +160,9 @@ feeds outp from reset until done, and while pre is low the sink draws the same c
 no pre-bias current switches off between decisions and no filtered gate is kicked. The trim DAC's dump
 switches also follow done, so they are closed from reset on.
 
-The 1 uF input block charges through the source and the pad's own DC resistance with a time constant near
-98 us (`system_wait` at tt). Its remaining drift after a wait t is V_pad exp(-t/tau)/tau, about 0.2 uV/us after
-1 ms, against 24 to 30 uV/us after 0.5 ms, which read as 0.15 to 0.25 code of one sign in every decision.
+The 1 uF input block charges through the source and the pad's own DC resistance, near 50 ohm each, with a time
+constant near 100 us. Its remaining drift after a wait t is V_pad exp(-t/tau)/tau, about 0.3 uV/us after 1 ms
+with the pad near 0.73 V, against about 45 uV/us after 0.5 ms.
 The `system_wait` bench starts the calibration with the block short of its charge at 1 ms and prints the
 change of the code.
 The detector's noise per decision is estimated by the `detector_noise` bench from `.noise`, because devices

@@ -19,8 +19,8 @@ the test-current injector, the detector and the calibration logic are schematics
 
 | Port | Direction | Description |
 |---|---|---|
-| in | analog in | RF input pad. DC near 0.5 V, so it needs an external DC block (1 uF) to the 50 ohm source |
-| outp, outn | analog out | differential output to the mixer, 200 fF each, DC near 1.2 V |
+| in | analog in | RF input pad. DC near 0.73 V at tt (0.52 to 0.89 V over the corners), so it needs an external DC block (1 uF) to the 50 ohm source |
+| outp, outn | analog out | differential output to the mixer, 200 fF each, DC near 1.40 V (outp) and 1.32 V (outn) at tt and the calibrated code, from an operating point of the extracted core |
 | clk | digital in | 20 MHz, from the baseband |
 | rst_n | digital in | active low. Held low at least 1 ms after vdd reaches 1.7 V. Its rise starts a calibration |
 | code[5:0] | digital out | calibrated trim code, read back by the baseband. Valid while done is high |
@@ -44,9 +44,9 @@ the test-current injector, the detector and the calibration logic are schematics
 The bias generator starts on its own once vdd ramps. The slowest bias (the cascode gate vbcas) settles within
 34 us of the end of a 10 us ramp at the worst corner, well inside the reset wait. rst_n must stay low for at
 least 1 ms after vdd reaches 1.7 V, because the 1 uF input block charges through the source and the pad's DC
-path with a time constant near 98 us. A block that is still charging drifts the pad by 24 to 30 uV/us after
-0.5 ms, which the detector reads as 0.15 to 0.25 code of one sign in every decision. After 1 ms the drift is
-near 0.2 uV/us and the code does not move (`system_wait`).
+path, near 50 ohm each, with a time constant near 100 us. A block that is still charging drifts the pad,
+by about 45 uV/us after 0.5 ms with the pad near 0.73 V, which the detector reads in every decision. After
+1 ms the drift is near 0.3 uV/us and the code does not move (`system_wait`).
 
 The rise of rst_n starts a calibration. The reset synchroniser takes two edges, four start-up cycles let the
 detector store its offsets, six decisions of nine cycles follow, and one cycle applies the final code. done
@@ -60,7 +60,7 @@ its level until the next reset.
 ## Calibration
 
 Each decision applies a trial code, leaves the CS gate on its hold element, lets the detector store its
-offsets, and then steps a floating test current of about 280 uA (170 to 450 uA over the corners) from the CG
+offsets, and then steps a floating test current of about 245 uA (150 to 360 uA over the corners) from the CG
 transistor's drains into its sources, through taps that reach them where its own channel noise flows. At the cancellation point that step leaves both outputs alike, so the detector's decision says
 whether the CS gain is short of or past the point. The search keeps the largest code short of the null. A half
 DAC unit that is off during the trials and on after done puts the applied current within half a unit of the
@@ -72,7 +72,8 @@ The cancellation point depends on the source resistance, so the calibration tune
 terminates the input while it runs. With a 45 or a 55 ohm source during calibration, the calibrated code
 moves by +8 or -5 codes at tt (+7 or -5 at ff_hot), and the applied current then lies +0.94 and +0.33
 code from the band's least noise for that source at ff_hot (+0.24 and -0.24 at tt), against 0.3 code for
-50 ohm (`system` with `--at rsource=45,55`, nominal, the same design as the table below). The source should
+50 ohm (`system` with `--at rsource=45,55`, nominal, on the design with four Rin units before commit 9f4b0c0;
+not rerun on this design). The source should
 therefore present its running impedance during the calibration. A recalibration is needed after a change of
 source, or of supply or temperature large enough to move the cancellation point.
 
@@ -84,36 +85,35 @@ ff_low_supply (ff, 1.7 V, 85 C), ss_low_passives and ff_high_passives. Typ is tt
 transistors, with the drawn core from its resistance and capacitance extraction, reduced for the whole-circuit
 benches, and the other blocks as schematics (marked extracted). They come from nominal runs of one bench at one
 corner, `signoff sim signoff/lna.toml BENCH --corner C --samples 0` at the three corners of CI and
-`signoff sim crossings/lna.toml BENCH ...` at the crossings, on the design of commit 6e0d871, unless the
+`signoff sim crossings/lna.toml BENCH ...` at the crossings, on the design of commit 9f4b0c0, unless the
 conditions or the source column say otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Voltage gain, pad to differential output | least over the band | 18.0 | 18.8 | 19.5 | dB | extracted, rf |
-| Gain of a 400 MHz tone after the whole calibration | | 18.1 | 19.2 | 19.9 | dB | extracted, system |
-| Noise figure | greatest over the band, from .noise | 3.34 | 4.19 | 4.86 | dB | extracted, rf |
-| Noise figure at 400 MHz | | 3.07 | 3.90 | 4.58 | dB | extracted, rf |
-| Input reflection S11 | greatest over the band | -10.53 | -9.88 | -9.09 | dB | extracted, rf |
-| Supply rejection at 20 MHz | nominal | 32.3 | 43.4 | | dB | extracted, psrr |
-| Supply rejection at 20 MHz | 8 mismatch samples at ff_hot and at ff_low_supply | 31.4 | | | dB | extracted, psrr with `--samples 8` |
-| Supply rejection at 20 MHz | three corners of CI, 8 mismatch samples each | 35.5 | | | dB | extracted, psrr in CI's run on commit c84f108 |
-| Supply power after calibration | | 13.1 | 18.0 | 25.0 | mW | extracted, system |
+| Voltage gain, pad to differential output | least over the band | 17.4 | 18.2 | 18.9 | dB | extracted, rf |
+| Gain of a 400 MHz tone after the whole calibration | | 17.5 | 18.7 | 19.3 | dB | extracted, system |
+| Noise figure | greatest over the band, from .noise | 2.91 | 3.67 | 4.28 | dB | extracted, rf |
+| Noise figure at 400 MHz | | 2.63 | 3.37 | 3.98 | dB | extracted, rf |
+| Input reflection S11 | greatest over the band | -10.47 | -9.55 | -8.50 | dB | extracted, rf |
+| Supply rejection at 20 MHz | nominal, at ff_hot and the four crossings | 32.6 | | | dB | extracted, psrr |
+| Supply rejection at 20 MHz | three corners of CI, 8 mismatch samples each | 35.5 | 40.6 | | dB | extracted, psrr in CI's run on commit 9f4b0c0 |
+| Supply power after calibration | | 13.3 | 17.9 | 23.8 | mW | extracted, system |
 | Calibration time | clock edges from the release of rst_n to done | | 62 | 63 | edges | extracted, system; RTL test |
-| Model gain against the transistors at 400 MHz | | 0.023 | 0.028 | 0.032 | dB | model, `model` bench |
-| Calibrated code | | 16 | 23 | 34 | | extracted, system |
-| Code error against the least-noise code | | 0 | 0 | 1 | codes | extracted, system |
-| Code error against the least-noise code | three corners of CI, 8 mismatch samples each | 0 | | 1 | codes | extracted, system in CI's run on commit c84f108 |
-| Slowest bias settling from the reset state | after a 10 us supply ramp | 19.0 | 25.9 | 34.4 | us | extracted, startup |
-| IIP3 at 400 MHz | tones at 400 and 410 MHz, least-noise code, tt | | 11.6 | | dBm | extracted, iip3 (slope 2.98, *Two-tone intercept*) |
+| Model gain against the transistors at 400 MHz | three corners of CI | 0.027 | 0.027 | 0.035 | dB | model, `model` bench in CI's run on commit 9f4b0c0 |
+| Calibrated code | | 17 | 25 | 37 | | extracted, system |
+| Code error against the least-noise code | | 0 | 1 | 1 | codes | extracted, system |
+| Code error against the least-noise code | three corners of CI, 8 mismatch samples each | 0 | 0 | 1 | codes | extracted, system in CI's run on commit 9f4b0c0 |
+| Slowest bias settling from the reset state | after a 10 us supply ramp, three corners of CI | 20.5 | 26.4 | 32.5 | us | extracted, startup in CI's run on commit 9f4b0c0 |
+| IIP3 at 400 MHz | tones at 400 and 410 MHz, least-noise code, tt | | 8.55 | | dBm | extracted, iip3 in CI's run on commit 9f4b0c0 |
 
-The supply rejection's worst nominal corner is ff_low_supply; its 8 samples read 31.4 to 33.7 dB and those
-of ff_hot 35.5 to 37.7 dB. CI's whole run repeats the nominal figures at its three corners and judges the
-rejection, the code error and the detector's offset over 8 mismatch samples at each of them.
+The supply rejection's worst nominal corner is ff_low_supply; its mismatch samples have not been run on this
+design. CI's whole run judges the rejection, the code error and the detector's offset over 8 mismatch samples
+at each of its three corners; the typical rejection is the middle of tt's samples (40.3 to 40.9 dB).
 
-The calibration was also run on the real-number model over 1,000 draws of mismatch and decision noise a
-corner, with parameters and spreads from CI's run on commit c84f108. No draw landed more than one code from
-its least-noise code at tt, ss_cold or ff_hot (model figures, *Calibration yield on the model*). The model's gain
-at 400 MHz lies within 0.032 dB of the transistors' at all seven corners (*Real-number model*).
+On the design with four Rin units the calibration was also run on the real-number model over 1,000 draws of
+mismatch and decision noise a corner, and no draw landed more than one code from its least-noise code at tt,
+ss_cold or ff_hot (model figures, *Calibration yield on the model*); that record has not been rerun on this
+design.
 
 The noise figure is read from ngspice's `.noise` on the transistors. The detector's own noise per decision is an
 estimate from `.noise` as well, because devices are silent in a transient.
@@ -141,18 +141,15 @@ transistors, logic in co-simulation):
 ![Calibration](plots/calibration.png)
 
 The plots are generated by `scripts/datasheet_plots.py` (`make plots`) from the run folders of the whole
-`signoff run signoff/lna.toml` in CI's run on commit c84f108, and each says so at its foot.
+`signoff run signoff/lna.toml` in CI's run on commit 9f4b0c0, and each says so at its foot.
 
 ## Limitations
 
-- On the core's resistance extraction the noise figure misses the specification's 4.5 dB when hot with fast
-  or high-resistance devices: 4.86 dB at ff_hot and at ff_low_supply, 4.61 dB at ss_hot and 4.53 dB at
-  ff_high_passives (4.19 dB at tt). M2's own noise makes about half of the output noise there.
-- The applied current lies more than 0.3 code above the band's least noise when hot: +0.44 code at ff_hot,
-  +1.17 at ss_hot, +0.63 at ff_low_supply and +0.71 at ff_high_passives, because the cancellation null falls
-  with frequency at those corners while the test step reads it at low frequency. The calibrated code is
-  still within one code of the least-noise code at all seven corners.
-- The drawn core's M2 current on the resistance extraction lies 2.2 to 2.8 % below the schematic's under the
+- The applied current lies more than 0.3 code from the band's least noise at three crossings: +1.33 code at
+  ss_hot and +0.86 at ff_high_passives, because the cancellation null falls with frequency when hot while the
+  test step reads it at low frequency, and -0.47 at ss_low_passives. The calibrated code is still within one
+  code of the least-noise code at all seven corners.
+- The drawn core's M2 current on the resistance extraction lies 2.2 to 2.7 % below the schematic's under the
   same bias (`signoff/lna_core.toml`), which the calibration absorbs in its code.
 - At ff_high_passives the detector's noise per decision, an estimate from `.noise`, was 1.3 codes over the
   smallest code step (between codes 62 and 63) on the capacitance-only extraction, against 0.35; that

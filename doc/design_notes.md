@@ -1035,7 +1035,7 @@ Nominal runs of the design (`system`, `rf`, `injector`, `psrr`, `detector_noise`
 | NF (dB) | 3.67 | 2.91 | 4.27 | 4.09 | 4.28 | 3.16 | 4.00 |
 | NF, four Rin units (dB) | 4.19 | 3.34 | 4.86 | 4.61 | 4.86 | 3.67 | 4.53 |
 | Code, least-noise code | 25, 26 | 37, 37 | 17, 17 | 32, 31 | 19, 19 | 23, 23 | 30, 29 |
-| Signed null offset (codes) | -0.19 | +0.08 | +0.23 | +1.33 | +0.02 | -0.47 | +0.86 |
+| Signed null offset (codes) | -0.19 | +0.08 | +0.23 | +1.33 | -0.02 | -0.47 | +0.86 |
 | Offset, four Rin units | +0.04 | +0.07 | +0.44 | +1.17 | +0.63 | -0.13 | +0.71 |
 | Pre-bias share | 0.47 | 0.45 | 0.54 | 0.52 | 0.58 | 0.49 | 0.44 |
 | S11 (dB) | -9.55 | -9.10 | -9.65 | -8.72 | -9.53 | -10.47 | -8.50 |
@@ -1045,4 +1045,6 @@ Nominal runs of the design (`system`, `rf`, `injector`, `psrr`, `detector_noise`
 The noise figure now meets 4.5 dB at every corner with at least 0.22 dB to spare, and the offset meets 0.3
 code at the three corners of CI. At the crossings the offset moved: ff_low_supply now meets it, while
 ss_low_passives, which met it before, misses by 0.17 code, and ss_hot and ff_high_passives miss by more
-than before. The supply at tt is 17.87 mW.
+than before. The supply at tt is 17.87 mW. CI's whole run on commit 9f4b0c0 ended `signoff/lna.toml` in SIGNOFF
+PASS, with the noise figure at 4.27 dB at ff_hot and the calibrated code within one code of the least-noise
+code in all 24 mismatch samples.

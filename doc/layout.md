@@ -15,12 +15,12 @@ and ground plate are left out.
 From top to bottom:
 
 - The resistor array is one row of 24 `res_high_po` units (w = 4 um, l = 11.1 um, about 1 kohm), with a
-  dummy at each end. Rcg (4 units), Rin (4 units) and Rcs (14 units) are interleaved symmetrically about
+  dummy at each end. Rcg (4 units), Rin (2 units) and Rcs (16 units) are interleaved symmetrically about
   the centre, so a gradient along the row moves all three alike. The order is
-  `D S S G S S I S S G S I I S G S S I S S G S S D` (G for Rcg, S for Rcs, I for Rin, D for a dummy).
+  `D S S G S S S S S G S I I S G S S S S S G S S D` (G for Rcg, S for Rcs, I for Rin, D for a dummy).
   Supply and ground are taken from the top ends, and the outp, outn and input buses run over the
   bottom ends.
-- M1 sits in the middle of the next row, right under the input bus, with the two cascode halves (M3,
+- M1 (36 fingers of 3 um) sits in the middle of the next row, right under the input bus, with the two cascode halves (M3,
   40 fingers each) on either side.
 - M2 is drawn as two halves of 72 fingers, mirrored about the centre line. The input column and the
   gate feed from the coupling capacitor run down that centre line between them, so both halves see the
@@ -85,9 +85,9 @@ carries vdd down to the driver.
 
 ## Supply, ground and output wiring
 
-The core draws about 9 mA from vdd at tt, of which M2 takes 7.2 mA through Rcs and the cascode and M1
-about 2 mA through Rcg and Rin (the table's currents are the larger ones of an earlier sizing with M2 at
-8 mA, so its densities are upper bounds). Each milliampere path is sized against the published estimates for the kit's
+The core draws about 9.5 mA from vdd at tt at its calibrated code, of which M2 takes about 8 mA through Rcs and the cascode and M1
+about 1.5 mA through Rcg and Rin (the table's currents are the larger ones of earlier sizings, with M2 at
+8 mA and M1 at 2 mA, so its densities are upper bounds). Each milliampere path is sized against the published estimates for the kit's
 layers (0.65 mA/um on metals 1 and 2, 1.5 mA/um on metals 3 and 4, 2.3 mA/um on metal 5), and a via
 array is placed wherever such a current changes layer.
 
@@ -187,21 +187,21 @@ from the pad to the differential output at 400 MHz into 200 fF loads. It then ru
 the schematic core, and takes M2's current in each as the core's supply current with the CS replica
 on, less the same with vbcs at 0 V. The `m2_current` row holds the two within 2 %.
 
-Each column below is from one `signoff run signoff/lna_core.toml` on the present layout and schematic
+Each column below is from the `signoff run signoff/lna_core.toml` in CI's run on commit 9f4b0c0
 (extracted layout against schematic). The bench's CS replica is one 6.25 um finger of M2 at 50 uA, which
 puts about 7.2 mA in M2.
 
 | Check | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Core gain, rc extraction (dB), at least 12 | 16.63 | 18.46 | 14.83 |
-| M2 current, rc extraction (mA) | 6.992 | 6.956 | 7.031 |
-| M2 current, schematic (mA) | 7.169 | 7.154 | 7.190 |
-| M2 current error, rc extraction (%), at most 2 | 2.46 | 2.77 | 2.22 |
+| Core gain, rc extraction (dB), at least 12 | 15.52 | 17.35 | 13.67 |
+| M2 current, rc extraction (mA) | 7.001 | 6.965 | 7.043 |
+| M2 current, schematic (mA) | 7.176 | 7.161 | 7.198 |
+| M2 current error, rc extraction (%), at most 2 | 2.43 | 2.74 | 2.16 |
 
 The area is 25,276 um2, DRC is clean in the KLayout deck and in Magic's full rules, and Netgen
 reports a match (`signoff run signoff/lna_core.toml --only drc,lvs`).
 
-The `m2_current` row misses at every corner, by 0.46 % at tt, 0.77 % at ss_cold and 0.22 % at ff_hot. It
+The `m2_current` row misses at every corner, by 0.43 % at tt, 0.74 % at ss_cold and 0.16 % at ff_hot. It
 stands in `signoff/pending`, so the run ends in SIGNOFF OPEN. The tables of the attempts below were made
 with M2's 5 um fingers and the bench's replica at 55.6 uA (about 8 mA in M2).
 
@@ -344,13 +344,13 @@ device. It adds about 4 % to Cc in every simulation of the extracted core.
 
 ## Planted fault
 
-`tests/faults/rcs_unit_dropped.patch` draws one of the fourteen Rcs units as a grounded dummy. LVS
-catches it, because Rcs is then 52 um wide against 56 um in the schematic.
+`tests/faults/rcs_unit_dropped.patch` draws one of the sixteen Rcs units as a grounded dummy. LVS
+catches it, because Rcs is then 60 um wide against 64 um in the schematic.
 
 `tests/faults/ground_vias_cut.patch` cuts the via3 array between each CS half's source strap and the
 ground rail to a single via, and cuts the strap back from the ground spines that its ends meet
 (dropping the two via2 arrays at each end of the source bus with it), so that the single via carries
-each half's current. It is meant for the `m2_current` row. On a scratch copy of the present layout with
+each half's current. It is meant for the `m2_current` row. On a scratch copy of the layout with four Rin units and
 the patch applied, one `signoff sim signoff/lna_core.toml core --corner tt` run read 16.1 % (6.02 mA
 against 7.17 mA), against 2.46 % without it. DRC and LVS of the patched copy were last run on the layout
 with 5 um fingers, where DRC stayed clean and LVS matched. It stands in
