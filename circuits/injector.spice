@@ -25,7 +25,7 @@ xmrep2 cascode_replica cascode_replica tap_source vss sky130_fd_pr__nfet_01v8_lv
 xmrpd2 cascode_replica preb tap_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * FLOATING SOURCE
-xmsrc source_drain gatesrc tap_source vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=18 ad=5.22 as=5.74 pd=12.33 ps=14.13 $ 18 replicas at 15 uA, about 240 uA between the taps at tt after its lower Vds, short for a small gate charge; 16 left the null 0.3 code high at ff_hot and 20 about 0.3 code low at tt
+xmsrc source_drain gatesrc tap_source vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=18 ad=5.22 as=5.74 pd=12.33 ps=14.13 $ 18 replicas at 15 uA, about 240 uA between the taps at tt after its lower Vds, short for a small gate charge; 18 puts the decision null within 0.25 code of the least-noise code at tt, ss_cold and ff_hot
 xmcas tap_drain gatecas source_drain vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=36 ad=26.1 as=29.0 pd=56.88 ps=62.6 $ wide, short and of low threshold, so that its Vgs leaves the source enough drain voltage at ff with the pad near 0.9 V
 * The source is switched at its gate, so its drain stays on the drain tap and no charge is shared
 * with outp when inj rises.

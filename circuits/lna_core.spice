@@ -2,7 +2,7 @@
 .subckt lna_core in outp outn tap_drain tap_source vbcg vbcs vbcas hold vdd vss
 
 * COMMON GATE
-xm1 outp vbcg in vss sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=36 ad=15.66 as=16.53 pd=43.4 ps=45.8 $ 3 um fingers, gm + gmbs near 18 mS at 1.5 mA, so that Rin || 1/gm stays near 50 ohm
+xm1 outp vbcg in vss sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=36 ad=15.66 as=16.53 pd=43.4 ps=45.8 $ 36 fingers of 3 um at 1.5 mA, wide enough that Rin || 1/(gm + gmbs) stays near 50 ohm (S11 -8.5 to -10.5 dB over the corners)
 xrcg1 vdd outp vss sky130_fd_pr__res_high_po w=4 l=11.1 $ four 1 kohm units, Rcg near 250 ohm
 xrcg2 vdd outp vss sky130_fd_pr__res_high_po w=4 l=11.1
 xrcg3 vdd outp vss sky130_fd_pr__res_high_po w=4 l=11.1
