@@ -459,7 +459,9 @@ foreach kind $unit_order {
     incr index
 }
 wire m2 0.7 -$spine_x $ground_bus $spine_x $ground_bus
-rect m2 [expr {[unit_x 11] - 1.6}] [expr {$input_bus - 0.3}] [expr {[unit_x 12] + 1.6}] [expr {$input_wide + 0.6}]
+set rin_units [lsearch -all $unit_order I]
+rect m2 [expr {[unit_x [lindex $rin_units 0]] - 1.6}] [expr {$input_bus - 0.3}] \
+    [expr {[unit_x [lindex $rin_units end]] + 1.6}] [expr {$input_wide + 0.6}]
 wire m2 0.5 [unit_x 1] $outn_bus $output_end $outn_bus
 wire m2 0.5 [unit_x 3] $outp_bus $output_end $outp_bus
 rect m2 [unit_x 3] [expr {$outp_wide - 0.6}] [unit_x 20] [expr {$outp_bus + 0.25}]
